@@ -1,0 +1,1 @@
+"""retime-sigma measurement and loop code."""

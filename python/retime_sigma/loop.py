@@ -1,0 +1,113 @@
+"""Behavioural loop: ideal integrators, edge-accurate PWM, the tap grid and two taps of retiming."""
+
+import dataclasses
+
+import numpy as np
+
+TAPS = 16
+SET_TAPS = range(1, 9)
+RESET_TAPS = range(9, 17)
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    """Loop coefficients in units of the clock period T and of full scale (FS = I_D R1)."""
+
+    tau1: float = 2.0            # R1 C1
+    tau2: float = 1.25           # R2 C2
+    tauz: float = 1.5            # Rz C2, the proportional path's zero
+    amplitude: float = 0.4       # triangle peak, FS
+    retime_taps: int = 2         # d
+    comparator_delay: float = 0.3 / TAPS
+    gate_delay: float = 0.25 / TAPS
+    grid_offset: float = -0.25 / TAPS   # pulse centre against the tap grid
+    centroid: bool = True
+
+    def spread(self, gain=1.0, rc=1.0):
+        """The same loop with the quantizer gain and every RC product scaled."""
+        return dataclasses.replace(self, amplitude=self.amplitude / gain, tau1=self.tau1 * rc,
+                                   tau2=self.tau2 * rc, tauz=self.tauz * rc)
+
+
+@dataclasses.dataclass
+class Run:
+    width: np.ndarray            # latch high time per period, taps
+    moment: np.ndarray           # first moment of the high time about the period start, taps x T
+    output: np.ndarray           # code with the centroid term, taps
+    peak_x1: np.ndarray          # largest |x1| at the samples of each period, FS
+    peak_x2: np.ndarray          # largest |x2| at the samples of each period, FS
+
+
+def triangle(time, amplitude):
+    phase = time % 1.0
+    return amplitude * (1 - 4 * phase) if phase < 0.5 else amplitude * (4 * phase - 3)
+
+
+def simulate(loop, source, periods):
+    """Run the loop for a number of periods; source(t) gives the input in FS at time t (in T)."""
+    sample_offset = loop.grid_offset
+    dac_lag = loop.retime_taps / TAPS + loop.comparator_delay + loop.gate_delay
+    x1 = x2i = 0.0
+    latch = 0
+    events = []
+    width = np.zeros(periods)
+    moment = np.zeros(periods)
+    peak_x1 = np.zeros(periods)
+    peak_x2 = np.zeros(periods)
+    now = 0.0
+
+    def advance(until, level):
+        nonlocal x1, x2i, now
+        span = until - now
+        if span <= 0:
+            return
+        drive = source(now + span / 2) - (2 * level - 1)
+        x2i += x1 * span / loop.tau2 + drive * span * span / (2 * loop.tau1 * loop.tau2)
+        x1 += drive * span / loop.tau1
+        now = until
+
+    def record(start, stop, level):
+        # Book the latch's high time into the periods it overlaps, windowed from tap 1 + the DAC lag
+        if not level:
+            return
+        for index in range(int(np.floor(start - window_start)), int(np.floor(stop - window_start - 1e-12)) + 1):
+            if 0 <= index < periods:
+                low = max(start, window_start + index)
+                high = min(stop, window_start + index + 1)
+                if high > low:
+                    width[index] += (high - low) * TAPS
+                    moment[index] += (high * high - low * low) / 2 * TAPS - index * (high - low) * TAPS
+
+    window_start = sample_offset + 1 / TAPS + dac_lag
+    last_edge = 0.0
+    for period in range(periods):
+        for tap in range(1, TAPS + 1):
+            instant = period + sample_offset + tap / TAPS
+            # Apply every DAC edge due before this sample
+            while events and events[0][0] <= instant:
+                edge, level = events.pop(0)
+                advance(edge, latch)
+                if level != latch:
+                    record(last_edge, edge, latch)
+                    last_edge = edge
+                    latch = level
+            advance(instant, latch)
+            x2 = x2i + loop.tauz / loop.tau2 * x1
+            peak_x1[period] = max(peak_x1[period], abs(x1))
+            peak_x2[period] = max(peak_x2[period], abs(x2))
+            captured = x2 > triangle(instant, loop.amplitude)
+            if tap in SET_TAPS and captured:
+                events.append((instant + dac_lag, 1))
+            elif tap in RESET_TAPS and not captured:
+                events.append((instant + dac_lag, 0))
+            events.sort()
+        if not np.isfinite(x1) or abs(x1) > 1e3:
+            break
+    record(last_edge, periods + window_start, latch)
+
+    # Refer each moment to the window's centre, so that a fixed pulse position adds no term
+    moment -= width * (window_start + 0.5)
+    output = width.copy()
+    if loop.centroid:
+        output[1:] -= moment[1:] - moment[:-1]
+    return Run(width, moment, output, peak_x1, peak_x2)
