@@ -32,10 +32,10 @@ Xtrim_buf_n0 trim_on0 trim_b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p
 Xref pref nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 10 uA unit
 Xref_p pref pref vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xref_mir nref pref vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xref_n nref nref vss vss sg13_lv_nmos w=5u l=1u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u $ 20 lsb
+Xref_n nref nref vss vss sg13_lv_nmos w=5u l=1u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u $ 10 uA, 20 lsb
 
 * add base and trim currents
-Xbase psum nref vss vss sg13_lv_nmos w=8.5u l=1u ng=12 ad=1.615p as=1.8275p pd=13.06u ps=15.0767u $ 34 lsb, sets the trim range
+Xbase psum nref vss vss sg13_lv_nmos w=8.5u l=1u ng=12 ad=1.615p as=1.8275p pd=13.06u ps=15.0767u $ 17 uA, 34 lsb, sets the trim range
 
 Xdac0 dac_d0 nref vss vss sg13_lv_nmos w=0.25u l=1u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u $ 0.5 uA
 Xdac_sw0 psum trim_on0 dac_d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -53,9 +53,9 @@ Xdac_sw5 psum trim_on5 dac_d5 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.3
 * drive the starve line
 Xsum psum psum vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xsum_mir nstarve psum vdda vdda sg13_lv_pmos w=76u l=0.5u ng=19 ad=15.04p as=15.04p pd=87.52u ps=87.52u $ x19, 0.3 to 0.9 mA over the trim range
-Xbias_diode nstarve nstarve vss vss sg13_lv_nmos w=96u l=1u ng=32 ad=18.24p as=19.14p pd=108.16u ps=114.76u $ 32 starve units, 5 mS at 0.5 mA
+Xbias_diode nstarve nstarve vss vss sg13_lv_nmos w=96u l=1u ng=32 ad=18.24p as=19.14p pd=108.16u ps=114.76u $ 32 starve units, about 5 mS at 0.5 mA
 
-* front dummy cell shapes the edge into cell 0
+* shape the edge into cell 0 with a dummy cell
 Xdum_in_p1 dum_in_xb clkr vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_in_n1 dum_in_xb clkr dum_in_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_in_st1 dum_in_s1 nstarve vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -68,6 +68,7 @@ Xdum_in_b_p dum_in_b dum_in_xb vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.4
 Xdum_in_b_n dum_in_b dum_in_xb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * cell 0
+* The taps are buffered from xb, the inverted node, so one inverter gives a true copy of clkr.
 Xc0_p1 xb0 x_in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xc0_n1 xb0 x_in c0_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xc0_st1 c0_s1 nstarve vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ starves the rising edge
@@ -272,7 +273,7 @@ Xtapa16_n tapa16 xb16 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.20
 Xtapb16_p tapb16 xb16 vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xtapb16_n tapb16 xb16 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* end dummy cell
+* load cell 16 with a dummy cell
 Xdum_out_p1 dum_out_xb x16 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_out_n1 dum_out_xb x16 dum_out_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_out_st1 dum_out_s1 nstarve vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u

@@ -17,10 +17,11 @@ BAND_BIN = RECORD // 40       # 4 MHz
 TONE_AMPLITUDE = 0.5          # -6 dBFS
 DC_INPUTS = (-0.8, 0.8)
 SPREAD = (0.75, 1.0, 1.25)
-REPLICA_ERRORS = (-0.3, -0.1, 0.1, 0.3)
+REPLICA_ERRORS = (-0.3, -0.25, -0.1, 0.1, 0.25, 0.3)
 
-CHOSEN = loop.Loop(tau1=2.0, tau2=1.1, tauz=0.5, amplitude=0.25, comparator_delay=0.5 / loop.TAPS,
-                   gate_delay=0.5 / loop.TAPS)
+# The comparator's delay (430 to 700 ps) and the pulse path's (about 300 ps) are those of the transistor blocks
+CHOSEN = loop.Loop(tau1=2.0, tau2=1.4, tauz=0.7, amplitude=0.25, comparator_delay=1.2 / loop.TAPS,
+                   gate_delay=0.8 / loop.TAPS)
 
 # A settled loop keeps x2 within twice the triangle's peak; the OTA cannot swing further
 STABLE_SWING = 2.0

@@ -1,0 +1,41 @@
+# retime-sigma
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/retime_sigma.toml
+VIN ?= 0.35
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all build main rtl-test loop test clean
+
+all: build
+
+# Compile the calibration RTL for d_cosim and for its own test
+build: build/rs_digital.vvp build/tb_sar.vvp
+
+build/rs_digital.vvp: rtl/rs_digital.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/tb_sar.vvp: rtl/rs_digital.sv tests/rtl/tb_sar.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# Run the whole circuit at typical for one DC input and plot its codes and integrators
+main: build
+	$(SIGNOFF) sim $(CONFIG) modulator --corner typical --at vin=$(VIN)
+	$(PYTHON) -m retime_sigma.plot build/signoff/retime_sigma.sim.modulator/spec/modulator/typical_vin_$(VIN) build/modulator_typical.png
+
+rtl-test: build/tb_sar.vvp
+	vvp -n $<
+
+# Print the loop study's figures
+loop:
+	$(PYTHON) -m retime_sigma.study
+
+test: build
+	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

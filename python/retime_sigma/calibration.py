@@ -1,0 +1,109 @@
+"""Calibration figures from the cal bench's waveforms."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+PERIOD = 6.25e-9
+RELEASE = 10e-9              # reset release in the cal bench
+BITS = 6
+FIRST_DECISION = 11          # clock edges after release: two for the reset synchroniser, nine for a bit
+BIT_CYCLES = 9
+SETTLE_BAND = 0.001          # of the period
+COLUMNS = ["time", "v(clkr)", "v(tapa0)", "v(tapa16)", "v(early)", "v(cal_done)", "v(trim5)", "v(trim4)",
+           "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdda)", "v(vddd)"]
+
+
+class WaveError(ValueError):
+    pass
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise WaveError(f"{path} is missing")
+    with open(path) as handle:
+        names = handle.readline().split()
+    if names != COLUMNS:
+        raise WaveError(f"{path}: columns {names}, expected {COLUMNS}")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
+        raise WaveError(f"{path}: {data.shape} is not a transient record")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def rising(time, signal, level):
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def spans(time, tap0, tap16, level):
+    """Span of each tap-0 edge: time to the tap-16 edge that follows it by more than half a period."""
+    starts = rising(time, tap0, level)
+    ends = rising(time, tap16, level)
+    result = []
+    for start in starts:
+        later = ends[ends > start + PERIOD / 2]
+        if later.size:
+            result.append((start, later[0] - start))
+    return np.array(result).reshape(-1, 2)
+
+
+def figures(waves):
+    time = waves["time"]
+    vdd, vddd = waves["v(vdda)"][-1], waves["v(vddd)"][-1]
+    done = rising(time, waves["v(cal_done)"], vddd / 2)
+    if done.size == 0:
+        raise WaveError("CAL_DONE never rose")
+    edges = rising(time, waves["v(clkr)"], vdd / 2)
+    edges = edges[edges > RELEASE]
+    span = spans(time, waves["v(tapa0)"], waves["v(tapa16)"], vdd / 2)
+    after = span[span[:, 0] > done[0] + 2 * PERIOD, 1]
+    if after.size < 2:
+        raise WaveError("fewer than two spans after CAL_DONE")
+
+    # Read EARLY twice before each decision
+    disagreements = 0
+    for bit in range(BITS):
+        decision = FIRST_DECISION + BIT_CYCLES * bit
+        if decision > edges.size:
+            raise WaveError(f"the record ends before decision {bit + 1}")
+        reads = [np.interp(edges[decision - lag - 1] - 0.3e-9, time, waves["v(early)"]) > vddd / 2 for lag in (2, 1)]
+        disagreements += reads[0] != reads[1]
+
+    # Time the settling of the first, largest trim step
+    step = edges[FIRST_DECISION - 1]
+    window = span[(span[:, 0] > step) & (span[:, 0] < edges[FIRST_DECISION + BIT_CYCLES - 1])]
+    if window.shape[0] < 3:
+        raise WaveError("too few spans after the first trim step")
+    final = window[-1, 1]
+    outside = np.nonzero(np.abs(window[:, 1] - final) > SETTLE_BAND * PERIOD)[0]
+    settle = 0.0 if outside.size == 0 else window[outside[-1], 0] + window[outside[-1], 1] - step
+
+    code = sum(int(waves[f"v(trim{bit})"][-1] > vddd / 2) << bit for bit in range(BITS))
+    return {
+        "cycles": (done[0] - RELEASE) / PERIOD,
+        "span_err_pct": abs(after.mean() - PERIOD) / PERIOD * 100,
+        "span_ps": after.mean() * 1e12,
+        "trim_code": code,
+        "early_disagreements": disagreements,
+        "settle_ns": settle * 1e9,
+    }
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in figures(load(folder / "cal.txt")).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except WaveError as error:
+        print(f"calibration measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

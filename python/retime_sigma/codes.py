@@ -1,0 +1,72 @@
+"""Output codes from the captured tap levels, by replaying the feedback latch."""
+
+import numpy as np
+
+TAPS = 16
+RETIME = 2
+SET_TERMS = range(1, 9)
+RESET_TERMS = range(9, 17)
+
+
+class CaptureError(ValueError):
+    pass
+
+
+def replay(captured, start_high=False):
+    """Codes of each period from Q[1..16] (one row a period), with the latch state carried across periods.
+
+    Set term k fires at tap k + 2 when q[k] is high, reset term k at tap k + 2 when q[k] is low. The code of
+    period n is the latch's high time, in taps, from tap 3 of period n to tap 3 of period n + 1. Returns the codes
+    and the high time's first moment about the window's centre, in taps squared.
+    """
+    levels = np.asarray(captured)
+    if levels.ndim != 2 or levels.shape[1] != TAPS or levels.shape[0] == 0:
+        raise CaptureError(f"need one row of {TAPS} captured levels a period, got shape {levels.shape}")
+    if not np.isin(levels, (0, 1)).all():
+        raise CaptureError("captured levels must be 0 or 1")
+
+    # List the latch's edges in taps from tap 0 of the first period
+    edges = []
+    for period, row in enumerate(levels):
+        base = period * TAPS + RETIME
+        edges += [(base + k, 1) for k in SET_TERMS if row[k - 1]]
+        edges += [(base + k, 0) for k in RESET_TERMS if not row[k - 1]]
+    edges.sort()
+
+    periods = levels.shape[0]
+    codes = np.zeros(periods)
+    moments = np.zeros(periods)
+    state, since = int(start_high), 0.0
+    window_start = RETIME + 1
+
+    def book(start, stop):
+        for period in range(periods):
+            low = max(start, window_start + period * TAPS)
+            high = min(stop, window_start + (period + 1) * TAPS)
+            if high > low:
+                centre = window_start + period * TAPS + TAPS / 2
+                codes[period] += high - low
+                moments[period] += ((high - centre) ** 2 - (low - centre) ** 2) / 2
+
+    for position, level in edges:
+        if level != state:
+            if state:
+                book(since, position)
+            state, since = level, position
+    if state:
+        book(since, window_start + periods * TAPS)
+    return codes, moments
+
+
+def triangular_mean(values):
+    """Mean under a triangular (sinc2) window spanning the whole record."""
+    record = np.asarray(values, dtype=float)
+    if record.ndim != 1 or record.size < 3:
+        raise CaptureError(f"need at least 3 values for a windowed mean, got {record.size}")
+    weights = np.bartlett(record.size + 2)[1:-1]
+    return float(np.sum(weights * record) / np.sum(weights))
+
+
+def code_to_input(code):
+    """Input in full scale that the ideal transfer maps to a mean code (0 FS at code 8, +-1 FS at 16 and 0)."""
+    return code / (TAPS / 2) - 1
