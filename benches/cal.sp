@@ -1,5 +1,8 @@
 Delay-line calibration from reset with the RTL in co-simulation
 
+* Relax the charge tolerance so that the step follows TMAX (50 ps) rather than every fast internal node.
+.option reltol=1e-3 chgtol=1e-12
+
 * supplies and bias
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

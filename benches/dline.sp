@@ -1,9 +1,10 @@
 dline delay line span, trim search and settling
 
-.param code=32 codeb=32 tsw=1u clkon=1
+.param code=32 codeb=32 tsw=1u clkon=1 clkhigh=20n
 
 * supplies
 vdda vdda 0 {vdd}
+vdl vdl 0 {vdd}
 vddd vddd 0 {vddd}
 
 * bias reference
@@ -12,7 +13,8 @@ vcm vcm 0 {vdd/2}
 Xbias nbias vcm vocm vdda 0 rs_bias
 
 * clock through 50 ohm, 100 ps edges
-vclk clks 0 pulse(0 {clkon*vdd} 0.95n 100p 100p 3.025n 6.25n)
+* The search runs hold the clock high after one rising edge, since only that edge is measured.
+vclk clks 0 pulse(0 {clkon*vdd} 0.95n 100p 100p {clkhigh} 6.25n)
 rclk clks clkr 50
 
 * trim bits at vddd, stepping from code to codeb at tsw
@@ -27,26 +29,10 @@ vtrim0 trim0 0 pwl(0 {vddd*(floor(code/1)-2*floor(code/2))} {tsw} {vddd*(floor(c
 vp ps 0 pulse(0 {vdd} 3.6n 100p 100p 3.025n 6.25n)
 rp ps p 50
 
-Xline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 nbias vdda 0 rs_dline
+* line on its own supply, so that its current is measured alone
+Xline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 nbias vdl 0 rs_dline
 Xtdc p tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 early vddd 0 rs_tdc
-
-* gate load of the pulse generator, estimated at 6 fF until rs_pulse exists
-Xload1 tapb1 0 cap_cmim w=2u l=2u
-Xload2 tapb2 0 cap_cmim w=2u l=2u
-Xload3 tapb3 0 cap_cmim w=2u l=2u
-Xload4 tapb4 0 cap_cmim w=2u l=2u
-Xload5 tapb5 0 cap_cmim w=2u l=2u
-Xload6 tapb6 0 cap_cmim w=2u l=2u
-Xload7 tapb7 0 cap_cmim w=2u l=2u
-Xload8 tapb8 0 cap_cmim w=2u l=2u
-Xload9 tapb9 0 cap_cmim w=2u l=2u
-Xload10 tapb10 0 cap_cmim w=2u l=2u
-Xload11 tapb11 0 cap_cmim w=2u l=2u
-Xload12 tapb12 0 cap_cmim w=2u l=2u
-Xload13 tapb13 0 cap_cmim w=2u l=2u
-Xload14 tapb14 0 cap_cmim w=2u l=2u
-Xload15 tapb15 0 cap_cmim w=2u l=2u
-Xload16 tapb16 0 cap_cmim w=2u l=2u
+Xpulse 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq pqb vdda 0 rs_pulse
 
 .control
 set num_threads=1
@@ -62,46 +48,46 @@ let lo = 0
 let hi = 63
 let slo = 0
 let shi = 0
-let ilo = 0
-let ihi = 0
+let vlo = 0
+let vhi = 0
+let band = 0
+let tstop = 0
 let n = 0
 let c = 0
 let s = 0
-let dv = 0
-let vs = 0
-let vlo = 0
-let vhi = 0
 
-* span at both ends of the trim range
+* measure both ends of the trim range
 foreach c 0 63
   alterparam code = $c
   alterparam codeb = $c
   reset
-  save tapa0 tapa16 vdda i(vdda) xline.nstarve
-  tran 5p 27n
-  meas tran va find v(vdda) at=0.5n
-  let vh = va/2
-  set vh = "$&vh"
-  meas tran t0 when v(tapa0)=$vh rise=2
-  meas tran t16 when v(tapa16)=$vh rise=2
-  meas tran iavg avg i(vdda) from=8n to=14.25n
-  meas tran vavg avg v(xline.nstarve) from=8n to=14.25n
+  save tapa0 tapa16 vdl xline.nstarve
+  if $c = 0
+    tran 20p 12.5n 0 25p
+    meas tran va find v(vdl) at=0.5n
+    let vh = va/2
+    set vh = "$&vh"
+  else
+    let tstop = 3e-9 + 0.9e-12*span0_ps
+    tran 20p $&tstop 0 25p
+  end
+  meas tran t0 when v(tapa0)=$vh rise=1
+  meas tran t16 when v(tapa16)=$vh rise=1
+  meas tran vavg avg v(xline.nstarve) from=0.5n to=0.9n
   let s = 1e12*(t16 - t0)
   if $c > 0
     let span63_ps = s
     let shi = s
-    let ihi = -1e3*iavg
     let vhi = vavg
   else
     let span0_ps = s
     let slo = s
-    let ilo = -1e3*iavg
     let vlo = vavg
   end
   echo dline: code $c span $&s ps
 end
 
-* bracket the code nearest one period by secants on 1/span, at most 5 runs
+* close in on one period by secants on 1/span, at most 5 runs
 while n < 5
   if hi - lo > 1
     if slo > target
@@ -116,23 +102,21 @@ while n < 5
         alterparam code = $&c
         alterparam codeb = $&c
         reset
-        save tapa0 tapa16 vdda i(vdda) xline.nstarve
-        tran 5p 21n
-        meas tran t0 when v(tapa0)=$vh rise=2
-        meas tran t16 when v(tapa16)=$vh rise=2
-        meas tran iavg avg i(vdda) from=8n to=14.25n
-        meas tran vavg avg v(xline.nstarve) from=8n to=14.25n
+        save tapa0 tapa16 xline.nstarve
+        let tstop = 3.3e-9 + 1e-12*slo
+        tran 20p $&tstop 0 25p
+        meas tran t0 when v(tapa0)=$vh rise=1
+        meas tran t16 when v(tapa16)=$vh rise=1
+        meas tran vavg avg v(xline.nstarve) from=0.5n to=0.9n
         let s = 1e12*(t16 - t0)
         echo dline: code $&c span $&s ps
         if s > target
           let lo = c
           let slo = s
-          let ilo = -1e3*iavg
           let vlo = vavg
         else
           let hi = c
           let shi = s
-          let ihi = -1e3*iavg
           let vhi = vavg
         end
       end
@@ -142,29 +126,37 @@ while n < 5
 end
 let code_cal = lo
 let span_cal_ps = slo
-let idd_ma = ilo
 if abs(shi - target) < abs(slo - target)
   let code_cal = hi
   let span_cal_ps = shi
-  let idd_ma = ihi
 end
 let step_pct = 100*(slo - shi)/(hi - lo)/target
 
-* largest trim step, 011111 to 100000, with the clock stopped so the starve line is quiet
-* The band is 0.1% of T in span, converted to volts with the slope found near code_cal.
-let dv = 0.001*target*abs(vlo - vhi)/abs(slo - shi)
+* take the supply current over one clock period at code_cal
+alterparam code = $&code_cal
+alterparam codeb = $&code_cal
+alterparam clkhigh = 3.025n
+reset
+save i(vdl)
+tran 20p 7.3n 0 25p
+meas tran iavg avg i(vdl) from=1n to=7.25n
+let idd_ma = -1e3*iavg
+
+* settle after the largest trim step, 011111 to 100000, with the clock stopped
+* The band is 0.1% of T in span, turned into volts with the slope found near code_cal.
+let band = 0.001*target*abs(vlo - vhi)/abs(slo - shi)
 alterparam clkon = 0
 alterparam code = 31
 alterparam codeb = 32
 alterparam tsw = 2n
 reset
 save xline.nstarve
-tran 2p 14n
-meas tran vfin find v(xline.nstarve) at=14n
+tran 20p 14n 0 20p
+meas tran vfin find v(xline.nstarve) at=13.9n
 let dev = abs(v(xline.nstarve) - vfin)
-meas tran tset when dev=$&dv fall=last
+meas tran tset when dev=$&band fall=last
 let settle_ns = 1e9*(tset - 2n)
-echo dline: settle band $&dv V
+echo dline: settle band $&band V
 
 print span0_ps span63_ps code_cal span_cal_ps step_pct idd_ma settle_ns
 .endc

@@ -65,6 +65,10 @@ def deck(env, vvp_name):
 .include {env['SIGNOFF_NETLIST']}
 {parents}
 
+* Relax the charge tolerance so that the step follows TMAX rather than every fast internal node; with
+* hundreds of edges a period this cuts the run about fivefold, and edges stay resolved to the 50 ps TMAX.
+.option reltol=1e-3 chgtol=1e-12
+
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

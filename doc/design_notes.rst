@@ -1,0 +1,74 @@
+Design notes
+============
+
+These notes record each design failure met while the first circuit was built, with its cause and the fix. Every
+figure names the run that made it.
+
+Loop choice
+-----------
+
+The behavioural loop (``python/retime_sigma/loop.py``, run by ``make loop``) has ideal integrators, an edge-exact
+comparator against the triangle, the tap grid, two taps of retiming, the comparator and pulse-path delays and the
+latch-replay code rule. It integrates the states exactly between samples and DAC edges, so no crossing is
+interpolated.
+
+The prototype's proportional path ripples x2 inside the period, and counting only the pulse width gave HD2 of -58 dBc
+and 54 dB SQNDR at -6 dBFS (``make loop`` with the first coefficients, 0.5 tap of comparator delay). The encoder's
+centroid term, y[n] = w[n] - (w[n]c[n] - w[n-1]c[n-1])/T, took HD2 to -86 dBc and SQNDR to 71 dB in the same run, so
+the centroid term was chosen over a loop that keeps the ripple off the comparator. The term needs only the set and
+reset taps, which the encoder already has.
+
+The first coefficients assumed 0.5 tap of comparator delay and 0.5 tap of pulse-path delay. The comparator built
+later has 430 to 700 ps (1.1 to 1.8 taps) and the pulse path about 300 ps, and with them the first coefficients
+became unstable at a quarter of the spread points. A sweep of the two free coefficients (k = T^2 / (A tau1 tau2)
+and tau_z / tau2) with 1.2 taps and 0.8 tap of delay found no point that holds 68 dB over the whole +-25% spread.
+The chosen point is tau1 = 2 T, tau2 = 1.4 T, tau_z = 0.7 T and A = 0.25 V (R1 = 20 kohm, C1 = 0.625 pF,
+R2 = 20 kohm, C2 = 0.4375 pF, Rz = 10 kohm). ``make loop`` gives 67.8 dB SQNDR, HD2 -83 dBc and HD3 -71 dBc at the
+nominal point, 60.4 dB at the worst point (quantizer gain -25%, RC +25%), and stable DC inputs of +-0.8 FS at every
+point but one, where x2 reaches 2.01 times the triangle's peak. These are listed as misses. The lever is the
+comparator's delay: at 0.3 tap the same study held 68.5 dB at its worst point.
+
+At -6 dBFS the mean code spans 4 to 12, so codes 0, 1, 15 and 16 appear only in the DC runs near +-0.8 FS. Odd and
+even codes are both present at every spread point and at replica errors up to +-0.3 tap.
+
+Triangle amplitude
+------------------
+
+The triangle was first sized for 0.4 V. With the loop above, x2 reaches about the triangle's peak, and at vocm
+= 0.34 V (slow corners) a 0.2 V swing below vocm leaves the second OTA's NMOS output device in triode. The charging
+current was cut from 80 uA to 50 uA, which gives 252 mV (``tri`` bench, typical).
+
+Pulse generator
+---------------
+
+A ratioed SR latch overturned by the term stacks was the first latch. Its PMOS had to be weak for a stack of three to
+win, so the slow side of the latch took 500 ps to rise (``pulse`` bench, typical) and a one-tap pulse lost a quarter
+of its width. The latch is now a cross-coupled NAND pair fed by two term nodes. Each term node floats while its terms
+can act, and a PMOS restores it once the latch has taken its edge, so later pulses of a train fight only that device.
+
+The floating nodes then drooped by charge sharing from idle stacks whose middle devices were on, and code 0 showed
+glitches on pq. A weak keeper (0.5/0.5 um) holds each node, and the enable device now sits at the top of its stack,
+so an idle term shares no charge with the node.
+
+With the enable on top, the node's capacitance grows with the number of enabled terms. The set edge slows as more
+set enables are on, and the reset edge likewise, so the width error is linear in the code: +0.24 tap at code 1 and
+-0.24 tap at code 15, exact at code 8 (``pulse`` bench, typical). A linear error is a gain error of about 3.4%, and
+the loop turns it into a mean-code error of up to 2.5% FS at 0.7 FS. Putting the tap device on top gave +0.47 and
+-0.46 tap, and the enable in the middle +0.67 and -0.67 tap, so the enable stays on top. The fix that remains open is
+a dummy device per term that adds the same capacitance when its enable is off.
+
+Simulation cost
+---------------
+
+The first whole-circuit run used the default charge tolerance and a 10 ps TMAX. It needed 167 accepted steps and
+870 Newton iterations per simulated nanosecond (8.5 s of CPU per ns, a 20 ns run at typical), so 105 cycles would
+have taken over an hour, and the run was stopped at its 25-minute limit. Hundreds of edges a period each forced
+a few short steps on small internal nodes. The whole-circuit and calibration decks now set chgtol = 1e-12 and
+reltol = 1e-3 with a 50 ps TMAX, which gave 23 steps and 120 iterations per ns on the same run. The charge bench keeps
+the full accuracy for its measured runs and relaxes it only for its trim search.
+
+Calibration logic test
+----------------------
+
+The first SAR test counted 57 cycles where the logic takes 56, because it read CAL_DONE in the same time step as the
+clock edge that sets it. The test now samples 0.1 ns after each edge.
