@@ -38,7 +38,7 @@ xdac dsrc s1p s1n nbias vdda 0 rs_dac
 vs1p s1p 0 {vdd/2-0.2}
 vs1n s1n 0 {vdd/2-0.2}
 
-.ic v(pq)=0 v(pqb)={vdd}
+.ic v(xpulse.lq)=0 v(xpulse.lqb)={vdd}
 
 .control
 set num_threads=1

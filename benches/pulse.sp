@@ -38,7 +38,7 @@ rtap15 tsrc15 tapb15 50
 vtap16 tsrc16 0 pulse(0 {vdd} 8.2500n 60p 60p 3.0650n 6.25n)
 rtap16 tsrc16 tapb16 50
 
-* one pulse generator per code, q held by sources at VDDD
+* one pulse generator per code, q held by sources at VDDD, outputs loaded with the switch pair gates (estimated)
 vq0_1 q0_1 0 0
 vq0_2 q0_2 0 0
 vq0_3 q0_3 0 0
@@ -56,8 +56,8 @@ vq0_14 q0_14 0 0
 vq0_15 q0_15 0 0
 vq0_16 q0_16 0 0
 xp0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 q0_8 q0_9 q0_10 q0_11 q0_12 q0_13 q0_14 q0_15 q0_16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq0 pqb0 vdda 0 rs_pulse
-cl0a pq0 0 5f
-cl0b pqb0 0 5f
+cl0a pq0 0 30f
+cl0b pqb0 0 30f
 vq1_1 q1_1 0 0
 vq1_2 q1_2 0 0
 vq1_3 q1_3 0 0
@@ -75,8 +75,8 @@ vq1_14 q1_14 0 0
 vq1_15 q1_15 0 0
 vq1_16 q1_16 0 0
 xp1 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 q1_8 q1_9 q1_10 q1_11 q1_12 q1_13 q1_14 q1_15 q1_16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq1 pqb1 vdda 0 rs_pulse
-cl1a pq1 0 5f
-cl1b pqb1 0 5f
+cl1a pq1 0 30f
+cl1b pqb1 0 30f
 vq8_1 q8_1 0 0
 vq8_2 q8_2 0 0
 vq8_3 q8_3 0 0
@@ -94,8 +94,8 @@ vq8_14 q8_14 0 0
 vq8_15 q8_15 0 0
 vq8_16 q8_16 0 0
 xp8 q8_1 q8_2 q8_3 q8_4 q8_5 q8_6 q8_7 q8_8 q8_9 q8_10 q8_11 q8_12 q8_13 q8_14 q8_15 q8_16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq8 pqb8 vdda 0 rs_pulse
-cl8a pq8 0 5f
-cl8b pqb8 0 5f
+cl8a pq8 0 30f
+cl8b pqb8 0 30f
 vq15_1 q15_1 0 {vddd}
 vq15_2 q15_2 0 {vddd}
 vq15_3 q15_3 0 {vddd}
@@ -113,8 +113,8 @@ vq15_14 q15_14 0 {vddd}
 vq15_15 q15_15 0 {vddd}
 vq15_16 q15_16 0 0
 xp15 q15_1 q15_2 q15_3 q15_4 q15_5 q15_6 q15_7 q15_8 q15_9 q15_10 q15_11 q15_12 q15_13 q15_14 q15_15 q15_16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq15 pqb15 vdda 0 rs_pulse
-cl15a pq15 0 5f
-cl15b pqb15 0 5f
+cl15a pq15 0 30f
+cl15b pqb15 0 30f
 vq16_1 q16_1 0 {vddd}
 vq16_2 q16_2 0 {vddd}
 vq16_3 q16_3 0 {vddd}
@@ -132,14 +132,14 @@ vq16_14 q16_14 0 {vddd}
 vq16_15 q16_15 0 {vddd}
 vq16_16 q16_16 0 {vddd}
 xp16 q16_1 q16_2 q16_3 q16_4 q16_5 q16_6 q16_7 q16_8 q16_9 q16_10 q16_11 q16_12 q16_13 q16_14 q16_15 q16_16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq16 pqb16 vdda 0 rs_pulse
-cl16a pq16 0 5f
-cl16b pqb16 0 5f
+cl16a pq16 0 30f
+cl16b pqb16 0 30f
 
-.ic v(pq0)=0 v(pqb0)={vdd} v(xp0.sn)={vdd} v(xp0.rn)={vdd} v(pq1)=0 v(pqb1)={vdd} v(xp1.sn)={vdd} v(xp1.rn)={vdd} v(pq8)=0 v(pqb8)={vdd} v(xp8.sn)={vdd} v(xp8.rn)={vdd} v(pq15)=0 v(pqb15)={vdd} v(xp15.sn)={vdd} v(xp15.rn)={vdd} v(pq16)=0 v(pqb16)={vdd} v(xp16.sn)={vdd} v(xp16.rn)={vdd}
+.ic v(xp0.lq)=0 v(xp0.lqb)={vdd} v(xp0.sn)={vdd} v(xp0.rn)={vdd} v(xp1.lq)=0 v(xp1.lqb)={vdd} v(xp1.sn)={vdd} v(xp1.rn)={vdd} v(xp8.lq)=0 v(xp8.lqb)={vdd} v(xp8.sn)={vdd} v(xp8.rn)={vdd} v(xp15.lq)=0 v(xp15.lqb)={vdd} v(xp15.sn)={vdd} v(xp15.rn)={vdd} v(xp16.lq)=0 v(xp16.lqb)={vdd} v(xp16.sn)={vdd} v(xp16.rn)={vdd}
 
 .control
 set num_threads=1
-tran 2p 28n uic
+tran 10p 28n uic
 let half = 0.5*v(vdda)[0]
 let tap = 6.25e-9/16
 meas tran r1 when v(pq1)=v(pqb1) rise=1 from=15n

@@ -2,8 +2,8 @@
 
 * Set the loop coefficients here. The ota2 bench builds its open-loop copy from the same values.
 .param int2_r2 = 20k
-.param int2_c2 = 0.4375p
-.param int2_rz = 10k
+.param int2_c2 = 0.625p
+.param int2_rz = 14k
 
 .subckt rs_int2 x1p x1n x2p x2n rst vocm nbias vdda vss
 

@@ -7,12 +7,12 @@ XMN1 pg nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XR1 vdda sr vss rppd w=1u l=38u b=0 ; 10 kohm, 0.1 V
 XMP1 pg pg sr vdda sg13_lv_pmos w=10u l=2u ng=2 ad=1.7p as=2.38p pd=11.36u ps=14.72u ; reference diode, 5 um fingers
 
-* sink 50 uA, the charging current, through a cascode on each side
+* sink 80 uA, the charging current, through a cascode on each side
 XR2 vdda s7 vss rppd w=1u l=38u b=0 ; R1
 XMP7 vc pg s7 vdda sg13_lv_pmos w=10u l=2u ng=2 ad=1.7p as=2.38p pd=11.36u ps=14.72u ; 10 uA copy
 XR3 vc gf vss rppd w=1u l=76u b=0 ; 20 kohm, cascode gate 0.2 V above gf
 XMN7 gf gf vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; sink diode, 2 um fingers
-XMN8 tsk gf vss vss sg13_lv_nmos w=20u l=2u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u ; 5x MN7, sets A = 0.25 V
+XMN8 tsk gf vss vss sg13_lv_nmos w=32u l=2u ng=16 ad=5.44p as=6.12p pd=37.44u ps=42.12u ; 8x MN7
 XC5 vc vss cap_cmim w=12u l=12u ; 216 fF, holds the cascode gate
 
 * buffer the clock for the bridge switches
@@ -29,9 +29,9 @@ XMN6 un ckb tsk vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMN9 ap vc up vss sg13_lv_nmos w=40u l=0.3u ng=8 ad=6.8p as=7.65p pd=42.7u ps=48.1u ; cascode, weak inversion
 XMN10 an vc un vss sg13_lv_nmos w=40u l=0.3u ng=8 ad=6.8p as=7.65p pd=42.7u ps=48.1u
 
-* source 30 uA fixed plus up to 40 uA from the common-mode loop
-XR4 vdda s2 vss rppd w=3.02u l=38u b=0 ; R1/3
-XMP2 tp pg s2 vdda sg13_lv_pmos w=30u l=2u ng=6 ad=5.1p as=5.95p pd=33.36u ps=38.72u ; 3x MP1
+* source 60 uA fixed plus up to 40 uA from the common-mode loop
+XR4 vdda s2 vss rppd w=6.03u l=38u b=0 ; R1/6
+XMP2 tp pg s2 vdda sg13_lv_pmos w=60u l=2u ng=12 ad=10.2p as=11.05p pd=64.08u ps=69.44u ; 6x MP1
 XMP8 tp gd vdda vdda sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=2.38p pd=11.36u ps=14.72u ; 2x MP9
 
 * hold the internal common mode near VDDA/2, where both stacks have headroom

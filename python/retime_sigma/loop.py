@@ -22,6 +22,7 @@ class Loop:
     gate_delay: float = 0.25 / TAPS
     grid_offset: float = -0.25 / TAPS   # pulse centre against the tap grid
     centroid: bool = True
+    x2_lag: float = 0.0          # time constant of the second amplifier's closed loop, T (0 for an ideal one)
 
     def spread(self, gain=1.0, rc=1.0):
         """The same loop with the quantizer gain and every RC product scaled."""
@@ -47,7 +48,7 @@ def simulate(loop, source, periods):
     """Run the loop for a number of periods; source(t) gives the input in FS at time t (in T)."""
     sample_offset = loop.grid_offset
     dac_lag = loop.retime_taps / TAPS + loop.comparator_delay + loop.gate_delay
-    x1 = x2i = 0.0
+    x1 = x2i = x2f = 0.0
     latch = 0
     events = []
     width = np.zeros(periods)
@@ -57,13 +58,22 @@ def simulate(loop, source, periods):
     now = 0.0
 
     def advance(until, level):
-        nonlocal x1, x2i, now
+        nonlocal x1, x2i, x2f, now
         span = until - now
         if span <= 0:
             return
+        start = x2i + loop.tauz / loop.tau2 * x1
         drive = source(now + span / 2) - (2 * level - 1)
         x2i += x1 * span / loop.tau2 + drive * span * span / (2 * loop.tau1 * loop.tau2)
         x1 += drive * span / loop.tau1
+        end = x2i + loop.tauz / loop.tau2 * x1
+        if loop.x2_lag > 0:
+            # Follow x2 through a first-order lag, exact for a ramp between the end points
+            decay = np.exp(-span / loop.x2_lag)
+            slope = (end - start) / span
+            x2f = end + (x2f - start) * decay - slope * loop.x2_lag * (1 - decay)
+        else:
+            x2f = end
         now = until
 
     def record(start, stop, level):
@@ -92,7 +102,7 @@ def simulate(loop, source, periods):
                     last_edge = edge
                     latch = level
             advance(instant, latch)
-            x2 = x2i + loop.tauz / loop.tau2 * x1
+            x2 = x2f
             peak_x1[period] = max(peak_x1[period], abs(x1))
             peak_x2[period] = max(peak_x2[period], abs(x2))
             captured = x2 > triangle(instant, loop.amplitude)

@@ -168,7 +168,7 @@ def measure(waves, vdd, vddd, vin):
     span = (time >= tap0[window.start]) & (time <= tap0[window.stop])
     power = (-vdd * waves["i(vdda)"] - vddd * waves["i(vddd)"] - waves["v(vcm)"] * waves["i(vcm)"]
              + IBIAS * waves["v(nbias)"])
-    power_mw = np.trapz(power[span], time[span]) / (time[span][-1] - time[span][0]) * 1e3
+    power_mw = np.trapezoid(power[span], time[span]) / (time[span][-1] - time[span][0]) * 1e3
 
     return {
         "err_pct": err_pct,

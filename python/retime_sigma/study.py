@@ -19,9 +19,10 @@ DC_INPUTS = (-0.8, 0.8)
 SPREAD = (0.75, 1.0, 1.25)
 REPLICA_ERRORS = (-0.3, -0.25, -0.1, 0.1, 0.25, 0.3)
 
-# The comparator's delay (430 to 700 ps) and the pulse path's (about 300 ps) are those of the transistor blocks
-CHOSEN = loop.Loop(tau1=2.0, tau2=1.4, tauz=0.7, amplitude=0.25, comparator_delay=1.2 / loop.TAPS,
-                   gate_delay=0.8 / loop.TAPS)
+# The comparator's delay (430 to 700 ps) and the pulse path's (about 300 ps) are those of the transistor blocks.
+# The second amplifier's closed loop lags x2 by about half a period, which the transistor loop showed.
+CHOSEN = loop.Loop(tau1=2.0, tau2=2.0, tauz=1.4, amplitude=0.4, comparator_delay=1.2 / loop.TAPS,
+                   gate_delay=0.8 / loop.TAPS, x2_lag=0.5)
 
 # A settled loop keeps x2 within twice the triangle's peak; the OTA cannot swing further
 STABLE_SWING = 2.0
