@@ -13,20 +13,35 @@ latch-replay code rule. It integrates the states exactly between samples and DAC
 interpolated.
 
 The prototype's proportional path ripples x2 inside the period, and counting only the pulse width gave HD2 of -58 dBc
-and 54 dB SQNDR at -6 dBFS (``make loop`` with the first coefficients, 0.5 tap of comparator delay). The encoder's
-centroid term, y[n] = w[n] - (w[n]c[n] - w[n-1]c[n-1])/T, took HD2 to -86 dBc and SQNDR to 71 dB in the same run, so
-the centroid term was chosen over a loop that keeps the ripple off the comparator. The term needs only the set and
+and 54 dB SQNDR at -6 dBFS (``make loop`` with the first coefficients, tau2 = tau_z = 0.72 T, A = 0.25 V and 0.5 tap
+of comparator delay). The encoder's centroid term, y[n] = w[n] - (w[n]c[n] - w[n-1]c[n-1])/T, took HD2 to -94 dBc
+and SQNDR to 69 dB in the same run, so the centroid term was chosen over a loop that keeps the ripple off the
+comparator. The term needs only the set and
 reset taps, which the encoder already has.
 
 The first coefficients assumed 0.5 tap of comparator delay and 0.5 tap of pulse-path delay. The comparator built
 later has 430 to 700 ps (1.1 to 1.8 taps) and the pulse path about 300 ps, and with them the first coefficients
 became unstable at a quarter of the spread points. A sweep of the two free coefficients (k = T^2 / (A tau1 tau2)
-and tau_z / tau2) with 1.2 taps and 0.8 tap of delay found no point that holds 68 dB over the whole +-25% spread.
-The chosen point is tau1 = 2 T, tau2 = 1.4 T, tau_z = 0.7 T and A = 0.25 V (R1 = 20 kohm, C1 = 0.625 pF,
-R2 = 20 kohm, C2 = 0.4375 pF, Rz = 10 kohm). ``make loop`` gives 67.8 dB SQNDR, HD2 -83 dBc and HD3 -71 dBc at the
-nominal point, 60.4 dB at the worst point (quantizer gain -25%, RC +25%), and stable DC inputs of +-0.8 FS at every
-point but one, where x2 reaches 2.01 times the triangle's peak. These are listed as misses. The lever is the
-comparator's delay: at 0.3 tap the same study held 68.5 dB at its worst point.
+and tau_z / tau2) with 1.2 taps and 0.8 tap of delay found no point that holds 68 dB over the whole +-25% spread, and
+the study's point became tau2 = 1.4 T, tau_z = 0.7 T, A = 0.25 V.
+
+The first whole-circuit run at that point oscillated: x1 and x2 grew to +-0.9 V and the codes swung between 0 and 16
+with a period of about ten clocks, while the mean code still came within 2.5% FS of the ideal (``modulator`` bench,
+typical, 0.35 FS). The second amplifier's closed loop was the cause. Its feedback factor at high frequency is
+Rz / (R2 + Rz), which the loop coefficients fix at a third, so its 180 MHz unity-gain frequency gives x2 a lag of
+about half a period. The loop study took this lag as a first-order filter on x2 (``Loop.x2_lag``) and showed the
+same instability at 0.5 T of lag. Two more whole-circuit runs at typical and 0.35 FS confirmed the trend: a larger
+zero (tau_z = 1.0 T) still oscillated, and a smaller quantizer gain with the larger zero (A = 0.4 V) grew more slowly
+but still grew.
+
+The loop now has tau1 = 2 T, tau2 = 2 T, tau_z = 1.4 T and A = 0.4 V (R1 = 20 kohm, C1 = 0.625 pF, R2 = 20 kohm,
+C2 = 0.625 pF, Rz = 14 kohm), which the study keeps stable with up to 0.7 T of lag on x2. With 0.5 T of lag,
+``make loop`` gives 63.9 dB SQNDR, HD2 -82 dBc and HD3 -72 dBc at the nominal point, and 52.7 dB at the worst spread
+point (quantizer gain +25%, RC -25%), where x2 reaches six times the triangle's peak. The study's 68 dB over the
+spread is therefore missed, and so is stability at one spread point; both are listed in ``signoff/pending``. The
+levers are the second amplifier's speed and the comparator's delay: with an ideal second amplifier, 0.3 tap of
+comparator delay and 0.25 tap of pulse-path delay, the first coefficients reached 68.5 dB at the worst of five spread
+points.
 
 At -6 dBFS the mean code spans 4 to 12, so codes 0, 1, 15 and 16 appear only in the DC runs near +-0.8 FS. Odd and
 even codes are both present at every spread point and at replica errors up to +-0.3 tap.
@@ -34,9 +49,10 @@ even codes are both present at every spread point and at replica errors up to +-
 Triangle amplitude
 ------------------
 
-The triangle was first sized for 0.4 V. With the loop above, x2 reaches about the triangle's peak, and at vocm
-= 0.34 V (slow corners) a 0.2 V swing below vocm leaves the second OTA's NMOS output device in triode. The charging
-current was cut from 80 uA to 50 uA, which gives 252 mV (``tri`` bench, typical).
+The triangle was cut from 0.4 V to 0.25 V (charging current 80 uA to 50 uA, 252 mV in the ``tri`` bench at typical)
+to keep x2's swing off the second amplifier's NMOS output device at the slow corners. The retuned loop above needs
+the smaller quantizer gain of 0.4 V, and its x2 stays within the triangle's peak in the study, so the 80 uA current
+is back.
 
 Pulse generator
 ---------------
@@ -56,6 +72,11 @@ set enables are on, and the reset edge likewise, so the width error is linear in
 the loop turns it into a mean-code error of up to 2.5% FS at 0.7 FS. Putting the tap device on top gave +0.47 and
 -0.46 tap, and the enable in the middle +0.67 and -0.67 tap, so the enable stays on top. The fix that remains open is
 a dummy device per term that adds the same capacitance when its enable is off.
+
+In the charge bench, with the real line and the DAC switch pair, code 1 gave only 0.2 tap of charge. The NAND latch
+drove the 16/0.2 um switch gates and the restore devices directly, so pq rose 300 ps after its term node fell and
+the reset, one tap later, caught pqb half way down. The latch now drives the switch gates through two inverter
+stages, and the restore devices take the latch's own nodes.
 
 Simulation cost
 ---------------

@@ -85,7 +85,7 @@ def main(argv=None):
                 failures.append(f"{name}: codes of one parity only")
 
         print("\nReplica error (pulse centre moved against the tap grid), nominal spread")
-        cases = [(f"replica {error:+.1f} tap", dataclasses.replace(chosen, grid_offset=chosen.grid_offset + error / loop.TAPS))
+        cases = [(f"replica {error:+.2f} tap", dataclasses.replace(chosen, grid_offset=chosen.grid_offset + error / loop.TAPS))
                  for error in REPLICA_ERRORS]
         for name, figures, histogram, swing in pool.imap(tone_case, cases):
             odd, even = histogram[1::2].sum(), histogram[0::2].sum()
