@@ -93,3 +93,27 @@ Calibration logic test
 
 The first SAR test counted 57 cycles where the logic takes 56, because it read CAL_DONE in the same time step as the
 clock edge that sets it. The test now samples 0.1 ns after each edge.
+
+Feedback charge at short codes
+------------------------------
+
+With the buffered latch, the charge bench still finds code 1 feeding back 0.55 tap of charge at typical and 0.2 tap
+at the slow corners, and code 15 between 13.8 and 15.3 taps, while code 8 is within 0.1 tap at every corner
+(CI signoff run, ``charge`` bench). The waveforms at typical show the current into the summing node taking most of a
+tap to settle after each switch edge, because the 16/0.2 um switch pair and its bulk well load the source node and
+inject their gate charge. The VDDD sensitivity that the specification limits is 0.09 to 0.41% over the corners, so
+the row is met, but the short codes are a nonlinearity near both ends of the range. A smaller switch pair is the
+next step; it is not in this design.
+
+Whole-circuit results
+---------------------
+
+The retuned loop converts at every point that CI runs. The codes hover within a few steps of the mean after the
+integrators are released, and the mean-code error is 0.09 to 2.13% FS at typical over -0.7 to +0.7 FS, and 1.74%,
+1.00% and 0.16% FS at slow_hot, slow_cold and fast_cold for +0.35 FS (CI signoff run, ``modulator`` bench). At
+-0.7 FS the codes are 0, 3, 4 and 5 only, and at +0.7 FS 12, 13 and 16, so codes 1, 2, 14 and 15 are missing there;
+the short-code charge above is the likely cause.
+
+The calibration bench runs with the relaxed tolerance that the whole-circuit run uses. At typical it measured a
+1.75% span error against 1.04% with the default tolerance and a 10 ps TMAX, on the same trim code, so the relaxed
+run reads the span about 0.7% long.

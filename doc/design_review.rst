@@ -24,7 +24,7 @@ First review
      - One-tap set and reset terms. Each term starts two inverters after tap k+2 and ends one inverter after tap k+3,
        so the last set term and the first reset term are parted by one inverter delay.
      - ``pulse`` bench (gap at taps 3 and 11, widths at codes 0, 1, 8, 15, 16); ``charge`` bench (widths and overlap
-       with the real line)
+       with the real line). Overlap is 0 (gap 33 ps). Open: code 1 delivers 0.2 tap of charge, see the design notes
    * - 2
      - The SAR cleared the trial bit when the line was slow, so true code 40 ended at 0.
      - blocker
@@ -70,12 +70,13 @@ First review
      - About 800 transistors put the whole-circuit run at 21 to 24 minutes.
      - major
      - A transistor budget per block and 105-cycle runs.
-     - ``modulator`` bench prints mos_count and cpu_s. Open: the first cut counts 708 transistors
+     - ``modulator`` bench prints mos_count and cpu_s. Open: the first cut counts 716 transistors, and a run takes
+       10 to 12 minutes of CPU
    * - 10
      - A 2% function limit needs the span within about 1.2%.
      - major
      - Span within 1% after calibration, trim step at most 0.7% of T.
-     - ``cal`` bench (span_err_pct); ``dline`` bench (step_pct). Open: the step is 1.7 to 2.2% of T
+     - ``cal`` bench (span_err_pct, 1.5 to 2.2%); ``dline`` bench (step_pct). Open: the step is 1.6 to 2.2% of T
    * - 11
      - The noise budget used an NTF with out-of-band gain 4.
      - major
@@ -120,5 +121,8 @@ Second review
    * - 4
      - A replica error of a quarter tap puts the pulse centre on the grid and removes every even (or odd) code.
      - major
-     - The replica error is part of the loop study's spread.
-     - Loop study, replica errors of -0.3 to +0.3 tap
+     - The replica error is part of the loop study's spread. In the closed loop x2's ripple makes the pulse
+       asymmetric, so both parities stay: at -0.25 tap the study counts 2909 odd and 5283 even codes, and SQNDR
+       moves between 64.1 and 67.2 dB over -0.3 to +0.3 tap against 63.9 dB with no error. The ``cmp`` bench holds
+       the replica residual within 24 to 68 ps (0.06 to 0.17 tap).
+     - Loop study (``make loop``), replica errors of -0.3 to +0.3 tap; ``cmp`` bench

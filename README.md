@@ -20,7 +20,38 @@ code = 8 (1 + vin / FS) with FS = I_D R1 = 1 V peak differential.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/retime_sigma.toml` of this design in CI on a clean clone
+(8 cores, 28 minutes for the benches). Every circuit figure is from the SPICE netlists of the blocks, with estimated
+wire loads and no layout (kind models: "schematic"). The whole-circuit rows are transistors with the calibration RTL
+in Icarus through d_cosim.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical: mean-code error, five DC inputs | at most 3 % FS | 2.13 % FS | typical, -0.35 FS | modulator bench, transistors with RTL | met |
+| function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.74 % FS | slow_hot | modulator bench, transistors with RTL | met |
+| power_typical: VDDA, VDDD and references | at most 10.5 mW | 4.65 mW | typical, +0.35 FS | modulator bench, transistors with RTL | met |
+| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 0.41 % | slow_hot | charge bench, schematic | met |
+| span_error: span after calibration | at most 3 % | 2.17 % | slow_cold | cal bench, schematic with RTL | met |
+| span_error_mismatch: 8 mismatch samples | at most 3 % | 3.30 % | typical, sample 3 | cal bench, schematic with RTL | missed, listed |
+| cal_cycles: calibration after reset release | at most 64 | 55.4 | every corner | cal bench, schematic with RTL | met |
+| ota1_ugf: first amplifier with its integrator load | at least 150 MHz | 214 MHz | slow_hot | ota1 bench, schematic | met |
+| ota1_pm, ota1_cm_pm | 60 deg, 45 deg | 72.6 deg, 48.0 deg | slow_hot, fast_cold | ota1 bench, schematic | met |
+| ota2_pm, ota2_cm_pm | 60 deg, 45 deg | 64.6 deg, 74.3 deg | fast_cold, slow_hot | ota2 bench, schematic | met |
+| startup_settle: from supplies ramping in 100 ns | at most 500 ns | 177 ns | slow_cold | startup bench, schematic | met |
+| sndr_peak, sndr_peak_mismatch, ripple_spur, model_agreement* | see the specification | | | model, not built | listed |
+| logic_*, flow_* | see the specification | | | logic bench and flow, not built | listed |
+
+The whole-circuit run counts 716 MOS and takes 10 to 12 minutes of CPU (modulator bench, `mos_count` and `cpu_s`).
+The mean codes at typical are 2.35, 5.03, 7.94, 10.81 and 13.66 for -0.7, -0.35, 0, +0.35 and +0.7 FS, and the
+code agrees with the latch's measured high time within 0.2 tap at every point (`pq_code_diff`).
+
+![Codes and integrator outputs, typical, +0.35 FS](doc/modulator_typical.png)
+
+The plot was made by `python -m retime_sigma.plot` from the modulator bench's run at typical and +0.35 FS in the same
+CI run; `make main` makes it again.
+
+The behavioural loop study (`make loop`) chose the loop and records its own misses in `doc/design_notes.rst`. The
+items not met or not built yet are all in `signoff/pending`, with their figures.
 
 Only the last line of `signoff run signoff/retime_sigma.toml`, SIGNOFF PASS, signs the design off. A run that ends
 SIGNOFF OPEN has every miss listed in `signoff/pending`, with its figure and reason.
