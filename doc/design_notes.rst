@@ -115,5 +115,5 @@ integrators are released, and the mean-code error is 0.09 to 2.13% FS at typical
 the short-code charge above is the likely cause.
 
 The calibration bench runs with the relaxed tolerance that the whole-circuit run uses. At typical it measured a
-1.75% span error against 1.04% with the default tolerance and a 10 ps TMAX, on the same trim code, so the relaxed
+1.75% span error against 1.04% with the default tolerances, both at a 50 ps TMAX and trim code 12, so the relaxed
 run reads the span about 0.7% long.

@@ -1,10 +1,10 @@
 """Calibration figures from the cal bench's waveforms."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
+
+from . import waves
 
 PERIOD = 6.25e-9
 RELEASE = 10e-9              # reset release in the cal bench
@@ -16,29 +16,12 @@ COLUMNS = ["time", "v(clkr)", "v(tapa0)", "v(tapa16)", "v(early)", "v(cal_done)"
            "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdda)", "v(vddd)"]
 
 
-class WaveError(ValueError):
-    pass
+WaveError = waves.WaveError
+rising = waves.rising
 
 
 def load(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise WaveError(f"{path} is missing")
-    with open(path) as handle:
-        names = handle.readline().split()
-    if names != COLUMNS:
-        raise WaveError(f"{path}: columns {names}, expected {COLUMNS}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
-        raise WaveError(f"{path}: {data.shape} is not a transient record")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def rising(time, signal, level):
-    above = signal > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return waves.load(path, COLUMNS)
 
 
 def spans(time, tap0, tap16, level):
@@ -95,15 +78,5 @@ def figures(waves):
     }
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in figures(load(folder / "cal.txt")).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"calibration measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(waves.post(lambda path: figures(load(path)), "cal.txt", "calibration"))

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import codes
+from . import codes, waves
 
 PERIOD = 6.25e-9
 RELEASE = 10e-9              # reset release after start
@@ -115,19 +115,10 @@ wrdata waves.txt {' '.join(PROBES)}
 
 
 def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 100 or data.shape[1] != len(names):
-        raise RunError(f"{path}: {data.shape} rows of {len(names)} named columns is not a transient record")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return waves.load(path, ["time"] + PROBES)
 
 
-def rising(time, signal, level):
-    above = signal > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+rising = waves.rising
 
 
 def measure(waves, vdd, vddd, vin):
@@ -212,6 +203,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, OSError, subprocess.CalledProcessError) as error:
+    except (RunError, waves.WaveError, OSError, subprocess.CalledProcessError) as error:
         print(f"modulator bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,10 +1,10 @@
 """Start-up settling from the start-up bench's waveforms."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
+
+from . import waves
 
 PERIOD = 6.25e-9
 COMMON_MODE_BAND = 0.030
@@ -12,23 +12,12 @@ AMPLITUDE_BAND = 0.10
 FINAL_SPAN = 50e-9
 
 
-class WaveError(ValueError):
-    pass
+COLUMNS = ["time", "v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)", "v(trip)", "v(trin)"]
+WaveError = waves.WaveError
 
 
 def load(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise WaveError(f"{path} is missing")
-    with open(path) as handle:
-        names = handle.readline().split()
-    wanted = ["time", "v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)", "v(trip)", "v(trin)"]
-    if names != wanted:
-        raise WaveError(f"{path}: columns {names}, expected {wanted}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(wanted) or data.shape[0] < 100:
-        raise WaveError(f"{path}: {data.shape} is not a transient record")
-    return {name: data[:, index] for index, name in enumerate(wanted)}
+    return waves.load(path, COLUMNS)
 
 
 def last_outside(time, good):
@@ -61,16 +50,10 @@ def settle_time(waves):
     return max(times), final_amplitude
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    settle, amplitude = settle_time(load(folder / "startup.txt"))
-    print(f"settle_ns = {settle * 1e9:.1f}")
-    print(f"tri_amp_mv = {amplitude * 1e3:.1f}")
+def figures(path):
+    settle, amplitude = settle_time(load(path))
+    return {"settle_ns": settle * 1e9, "tri_amp_mv": amplitude * 1e3}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"startup measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(waves.post(figures, "startup.txt", "startup"))
