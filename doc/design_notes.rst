@@ -117,3 +117,22 @@ the short-code charge above is the likely cause.
 The calibration bench runs with the relaxed tolerance that the whole-circuit run uses. At typical it measured a
 1.75% span error against 1.04% with the default tolerances, both at a 50 ps TMAX and trim code 12, so the relaxed
 run reads the span about 0.7% long.
+
+Time quantizer
+--------------
+
+Each delay cell is two inverters with NMOS starving devices, so a clock edge passes one starved transition, and each
+tap is buffered from the inverted node. The starved ramp ends where the next stage's PMOS turns on, so the cell delay
+follows the PMOS threshold and VDDA, and at a fixed trim code the span moves about 1.6:1 from fast_cold to slow_cold
+(``dline`` bench). To let every corner calibrate, the trim range was widened, which made the step 1.6 to 2.2% of T
+against the 0.7% that the span budget needs, and leaves fast_cold at code 1. A second line with starving on both
+edges, a mid-rail receiver and a unit-cell trim DAC reached 0.59% steps at fast_cold in a scratch run, but at
+slow_cold its span stayed above T at every code: its bias chain still followed VDDA, and the current rose about 20%
+from slow_cold to fast_cold. A bias whose drain voltages do not follow VDDA is the next step.
+
+The capture flop is a 12-transistor true single-phase flop with a weak keeper. Its regeneration time constant is
+437 ps at slow_cold (``tdc`` bench), far from the ten time constants in two taps that the retiming assumes. A flop
+with a cross-coupled output pair (191 MOS for the 17 flops) reached 292 ps in the same bench but captured 240 ps
+later, which the charge bench's data placement and the loop's delay do not allow, and a 174-MOS flop with a keeper
+held its output at a middle level for over 2.5 ns after a falling capture near the boundary. Both stayed out of the
+design.
