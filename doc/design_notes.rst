@@ -99,11 +99,12 @@ Feedback charge at short codes
 
 With the buffered latch, the charge bench still finds code 1 feeding back 0.55 tap of charge at typical and 0.2 tap
 at the slow corners, and code 15 between 13.8 and 15.3 taps, while code 8 is within 0.1 tap at every corner
-(CI signoff run, ``charge`` bench). The waveforms at typical show the current into the summing node taking most of a
-tap to settle after each switch edge, because the 16/0.2 um switch pair and its bulk well load the source node and
-inject their gate charge. The VDDD sensitivity that the specification limits is 0.09 to 0.41% over the corners, so
-the row is met, but the short codes are a nonlinearity near both ends of the range. A smaller switch pair is the
-next step; it is not in this design.
+(CI signoff run, ``charge`` bench). The waveforms at typical show the differential current into the summing nodes
+taking most of a tap to settle after each switch edge, with spikes of up to 100 uA as the switch pair changes over.
+A switch pair cut from 16/0.2 um to 4/0.13 um gave 0.49 tap at code 1 (``charge`` bench at typical, on a scratch
+copy), no better, so the switches' own gate charge is not the main cause, and the source node's recovery through
+the cascode is the next suspect. The VDDD sensitivity that the specification limits is 0.09 to 0.41% over the
+corners, so the row is met, but the short codes are a nonlinearity near both ends of the range.
 
 Whole-circuit results
 ---------------------
