@@ -71,7 +71,7 @@ First review
      - major
      - A transistor budget per block and 105-cycle runs.
      - ``modulator`` bench prints mos_count and cpu_s. Open: the first cut counts 716 transistors, and a run takes
-       10 to 12 minutes of CPU
+       10 to 17 minutes of CPU
    * - 10
      - A 2% function limit needs the span within about 1.2%.
      - major

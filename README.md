@@ -20,8 +20,9 @@ code = 8 (1 + vin / FS) with FS = I_D R1 = 1 V peak differential.
 
 ## Results
 
-All figures below come from one `signoff run signoff/retime_sigma.toml` of this design in CI on a clean clone
-(8 cores, 28 minutes for the benches). Every circuit figure is from the SPICE netlists of the blocks, with estimated
+All figures below come from `.ci/run` on a clean clone of this design (commit b8e76d3, 8 cores, 37 minutes in all,
+36 of them for `signoff run signoff/retime_sigma.toml`), which ended SIGNOFF OPEN; an earlier clean-clone run of
+the same circuits gave the same table. Every circuit figure is from the SPICE netlists of the blocks, with estimated
 wire loads and no layout (kind models: "schematic"). The whole-circuit rows are transistors with the calibration RTL
 in Icarus through d_cosim.
 
@@ -41,7 +42,8 @@ in Icarus through d_cosim.
 | sndr_peak, sndr_peak_mismatch, ripple_spur, model_agreement* | see the specification | | | model, not built | listed |
 | logic_*, flow_* | see the specification | | | logic bench and flow, not built | listed |
 
-The whole-circuit run counts 716 MOS and takes 10 to 12 minutes of CPU (modulator bench, `mos_count` and `cpu_s`).
+The whole-circuit run counts 716 MOS and took 14 to 17 minutes of CPU each in that run, with eight running side by
+side (modulator bench, `mos_count` and `cpu_s`; 10 to 12 minutes in the earlier run).
 The mean codes at typical are 2.35, 5.03, 7.94, 10.81 and 13.66 for -0.7, -0.35, 0, +0.35 and +0.7 FS, and the
 code agrees with the latch's measured high time within 0.2 tap at every point (`pq_code_diff`).
 
