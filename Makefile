@@ -6,7 +6,7 @@ CONFIG = signoff/retime_sigma.toml
 VIN ?= 0.35
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build main rtl-test loop test clean
+.PHONY: all build main rtl-test loop crossed test clean
 
 all: build
 
@@ -25,6 +25,10 @@ build/tb_sar.vvp: rtl/rs_digital.sv tests/rtl/tb_sar.sv
 main: build
 	$(SIGNOFF) sim $(CONFIG) modulator --corner typical --at vin=$(VIN)
 	$(PYTHON) -m retime_sigma.plot build/signoff/retime_sigma.sim.modulator/spec/modulator/typical_vin_$(VIN) build/modulator_typical.png
+
+# Run one bench at one crossed corner, outside CI
+crossed: build
+	$(SIGNOFF) sim sweeps/crossed.toml $(BENCH) --corner $(CORNER)
 
 rtl-test: build/tb_sar.vvp
 	vvp -n $<
