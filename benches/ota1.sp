@@ -30,11 +30,9 @@ isinkn s1n 0 35u
 isourcep vdda s1p 25u
 isourcen vdda s1n 25u
 
-* second integrator input, R2 into an ideal virtual ground
-.include ../blocks/rs_int2.sp
-evground vground 0 vocm 0 1
-xr2p x1p vground 0 rppd w=1u l={(int2_r2-70)/257*1u} b=0
-xr2n x1n vground 0 rppd w=1u l={(int2_r2-70)/257*1u} b=0
+* second integrator and the comparator's x1 pair, the real next stages
+xint2 x1p x1n x2p x2n 0 vocm nbias vdda 0 rs_int2
+xcmp x2p x2n x1p x1n vocm vocm 0 p clkr nbias vdda 0 rs_cmp
 cwirep x1p 0 10f ; estimated wire load
 cwiren x1n 0 10f ; estimated wire load
 

@@ -20,16 +20,13 @@ xdut gatep gaten x2p x2n vocm nbias vdda_ota 0 rs_ota2
 evfirst x1 0 vocm 0 1
 xr2p x1 s2p 0 rppd w=1u l={(int2_r2-70)/257*1u} b=0
 xr2n x1 s2n 0 rppd w=1u l={(int2_r2-70)/257*1u} b=0
-xrzp s2p zerop 0 rppd w=1u l={(int2_rz-70)/257*1u} b=0
-xrzn s2n zeron 0 rppd w=1u l={(int2_rz-70)/257*1u} b=0
-xc2p zerop x2n cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u}
-xc2n zeron x2p cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u}
+xc2p s2p x2n cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u}
+xc2n s2n x2p cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u}
 xrstp s2p 0 x2n 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrstn s2n 0 x2p 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* comparator inputs and wires
-ccomparatorp x2p 0 30f ; estimated input load of the next stage
-ccomparatorn x2n 0 30f ; estimated input load of the next stage
+* the comparator's x2 pair, the real next stage
+xcmp x2p x2n vocm vocm vocm vocm 0 p clkr nbias vdda 0 rs_cmp
 cwirep x2p 0 10f ; estimated wire load
 cwiren x2n 0 10f ; estimated wire load
 
@@ -92,7 +89,7 @@ echo loop gain crossover in MHz: $&crossover_mhz
 
 * Break the common-mode loop at the CMFB diode (cmfb). The forward gain comes from a current into that
 * node, the return from a common-mode current into the outputs. The integrator's own common-mode path
-* through C2 and Rz stays closed, so the loop gain is not minimum phase: the phase is read modulo 360 deg.
+* through C2 stays closed, so the loop gain is not minimum phase: the phase is read modulo 360 deg.
 alter @iinject[acmag] = 0
 alter @icmfb[acmag] = 1
 ac dec 20 100 10g

@@ -27,8 +27,8 @@ rpqb pqbsrc pqb 50
 xbias nbias vcm vocm vdda 0 rs_bias
 xint1 vinp vinn s1p s1n x1p x1n 0 vocm nbias vdda 0 rs_int1
 xint2 x1p x1n x2p x2n 0 vocm nbias vdda 0 rs_int2
-xtri clk trip trin vocm nbias vdda 0 rs_tri
-xcmp x2p x2n trip trin clk p clkr nbias vdda 0 rs_cmp
+xtri clk 0 trip trin vocm nbias vdda 0 rs_tri
+xcmp x2p x2n x1p x1n trip trin clk p clkr nbias vdda 0 rs_cmp
 xdacsw pq pqb dsrc s1p s1n vdda 0 rs_dacsw
 xdac dsrc s1p s1n nbias vdda 0 rs_dac
 

@@ -20,8 +20,8 @@ Rocm vocm_src vocm 10k
 Vclk clk_src 0 pulse({vdd} 0 {tper/4} 100p 100p {tper/2-100p} {tper})
 Rclk clk_src clk 50
 
-Xtri clk trip trin vocm nbias vdd_tri 0 rs_tri
-Xcmp vocm vocm trip trin clk p clkr nbias vdd_cmp 0 rs_cmp
+Xtri clk 0 trip trin vocm nbias vdd_tri 0 rs_tri
+Xcmp vocm vocm vocm vocm trip trin clk p clkr nbias vdd_cmp 0 rs_cmp
 Cp p 0 40f ; estimated rs_tdc load, 16 flop inputs
 Cclkr clkr 0 15f ; estimated rs_dline input load
 

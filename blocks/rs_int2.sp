@@ -1,9 +1,10 @@
 * Second integrator
 
 * Set the loop coefficients here. The ota2 bench builds its open-loop copy from the same values.
-.param int2_r2 = 20k
-.param int2_c2 = 0.625p
-.param int2_rz = 14k
+* The loop's proportional path is x1's own input pair in rs_cmp, so this stage is a plain integrator and its
+* amplifier works at a high feedback factor.
+.param int2_r2 = 10k
+.param int2_c2 = 0.39p
 
 .subckt rs_int2 x1p x1n x2p x2n rst vocm nbias vdda vss
 
@@ -14,10 +15,8 @@ xr2p x1p s2p vss rppd w=1u l={(int2_r2-70)/257*1u} b=0 ; 257 ohm/sq plus 70 ohm 
 xr2n x1n s2n vss rppd w=1u l={(int2_r2-70)/257*1u} b=0
 
 * Cross the feedback so that x1p - x1n drives x2p - x2n up
-xrzp s2p zerop vss rppd w=1u l={(int2_rz-70)/257*1u} b=0 ; proportional path
-xrzn s2n zeron vss rppd w=1u l={(int2_rz-70)/257*1u} b=0
-xc2p zerop x2n cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} ; square plate, 1.5 fF/um2 plus 0.04 fF/um of edge
-xc2n zeron x2p cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u}
+xc2p s2p x2n cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} ; square plate, 1.5 fF/um2 plus 0.04 fF/um of edge
+xc2n s2n x2p cap_cmim w={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u} l={(sqrt(0.0256+6e15*int2_c2)-0.16)/3*1u}
 
 * reset switches
 xrstp s2p rst x2n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; about 1 kohm at rst = VDDD

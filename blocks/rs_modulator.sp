@@ -8,8 +8,8 @@ xint1 vinp vinn s1p s1n x1p x1n int_rst vocm nbias vdda vss rs_int1
 xint2 x1p x1n x2p x2n int_rst vocm nbias vdda vss rs_int2
 
 * PWM against the triangle
-xtri clk trip trin vocm nbias vdda vss rs_tri
-xcmp x2p x2n trip trin clk p clkr nbias vdda vss rs_cmp
+xtri clk int_rst trip trin vocm nbias vdda vss rs_tri
+xcmp x2p x2n x1p x1n trip trin clk p clkr nbias vdda vss rs_cmp
 
 * time quantizer
 xdline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 nbias vdda vss rs_dline

@@ -1,6 +1,6 @@
 * rs_tri clock-synchronous triangle
 
-.subckt rs_tri clk trip trin vocm nbias vdda vss
+.subckt rs_tri clk rst trip trin vocm nbias vdda vss
 
 * mirror the bias unit into a degenerated PMOS reference
 XMN1 pg nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; bias unit, 10 uA
@@ -56,5 +56,13 @@ XC6 ap trip cap_cmim w=20u l=20u ; 600 fF
 XC7 an trin cap_cmim w=20u l=20u
 XR10 trip vocm vss rppd w=0.5u l=480u b=0 ; 250 kohm
 XR11 trin vocm vss rppd w=0.5u l=480u b=0
+
+* restore the midpoints faster while INT_RST is high
+* A hard clamp would leave the output off centre by the ramp's level at release, a vertex since INT_RST moves on a
+* clock edge. 25 kohm averages the ramp in 15 ns, so the midpoints are centred long before the loop is released.
+XMN13 trip rst rtp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a few kohm, small beside R12
+XMN14 trin rst rtn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XR12 rtp vocm vss rppd w=0.5u l=48.4u b=0 ; 25 kohm
+XR13 rtn vocm vss rppd w=0.5u l=48.4u b=0
 
 .ends rs_tri

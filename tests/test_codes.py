@@ -66,3 +66,27 @@ def test_garbled_capture_fails(bad):
 def test_short_window_fails():
     with pytest.raises(codes.CaptureError):
         codes.triangular_mean([1.0, 2.0])
+
+
+def test_loop_health_known_sequence():
+    # Ring for five periods, then alternate 7 and 9 about a mean of 8 with one end code late in the window
+    values = np.array([0, 16, 2, 14, 4] + [7, 9] * 20 + [0, 9], dtype=float)
+    health = codes.loop_health(values, 8)
+    window = values[8:]
+    assert health["code_rms"] == pytest.approx(np.std(window), rel=1e-9)
+    assert health["end_codes"] == 1
+    assert health["ring_cycles"] == 46
+
+
+def test_loop_health_settled_sequence_in_both_orders():
+    settled = np.array([3.0, 13.0] + [8.0, 9.0] * 20)
+    assert codes.loop_health(settled, 8)["ring_cycles"] == 2
+    assert codes.loop_health(settled, 8)["end_codes"] == 0
+    assert codes.loop_health(settled, 8)["code_rms"] == pytest.approx(0.5, abs=1e-9)
+    reversed_order = np.array([13.0, 3.0] + [9.0, 8.0] * 20)
+    assert codes.loop_health(reversed_order, 8)["ring_cycles"] == 2
+
+
+def test_loop_health_short_record_fails():
+    with pytest.raises(codes.CaptureError):
+        codes.loop_health(np.arange(9.0), 8)

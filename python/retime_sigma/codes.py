@@ -67,6 +67,25 @@ def triangular_mean(values):
     return float(np.sum(weights * record) / np.sum(weights))
 
 
+def loop_health(values, window_start, band=2.0):
+    """Spread of the codes in the window after window_start, and the periods the loop took to settle into it.
+
+    ring_cycles counts the periods from the first one until the code stays within band taps of the window's mean
+    to the end of the record; a loop that leaves the band inside the window counts every period.
+    """
+    record = np.asarray(values, dtype=float)
+    if record.ndim != 1 or not 0 < window_start <= record.size - 3:
+        raise CaptureError(f"need a window of at least 3 codes after period {window_start}, got {record.size} codes")
+    window = record[window_start:]
+    mean = window.mean()
+    outside = np.nonzero(np.abs(record - mean) > band)[0]
+    return {
+        "code_rms": float(np.sqrt(np.mean((window - mean) ** 2))),
+        "end_codes": int(np.count_nonzero((window <= 0) | (window >= TAPS))),
+        "ring_cycles": int(outside[-1] + 1) if outside.size else 0,
+    }
+
+
 def code_to_input(code):
     """Input in full scale that the ideal transfer maps to a mean code (0 FS at code 8, +-1 FS at 16 and 0)."""
     return code / (TAPS / 2) - 1

@@ -1,4 +1,7 @@
-"""Behavioural loop: ideal integrators, edge-accurate PWM, the tap grid and two taps of retiming."""
+"""Behavioural loop: ideal integrators, edge-accurate PWM, the tap grid and two taps of retiming.
+
+The comparator sees x2 + weight x1 against the triangle, so x1 is the loop's proportional path.
+"""
 
 import dataclasses
 
@@ -15,19 +18,18 @@ class Loop:
 
     tau1: float = 2.0            # R1 C1
     tau2: float = 1.25           # R2 C2
-    tauz: float = 1.5            # Rz C2, the proportional path's zero
+    weight: float = 1.2          # x1's weight against x2 at the comparator, a device ratio
     amplitude: float = 0.4       # triangle peak, FS
     retime_taps: int = 2         # d
     comparator_delay: float = 0.3 / TAPS
     gate_delay: float = 0.25 / TAPS
     grid_offset: float = -0.25 / TAPS   # pulse centre against the tap grid
     centroid: bool = True
-    x2_lag: float = 0.0          # time constant of the second amplifier's closed loop, T (0 for an ideal one)
+    x2_lag: float = 0.0          # time constant of the second integrator's closed loop, T (0 for an ideal one)
 
     def spread(self, gain=1.0, rc=1.0):
         """The same loop with the quantizer gain and every RC product scaled."""
-        return dataclasses.replace(self, amplitude=self.amplitude / gain, tau1=self.tau1 * rc,
-                                   tau2=self.tau2 * rc, tauz=self.tauz * rc)
+        return dataclasses.replace(self, amplitude=self.amplitude / gain, tau1=self.tau1 * rc, tau2=self.tau2 * rc)
 
 
 @dataclasses.dataclass
@@ -62,18 +64,17 @@ def simulate(loop, source, periods):
         span = until - now
         if span <= 0:
             return
-        start = x2i + loop.tauz / loop.tau2 * x1
+        start = x2i
         drive = source(now + span / 2) - (2 * level - 1)
         x2i += x1 * span / loop.tau2 + drive * span * span / (2 * loop.tau1 * loop.tau2)
         x1 += drive * span / loop.tau1
-        end = x2i + loop.tauz / loop.tau2 * x1
         if loop.x2_lag > 0:
             # Follow x2 through a first-order lag, exact for a ramp between the end points
             decay = np.exp(-span / loop.x2_lag)
-            slope = (end - start) / span
-            x2f = end + (x2f - start) * decay - slope * loop.x2_lag * (1 - decay)
+            slope = (x2i - start) / span
+            x2f = x2i + (x2f - start) * decay - slope * loop.x2_lag * (1 - decay)
         else:
-            x2f = end
+            x2f = x2i
         now = until
 
     def record(start, stop, level):
@@ -102,10 +103,9 @@ def simulate(loop, source, periods):
                     last_edge = edge
                     latch = level
             advance(instant, latch)
-            x2 = x2f
             peak_x1[period] = max(peak_x1[period], abs(x1))
-            peak_x2[period] = max(peak_x2[period], abs(x2))
-            captured = x2 > triangle(instant, loop.amplitude)
+            peak_x2[period] = max(peak_x2[period], abs(x2f))
+            captured = x2f + loop.weight * x1 > triangle(instant, loop.amplitude)
             if tap in SET_TAPS and captured:
                 events.append((instant + dac_lag, 1))
             elif tap in RESET_TAPS and not captured:

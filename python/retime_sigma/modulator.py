@@ -155,6 +155,9 @@ def measure(waves, vdd, vddd, vin):
         high_times.append(level.mean() * TAPS)
     pq_code_diff = codes.triangular_mean(np.array(high_times)) - mean_code
 
+    # Judge the code sequence about its own mean
+    health = codes.loop_health(values[:window.stop], window.start)
+
     # Average the power over the measured window
     span = (time >= tap0[window.start]) & (time <= tap0[window.stop])
     power = (-vdd * waves["i(vdda)"] - vddd * waves["i(vddd)"] - waves["v(vcm)"] * waves["i(vcm)"]
@@ -167,6 +170,7 @@ def measure(waves, vdd, vddd, vin):
         "power_mw": power_mw,
         "cal_cycles": cal_cycles,
         "pq_code_diff": pq_code_diff,
+        **health,
     }, values
 
 
