@@ -6,7 +6,7 @@ CONFIG = signoff/retime_sigma.toml
 VIN ?= 0.35
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build main rtl-test loop crossed test clean
+.PHONY: all build main rtl-test loop loop-health crossed test clean
 
 all: build
 
@@ -26,6 +26,11 @@ main: build
 	$(SIGNOFF) sim $(CONFIG) modulator --corner typical --at vin=$(VIN)
 	$(PYTHON) -m retime_sigma.plot build/signoff/retime_sigma.sim.modulator/spec/modulator/typical_vin_$(VIN) build/modulator_typical.png
 
+# Run the whole circuit at 0 and +-0.7 FS at every corner and tabulate its code sequences, outside CI
+loop-health: build
+	$(SIGNOFF) sim $(CONFIG) modulator --corner typical,slow_hot,slow_cold,fast_cold --at vin=-0.7,0.0,0.7 -j 8 --out build/loop-health
+	$(PYTHON) -m retime_sigma.health build/loop-health
+
 # Run one bench at one crossed corner, outside CI
 crossed: build
 	$(SIGNOFF) sim sweeps/crossed.toml $(BENCH) --corner $(CORNER)
@@ -37,8 +42,10 @@ rtl-test: build/tb_sar.vvp
 loop:
 	$(PYTHON) -m retime_sigma.study
 
+# Sign off every configuration in signoff/, then run the project's own tests
 test: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  $(SIGNOFF) run $$config || status=1; done; exit $$status
 	$(PYTHON) -m pytest -q tests
 
 clean:
