@@ -137,3 +137,50 @@ with a cross-coupled output pair (191 MOS for the 17 flops) reached 292 ps in th
 later, which the charge bench's data placement and the loop's delay do not allow, and a 174-MOS flop with a keeper
 held its output at a middle level for over 2.5 ns after a falling capture near the boundary. Both stayed out of the
 design.
+
+Loop ringing in the whole circuit
+---------------------------------
+
+The first whole circuit's codes swung far more than the behavioural loop's. To find the block behind it, the
+modulator bench's netlist was run at typical and zero input with the trim fixed at code 12, the integrators
+released after 100 ns and 40 clocks recorded, once with every block as transistors and once each with one block
+replaced by an ideal stand-in. These were scratch decks for diagnosis only, not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code rms (taps)
+     - Codes seen
+   * - Every block as transistors
+     - 1.10
+     - 5.7 to 9.4, a swing of about 6.5 clocks
+   * - Ideal second integrator (same R2, Rz and C2 around an ideal amplifier)
+     - 0.62
+     - 6.2 to 8.4
+   * - Ideal comparator (no delay)
+     - 0.82
+     - 6.3 to 9.3
+   * - Ideal second integrator and ideal comparator
+     - 0.46
+     - 7.2 to 9.3
+
+The behavioural loop at the same coefficients gives 0.47 tap, so the two stand-ins together account for the
+difference. The second amplifier's closed loop made the larger part of it: with the proportional path through Rz it
+worked at a feedback factor of about a third and lagged x2 by about half a period. The comparator's 430 to 590 ps
+delay made the rest. An ideal DAC in place of rs_dac and rs_dacsw did not reduce the spread at zero input.
+
+The same runs released 20 ns after the start showed a second cause. The triangle's outputs are coupled through
+600 fF capacitors with 250 kohm returns, so they start off centre by the ramp's level when the clock starts (a
+vertex, 0.4 V) and recentre with a 150 ns time constant. Released that early, the codes spanned 3 to 16 (3.65 taps
+rms), with the differential midpoint still 0.4 V low. After the first circuit's 56-cycle calibration the offset had
+decayed to about 36 mV, but a 20-cycle calibration would leave about 0.15 V.
+
+Both causes were fixed at the block:
+
+- The proportional path moved out of rs_int2 into a third input pair of rs_cmp, which weighs x1 against x2. rs_ota2
+  now works as a plain integrator at a feedback factor near one, and the behavioural loop takes x2's lag on the
+  integral alone.
+- rs_tri gained switches that tie each output to vocm through 25 kohm while INT_RST is high. A hard clamp would
+  leave the output off centre by the ramp's level at release, which is a vertex because INT_RST moves on a clock
+  edge. Through 25 kohm the ramp is averaged in 15 ns, so the midpoint is centred long before the loop is released.

@@ -20,6 +20,7 @@ DC_PERIODS = 2048
 TRACKING = (0.75, 1.0, 1.25)  # quantizer gain and RC together
 APART = (0.9, 1.0, 1.1)       # quantizer gain against RC
 BOX = (0.75, 1.0, 1.25)       # gain and RC each, for stability
+REPLICA_ERRORS = (-0.3, -0.15, 0.15, 0.3)   # pulse centre moved against the tap grid, taps
 
 # A settled loop keeps x2 within twice the triangle's peak; the amplifier cannot swing further
 STABLE_SWING = 2.0
@@ -83,6 +84,13 @@ def tracking_cases(chosen):
             yield f"{corner:9s} rc {rc:4.2f} gain {rc * apart:5.3f}", base.spread(rc * apart, rc)
 
 
+def replica_cases(chosen):
+    base = at_corner(chosen, CORNERS["typical"])
+    for error in REPLICA_ERRORS:
+        yield f"typical   replica {error:+.2f} tap", dataclasses.replace(
+            base, grid_offset=base.grid_offset + error / loop.TAPS)
+
+
 def box_cases(chosen):
     for corner, delays in CORNERS.items():
         base = at_corner(chosen, delays)
@@ -105,7 +113,8 @@ def main(argv=None):
     with Pool(args.jobs) as pool:
         print("\n-6 dBFS tone at 0.996 MHz, SQNDR in 4 MHz, codes with the centroid term")
         print(f"{'case':30s} {'sqndr_db':>9s} {'hd2_dbc':>8s} {'hd3_dbc':>8s} {'x2/A':>6s}  histogram of codes 0..16")
-        for name, figures, histogram, swing in pool.imap(tone_case, list(tracking_cases(chosen))):
+        cases = list(tracking_cases(chosen)) + list(replica_cases(chosen))
+        for name, figures, histogram, swing in pool.imap(tone_case, cases):
             print(f"{name:30s} {figures['sndr_db']:9.1f} {figures['hd2_dbc']:8.1f} {figures['hd3_dbc']:8.1f} "
                   f"{swing:6.2f}  " + " ".join(str(count) for count in histogram), flush=True)
             sndr.append(figures["sndr_db"])
