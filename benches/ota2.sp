@@ -87,6 +87,10 @@ let pm_deg = 180 + loopph[k] + x*(loopph[k+1] - loopph[k])
 print pm_deg
 echo loop gain crossover in MHz: $&crossover_mhz
 
+* x2 lags its ideal integral by about one loop time constant, in clock periods
+let x2_lag_t = 1/(2*pi*crossover_mhz*1e6*6.25e-9)
+print x2_lag_t
+
 * Break the common-mode loop at the CMFB diode (cmfb). The forward gain comes from a current into that
 * node, the return from a common-mode current into the outputs. The integrator's own common-mode path
 * through C2 stays closed, so the loop gain is not minimum phase: the phase is read modulo 360 deg.
