@@ -1,6 +1,6 @@
 """Behavioural loop: ideal integrators, edge-accurate PWM, the tap grid and two taps of retiming.
 
-The comparator sees x2 + weight x1 against the triangle, so x1 is the loop's proportional path.
+The comparator sees x2_weight x2 + weight x1 against the triangle, so x1 is the loop's proportional path.
 """
 
 import dataclasses
@@ -18,7 +18,8 @@ class Loop:
 
     tau1: float = 2.0            # R1 C1
     tau2: float = 1.25           # R2 C2
-    weight: float = 1.2          # x1's weight against x2 at the comparator, a device ratio
+    weight: float = 1.0          # x1's weight against the triangle at the comparator, a device ratio
+    x2_weight: float = 1.0       # x2's weight against the triangle at the comparator, a device ratio
     amplitude: float = 0.4       # triangle peak, FS
     retime_taps: int = 2         # d
     comparator_delay: float = 0.3 / TAPS
@@ -38,7 +39,7 @@ class Run:
     moment: np.ndarray           # first moment of the high time about the period start, taps x T
     output: np.ndarray           # code with the centroid term, taps
     peak_x1: np.ndarray          # largest |x1| at the samples of each period, FS
-    peak_x2: np.ndarray          # largest |x2| at the samples of each period, FS
+    peak_x2: np.ndarray          # largest |x2| at the samples of each period, FS (amplifier output, unweighted)
 
 
 def triangle(time, amplitude):
@@ -105,7 +106,7 @@ def simulate(loop, source, periods):
             advance(instant, latch)
             peak_x1[period] = max(peak_x1[period], abs(x1))
             peak_x2[period] = max(peak_x2[period], abs(x2f))
-            captured = x2f + loop.weight * x1 > triangle(instant, loop.amplitude)
+            captured = loop.x2_weight * x2f + loop.weight * x1 > triangle(instant, loop.amplitude)
             if tap in SET_TAPS and captured:
                 events.append((instant + dac_lag, 1))
             elif tap in RESET_TAPS and not captured:

@@ -22,8 +22,9 @@ APART = (0.9, 1.0, 1.1)       # quantizer gain against RC
 BOX = (0.75, 1.0, 1.25)       # gain and RC each, for stability
 REPLICA_ERRORS = (-0.3, -0.15, 0.15, 0.3)   # pulse centre moved against the tap grid, taps
 
-# A settled loop keeps x2 within twice the triangle's peak; the amplifier cannot swing further
-STABLE_SWING = 2.0
+# Each integrator output must stay within +-0.45 V differential: at slow_cold its common mode sits 0.34 V above
+# ground, and the NMOS output device leaves about 0.1 V of that
+STABLE_SWING = 0.45
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,14 +39,14 @@ class Delays:
 
 # Each corner's delays, typed in from the block benches named in source
 CORNERS = {
-    "typical": Delays(comparator=0.4, pulse=0.8, x2_lag=0.05, source="estimate"),
-    "slow_hot": Delays(comparator=0.5, pulse=1.0, x2_lag=0.05, source="estimate"),
-    "slow_cold": Delays(comparator=0.5, pulse=1.0, x2_lag=0.05, source="estimate"),
-    "fast_cold": Delays(comparator=0.3, pulse=0.6, x2_lag=0.05, source="estimate"),
+    "typical": Delays(comparator=0.4, pulse=0.8, x2_lag=0.106, source="estimate"),
+    "slow_hot": Delays(comparator=0.5, pulse=1.0, x2_lag=0.138, source="estimate"),
+    "slow_cold": Delays(comparator=0.5, pulse=1.0, x2_lag=0.100, source="estimate"),
+    "fast_cold": Delays(comparator=0.3, pulse=0.6, x2_lag=0.078, source="estimate"),
 }
 
-# tau1 = R1 C1, tau2 = R2 C2, weight = x1's comparator pair against x2's, amplitude = triangle peak
-CHOSEN = loop.Loop(tau1=2.0, tau2=0.625, weight=1.0, amplitude=0.4)
+# tau1 = R1 C1, tau2 = R2 C2, the weights of x1's and x2's comparator pairs against the triangle's, triangle peak
+CHOSEN = loop.Loop(tau1=2.0, tau2=1.47, weight=1.2, x2_weight=2.0, amplitude=0.4)
 
 LIMITS = {"sndr_db": 68.0, "hd_dbc": -72.0}
 
@@ -64,14 +65,14 @@ def tone_case(case):
     run = loop.simulate(chosen, tone, RECORD + SETTLE)
     figures = spectrum.band_figures(run.output[SETTLE:] / 8 - 1, TONE_BIN, BAND_BIN)
     histogram = np.bincount(np.clip(np.rint(run.width[SETTLE:]), 0, 16).astype(int), minlength=loop.TAPS + 1)
-    return name, figures, histogram, run.peak_x2[SETTLE:].max() / chosen.amplitude
+    return name, figures, histogram, max(run.peak_x1[SETTLE:].max(), run.peak_x2[SETTLE:].max())
 
 
 def dc_case(case):
     name, chosen, level, on_line = case
     run = loop.simulate(chosen, lambda time: level, DC_PERIODS)
     mean = run.output[SETTLE:].mean() / 8 - 1
-    swing = run.peak_x2[SETTLE:].max() / chosen.amplitude
+    swing = max(run.peak_x1[SETTLE:].max(), run.peak_x2[SETTLE:].max())
     bounded = bool(np.all(np.isfinite(run.output))) and swing < STABLE_SWING
     histogram = np.bincount(np.clip(np.rint(run.width[SETTLE:]), 0, 16).astype(int), minlength=loop.TAPS + 1)
     return name, level, mean, bounded, swing, histogram, on_line
@@ -112,7 +113,7 @@ def main(argv=None):
 
     with Pool(args.jobs) as pool:
         print("\n-6 dBFS tone at 0.996 MHz, SQNDR in 4 MHz, codes with the centroid term")
-        print(f"{'case':30s} {'sqndr_db':>9s} {'hd2_dbc':>8s} {'hd3_dbc':>8s} {'x2/A':>6s}  histogram of codes 0..16")
+        print(f"{'case':30s} {'sqndr_db':>9s} {'hd2_dbc':>8s} {'hd3_dbc':>8s} {'swing':>6s}  histogram of codes 0..16")
         cases = list(tracking_cases(chosen)) + list(replica_cases(chosen))
         for name, figures, histogram, swing in pool.imap(tone_case, cases):
             print(f"{name:30s} {figures['sndr_db']:9.1f} {figures['hd2_dbc']:8.1f} {figures['hd3_dbc']:8.1f} "
@@ -123,7 +124,7 @@ def main(argv=None):
 
         print(f"\nDC inputs, {DC_PERIODS} periods, over the whole gain and RC box")
         for name, level, mean, bounded, swing, histogram, on_line in pool.imap(dc_case, list(box_cases(chosen))):
-            print(f"{name:30s} input {level:+.2f} FS  mean {mean:+.4f} FS  x2/A {swing:5.2f}  "
+            print(f"{name:30s} input {level:+.2f} FS  mean {mean:+.4f} FS  swing {swing:5.2f} FS  "
                   f"{'stable' if bounded else 'UNSTABLE'}", flush=True)
             unstable += not bounded
             if on_line:
