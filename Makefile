@@ -6,12 +6,20 @@ CONFIG = signoff/retime_sigma.toml
 VIN ?= 0.35
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build main rtl-test loop loop-health crossed test clean
+.PHONY: all build layout layout-plots main rtl-test loop loop-health crossed test clean
 
 all: build
 
-# Compile the calibration RTL for d_cosim and for its own test
-build: build/rs_digital.vvp build/tb_sar.vvp
+# Compile the calibration RTL for d_cosim and for its own test, and draw the core
+build: build/rs_digital.vvp build/tb_sar.vvp layout
+
+# Draw the laid-out blocks into build/layout
+layout:
+	$(PYTHON) layout/draw.py
+
+# Refresh the pictures of the drawn blocks in doc/
+layout-plots: layout
+	for cell in rs_dacsw; do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/$$cell.png; done
 
 build/rs_digital.vvp: rtl/rs_digital.sv
 	mkdir -p build
