@@ -30,3 +30,15 @@ def test_missing_figure_fails():
 
 def test_empty_folder_fails(tmp_path):
     assert health.main([str(tmp_path)]) == 1
+
+
+def test_run_conditions_read_both_signs():
+    assert health.run_conditions("slow_cold_vin_-0.7") == ("slow_cold", -0.7)
+    assert health.run_conditions("typical_vin_0.35") == ("typical", 0.35)
+    with pytest.raises(health.HealthError):
+        health.run_conditions("typical")
+
+
+def test_behavioural_rms_is_small_and_settled():
+    rms = health.behavioural_rms("typical", 0.0, periods=512)
+    assert 0.1 < rms < 1.2

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import codes, waves
+from . import codes, health, study, waves
 
 PERIOD = 6.25e-9
 RELEASE = 10e-9              # reset release after start
@@ -202,6 +202,13 @@ def main():
     np.savetxt(folder / "codes.txt", values, fmt="%g")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # Compare the code's spread with the behavioural loop's at this corner's measured delays
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner in study.CORNERS:
+        print(f"study_code_rms = {health.behavioural_rms(corner, float(env['SIGNOFF_VIN'])):.6g}")
+    else:
+        print(f"no behavioural comparison: the loop study has no delays for corner '{corner}'")
 
 
 if __name__ == "__main__":
