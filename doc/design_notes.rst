@@ -184,3 +184,51 @@ Both causes were fixed at the block:
 - rs_tri gained switches that tie each output to vocm through 25 kohm while INT_RST is high. A hard clamp would
   leave the output off centre by the ramp's level at release, which is a vertex because INT_RST moves on a clock
   edge. Through 25 kohm the ramp is averaged in 15 ns, so the midpoint is centred long before the loop is released.
+
+Loop coefficients for the comparator's proportional path
+--------------------------------------------------------
+
+With x1 at the comparator the loop has two free gains, k1 = w2 T^2 / (A tau1 tau2) and k2 = w1 T / (A tau1), where
+w1 and w2 are the weights of x1's and x2's comparator pairs against the triangle's. Along the tracking line the
+quantizer gain follows the RC products, so k2 stays put while k1 moves as 1/RC, by 1.33 at the short end of the
++-25% box and 2.2 where a high quantizer gain meets short RC. The loop study (``make loop``) judges every corner's
+delays along that line and at +-0.8 FS over the whole box. The delays were first taken as 0.3 to 0.5 tap for the
+comparator, 0.6 to 1.0 tap for the pulse path and 0.08 to 0.14 T of lag on x2 (the ``ota2`` bench's loop crossover,
+184 to 327 MHz), until the new blocks' benches gave their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - k1, k2
+     - Lowest SQNDR
+     - Highest HD
+     - Runs out of range
+   * - tau1 = 1.46 T, tau2 = 0.78 T, w1 = 0.7, w2 = 1
+     - 2.2, 1.2
+     - 60.9 dB
+     - -70.4 dBc
+     - 16 of 72
+   * - tau1 = 2 T, tau2 = 0.625 T, w1 = 1, w2 = 1
+     - 2.0, 1.25
+     - 67.2 dB
+     - -70.9 dBc
+     - 12 of 72
+   * - The same loop with w2 = 2 and tau2 = 1.25 T, which halves x2
+     - 2.0, 1.25
+     - 67.2 dB
+     - -70.9 dBc
+     - 9 of 72
+   * - tau1 = 2 T, tau2 = 1.47 T, w1 = 1.2, w2 = 2
+     - 1.7, 1.5
+     - 65.6 dB
+     - -68.2 dBc
+     - 0 of 72
+
+A run is out of range when x1 or x2 leaves +-0.45 V differential, the second amplifier's range at slow_cold, where its
+outputs sit 0.34 V above ground. The first three attempts lose the loop at the short-RC end of the box: the codes
+spread from 10 to 16 at +0.8 FS and x2 grows past 0.45 V, although the mean code stays right. The last attempt holds
+every point of the box and shows all 17 codes, but it gives up about 1.5 dB of SQNDR and 3 dB of HD3 at the long-RC
+end, where k1 is lowest. With these delays no pair of gains met 68 dB and -72 dBc along the line together with the
+box, so the loop keeps stability and the two figures stay listed in ``signoff/pending``. A path that feeds the pulse
+back to the comparator's input, to cancel the 3.5 taps of excess delay, is the lever that remains.
