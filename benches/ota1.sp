@@ -31,6 +31,7 @@ isourcep vdda s1p 25u
 isourcen vdda s1n 25u
 
 * second integrator and the comparator's x1 pair, the real next stages
+.include ../blocks/rs_int2.sp
 xint2 x1p x1n x2p x2n 0 vocm nbias vdda 0 rs_int2
 xcmp x2p x2n x1p x1n vocm vocm 0 p clkr nbias vdda 0 rs_cmp
 cwirep x1p 0 10f ; estimated wire load
@@ -123,15 +124,36 @@ print cm_pm_deg
 let cm_dc_db = cmdb[0]
 echo common-mode crossover in MHz: $&cm_crossover_mhz, low-frequency loop gain in dB: $&cm_dc_db
 
-* Refer the amplifier's own output noise to its input, leaving out R1, R2, the switches and rs_bias
+* Refer the amplifier's own output noise to its input, summing its own devices' shares only
 alter @icmtestp[acmag] = 0
 alter @icmtestn[acmag] = 0
 alter @vinjectp[acmag] = 1
 noise v(x1p,x1n) vinjectp dec 1 1meg 1meg 1
-let outside = "onoise_n.xbias.xdiode.nsg13_lv_nmos"^2 + "onoise_n.xbias.xsink.nsg13_lv_nmos"^2 + "onoise_n.xbias.xdrop.nr1"^2
-let outside = outside + "onoise_n.xr1p.nr1"^2 + "onoise_n.xr1n.nr1"^2 + "onoise_n.xr2p.nr1"^2 + "onoise_n.xr2n.nr1"^2
-let outside = outside + "onoise_n.xrstp.nsg13_lv_nmos"^2 + "onoise_n.xrstn.nsg13_lv_nmos"^2
-let own = onoise_spectrum^2 - outside
+let own = 0*onoise_spectrum
+foreach contribution onoise_n.xdut.xunit_tail1.nsg13_lv_nmos onoise_n.xdut.xunit_tail2.nsg13_lv_nmos onoise_n.xdut.xunit_load1.nsg13_lv_nmos onoise_n.xdut.xunit_load2.nsg13_lv_nmos
+  let own = own + "$contribution"^2
+end
+foreach contribution onoise_n.xdut.xbypass.nsg13_lv_nmos onoise_n.xdut.xloadp.nsg13_lv_nmos onoise_n.xdut.xloadn.nsg13_lv_nmos onoise_n.xdut.xdrivep.nsg13_lv_nmos
+  let own = own + "$contribution"^2
+end
+foreach contribution onoise_n.xdut.xdriven.nsg13_lv_nmos onoise_n.xdut.xcmfb.nsg13_lv_nmos onoise_n.xdut.xdump.nsg13_lv_nmos onoise_n.xdut.xtailref.nsg13_lv_pmos
+  let own = own + "$contribution"^2
+end
+foreach contribution onoise_n.xdut.xloadref.nsg13_lv_pmos onoise_n.xdut.xtail.nsg13_lv_pmos onoise_n.xdut.xinp.nsg13_lv_pmos onoise_n.xdut.xinn.nsg13_lv_pmos
+  let own = own + "$contribution"^2
+end
+foreach contribution onoise_n.xdut.xsourcep.nsg13_lv_pmos onoise_n.xdut.xsourcen.nsg13_lv_pmos onoise_n.xdut.xcmtail.nsg13_lv_pmos onoise_n.xdut.xcmsense.nsg13_lv_pmos
+  let own = own + "$contribution"^2
+end
+foreach contribution onoise_n.xdut.xcmref.nsg13_lv_pmos onoise_n.xdut.xrloadref.nr1 onoise_n.xdut.xrdegenp.nr1 onoise_n.xdut.xrdegenn.nr1
+  let own = own + "$contribution"^2
+end
+foreach contribution onoise_n.xdut.xrsourcep.nr1 onoise_n.xdut.xrsourcen.nr1 onoise_n.xdut.xrzerop.nr1 onoise_n.xdut.xrzeron.nr1
+  let own = own + "$contribution"^2
+end
+foreach contribution onoise_n.xdut.xrsensep.nr1 onoise_n.xdut.xrsensen.nr1 onoise_n.xdut.xrcmfb.nr1 onoise_n.xdut.xrdump.nr1
+  let own = own + "$contribution"^2
+end
 let noise_nv = 2e9*inoise_spectrum*sqrt(own/onoise_spectrum^2)
 print noise_nv
 let pair_share = ("onoise_n.xdut.xinp.nsg13_lv_pmos"^2 + "onoise_n.xdut.xinn.nsg13_lv_pmos"^2)/own
