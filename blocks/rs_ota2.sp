@@ -34,8 +34,8 @@ xrsourcen vdda sourcesn vss rppd w=12u l=19.18u b=0
 * Miller compensation
 xrzerop midp zerop vss rppd w=2u l=5.953u b=0 ; 800 ohm, zero into the left half plane
 xrzeron midn zeron vss rppd w=2u l=5.953u b=0
-xccp zerop outp cap_cmim w=20u l=20u ; 0.6 pF, for a crossover near 250 MHz at the integrator's high feedback factor
-xccn zeron outn cap_cmim w=20u l=20u
+xccp zerop outp cap_cmim w=21u l=21u ; 0.66 pF, for a crossover near 250 MHz at the integrator's high feedback factor, 63 deg fast and hot at 1.08 V
+xccn zeron outn cap_cmim w=21u l=21u
 
 * common-mode feedback
 xrsensep outp sense vss rppd w=0.5u l=155.4u b=0 ; 80 kohm

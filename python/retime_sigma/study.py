@@ -39,10 +39,10 @@ class Delays:
 
 # Each corner's delays, typed in from the block benches named in source
 CORNERS = {
-    "typical": Delays(comparator=0.4, pulse=0.8, x2_lag=0.084, source="comparator and pulse estimated; ota2 bench"),
-    "slow_hot": Delays(comparator=0.5, pulse=1.0, x2_lag=0.113, source="comparator and pulse estimated; ota2 bench"),
-    "slow_cold": Delays(comparator=0.5, pulse=1.0, x2_lag=0.075, source="comparator and pulse estimated; ota2 bench"),
-    "fast_cold": Delays(comparator=0.3, pulse=0.6, x2_lag=0.059, source="comparator and pulse estimated; ota2 bench"),
+    "typical": Delays(comparator=0.4, pulse=0.8, x2_lag=0.090, source="comparator and pulse estimated; ota2 bench"),
+    "slow_hot": Delays(comparator=0.5, pulse=1.0, x2_lag=0.122, source="comparator and pulse estimated; ota2 bench"),
+    "slow_cold": Delays(comparator=0.5, pulse=1.0, x2_lag=0.081, source="comparator and pulse estimated; ota2 bench"),
+    "fast_cold": Delays(comparator=0.3, pulse=0.6, x2_lag=0.062, source="comparator and pulse estimated; ota2 bench"),
 }
 
 # tau1 = R1 C1, tau2 = R2 C2, the weights of x1's and x2's comparator pairs against the triangle's, triangle peak
