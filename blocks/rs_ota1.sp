@@ -35,8 +35,8 @@ xrsourcen vdda sourcesn vss rppd w=18u l=19.18u b=0
 * Miller compensation
 xrzerop midp zerop vss rppd w=2u l=2.84u b=0 ; 400 ohm, zero into the left half plane
 xrzeron midn zeron vss rppd w=2u l=2.84u b=0
-xccp zerop outp cap_cmim w=29.39u l=29.39u ; 1.3 pF
-xccn zeron outn cap_cmim w=29.39u l=29.39u
+xccp zerop outp cap_cmim w=32u l=32u ; 1.54 pF, common-mode margin at fast, hot and 1.08 V
+xccn zeron outn cap_cmim w=32u l=32u
 
 * common-mode feedback
 xrsensep outp sense vss rppd w=0.5u l=155.4u b=0 ; 80 kohm
