@@ -232,3 +232,63 @@ every point of the box and shows all 17 codes, but it gives up about 1.5 dB of S
 end, where k1 is lowest. With these delays no pair of gains met 68 dB and -72 dBc along the line together with the
 box, so the loop keeps stability and the two figures stay listed in ``signoff/pending``. A path that feeds the pulse
 back to the comparator's input, to cancel the 3.5 taps of excess delay, is the lever that remains.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at five crossings of the specification's ranges
+(``sweeps/crossed.toml``, ``make crossed``): slow and cold with VDDA at 1.08 V and VDDD at 1.32 V
+(slow_cold_vdda_low) and the reverse (slow_cold_vddd_low), fast and hot with both supplies at 1.08 V
+(fast_hot_low), slow devices with short RC (slow_cold_short_rc) and fast devices with long RC (fast_cold_long_rc).
+The amplifier, triangle and start-up runs used the comparator with the third input pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota1 UGF, PM, CM PM
+     - ota2 PM, CM PM
+     - Triangle amplitude
+     - Start-up
+     - tdc tau
+   * - slow_cold_vdda_low
+     - 295 MHz, 82 deg, 54 deg
+     - 76 deg, 63 deg
+     - 304 mV
+     - 176 ns
+     - 141 ps
+   * - slow_cold_vddd_low
+     - 334 MHz, 83 deg, 55 deg
+     - 75 deg, 65 deg
+     - 346 mV
+     - 174 ns
+     - 381 ps
+   * - fast_hot_low
+     - 258 MHz, 70 deg, **43.7 deg**
+     - **59.4 deg**, 52 deg
+     - 406 mV
+     - 156 ns
+     - 105 ps
+   * - slow_cold_short_rc
+     - 319 MHz, 76 deg, 45.2 deg
+     - 68 deg, 54 deg
+     - 346 mV
+     - 161 ns
+     - 437 ps
+   * - fast_cold_long_rc
+     - 368 MHz, 85 deg, 56 deg
+     - 71 deg, 66 deg
+     - 384 mV
+     - see below
+     - 57 ps
+
+Two rows failed at fast_hot_low. The first amplifier's common-mode loop had 43.7 deg against 45, and the second
+amplifier's differential loop 59.4 deg against 60. The Miller capacitors were raised from 1.3 to 1.54 pF in rs_ota1
+and from 0.6 to 0.66 pF in rs_ota2, which gave 46.5 deg and 63.4 deg there, with rs_ota1's unity-gain frequency
+still 188 MHz at slow_hot and x2's lag 0.12 T at most. Both cases are now rows of the project's configuration
+(``ota1_cm_pm_fast_hot_low`` and ``ota2_pm_fast_hot_low``, at fast_cold with VDDA at 1.08 V and 85 C).
+
+At slow_cold_short_rc the input pairs of rs_ota1 and rs_ota2 keep only 87 mV and 76 mV across their tails, against
+the 100 mV that the amplifiers were sized for, because the summing nodes sit higher when R1 is short. They still
+work there, and both loops keep their margins. The capture flops' regeneration time constant reaches 437 ps at slow
+and cold, as at the locked slow_cold corner, and stays listed in ``signoff/pending``.
