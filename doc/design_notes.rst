@@ -279,7 +279,7 @@ The amplifier, triangle and start-up runs used the comparator with the third inp
      - 368 MHz, 85 deg, 56 deg
      - 71 deg, 66 deg
      - 384 mV
-     - see below
+     - 164 ns
      - 57 ps
 
 Two rows failed at fast_hot_low. The first amplifier's common-mode loop had 43.7 deg against 45, and the second
