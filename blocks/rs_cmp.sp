@@ -1,46 +1,75 @@
-* rs_cmp PWM comparator and clock replica
+* rs_cmp PWM comparator with proportional input and clock replica
 
-.subckt rs_cmp inp inn refp refn clk p clkr nbias vdda vss
+.subckt rs_cmp x2p x2n x1p x1n refp refn clk p clkr nbias vdda vss
 
-* mirror the bias unit into the PMOS tail bias
+* tail bias
 XMN1 pb nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; bias unit, 10 uA
-XMP1 pb pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; tail reference
-XC2 vdda pb cap_cmim w=16u l=16u ; 384 fF, keeps replica kicks off the tails
+XMP1 pb pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; tail unit reference
+XC2 vdda pb cap_cmim w=16u l=16u ; 384 fF, holds the tails against kicks
 
-* compare inp against refp and inn against refn, so both pairs balance at every crossing
-XMP2 ca pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=4.76p pd=27.36u ps=32.04u ; 6x, 60 uA
-XMP3 cb pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=4.76p pd=27.36u ps=32.04u
-XMP4 x inp ca ca sg13_lv_pmos w=16u l=0.2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u ; bulk on source for headroom
-XMP5 y refp ca ca sg13_lv_pmos w=16u l=0.2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u
-XMP6 y inn cb cb sg13_lv_pmos w=16u l=0.2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u
-XMP7 x refn cb cb sg13_lv_pmos w=16u l=0.2u ng=4 ad=2.72p as=4.08p pd=18.72u ps=24.48u
+* sink and cascode bias
+XMP2 ns pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN2 ns ns vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; sink unit, 10 uA
+XMP3 cg pb vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN3 cg cg cgs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cascode unit at the cascode's density
+XR3 cgs vss vss rppd w=0.5u l=53u b=0 ; 28 kohm, puts the folding nodes near 0.27 V
+XC3 cg vss cap_cmim w=8u l=8u
+XC4 ns vss cap_cmim w=8u l=8u
 
-* load the pairs with diodes and mirror the difference into o2
-XMN2 x x vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; 60 uA
-XMN3 y y vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-XMN4 o2 x vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u ; 2x
-XMN5 m y vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u ; 2x
-XMP8 m m vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
-XMP9 o2 m vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=14.04u ps=18.36u
+* Every input pair is built from one unit: two 4/0.3 um PMOS fingers at 10 uA each, split tails and a
+* 60 kohm rppd between the sources, which keeps a pair linear over +-0.4 V. Ten units take x2, ten take
+* the triangle and seven take x1, so K = 7/10 holds over corners.
 
-* buffer o2 to the rail
-XMP10 pa o2 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN6 pa o2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; low threshold for the slow o2 edge
-XMP11 p pa vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=1.43p pd=7.36u ps=9.56u ; drives 16 flops
-XMN7 p pa vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* x2 pair, 10 units
+XMA1 x x2p sa1 sa1 sg13_lv_pmos w=40u l=0.3u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u ; bulk on source for headroom
+XMA2 y x2n sa2 sa2 sg13_lv_pmos w=40u l=0.3u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XMA3 sa1 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u ; 100 uA
+XMA4 sa2 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XRA sa1 sa2 vss rppd w=0.5u l=114u b=0 m=10 ; 10 units of 60 kohm
+
+* triangle pair, 10 units, crossed
+XMB1 x refn sb1 sb1 sg13_lv_pmos w=40u l=0.3u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XMB2 y refp sb2 sb2 sg13_lv_pmos w=40u l=0.3u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XMB3 sb1 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XMB4 sb2 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
+XRB sb1 sb2 vss rppd w=0.5u l=114u b=0 m=10
+
+* x1 pair, 7 units
+XMC1 x x1p sc1 sc1 sg13_lv_pmos w=28u l=0.3u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XMC2 y x1n sc2 sc2 sg13_lv_pmos w=28u l=0.3u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XMC3 sc1 pb vdda vdda sg13_lv_pmos w=28u l=0.5u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u ; 70 uA
+XMC4 sc2 pb vdda vdda sg13_lv_pmos w=28u l=0.5u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XRC sc1 sc2 vss rppd w=0.5u l=114u b=0 m=7
+
+* fold into cascodes and a PMOS mirror
+XMN4 x ns vss vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=7.14p as=8.925p pd=44.72u ps=55.9u ; 420 uA, 150 uA left for the cascode
+XMN5 y ns vss vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=7.14p as=8.925p pd=44.72u ps=55.9u
+XMN6 o2 cg x vss sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.55p as=3.825p pd=16.36u ps=24.54u
+XMN7 m cg y vss sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.55p as=3.825p pd=16.36u ps=24.54u
+XMP8 o2 m vdda vdda sg13_lv_pmos w=24u l=0.2u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+XMP9 m m vdda vdda sg13_lv_pmos w=24u l=0.2u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+XC5 o2 vss cap_cmim w=1.5u l=1.5u ; estimated wire load, 4 fF
+
+* transimpedance inverter, then buffer to the rail
+XMP10 t o2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; same as the buffer, so its threshold matches
+XMN8 t o2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRF t o2 vss rppd w=0.5u l=38u b=0 ; 20 kohm
+XMP11 pa t vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMN9 pa t vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP12 p pa vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; drives 16 flops
+XMN10 p pa vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XC1 p vss cap_cmim w=2.6u l=2.6u ; estimated wire load, 10 fF
 
-* delay CLK through a copy of the mirror stage and a buffer
-* A tail-sized current steps into a copy of the x diode at each rising CLK edge, so the replica slows with the comparator over corners.
-XMP12 cb2 clk vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMN8 cb2 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMP13 rt pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=4.76p pd=27.36u ps=32.04u ; copy of XMP2, 60 uA
-XMP14 xr cb2 rt vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; on while CLK is high
-XMN9 xr xr vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; copy of XMN2
-XMN10 r2 xr vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u ; copy of XMN4
-XMP15 r2 pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=4.76p pd=27.36u ps=32.04u ; half the pull-down
-XC3 r2 vss cap_cmim w=2.5u l=2.5u ; 9 fF, centres the replica error over corners
-XMP16 clkr r2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMN11 clkr r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* delay CLK by a tail-unit current ramp on a cap into a copy of the output chain
+XMR1 ckb clk vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMR2 ckb clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMR3 rs pb vdda vdda sg13_lv_pmos w=12u l=0.5u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u ; 30 uA, three tail units
+XMR4 r1 ckb rs vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on while CLK is high
+XMR5 r1 ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XC6 r1 vss cap_cmim w=2u l=2u ; 6 fF, sets the replica delay
+XMR6 r2 r1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; copy of the transimpedance inverter
+XMR7 r2 r1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMR8 clkr r2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMR9 clkr r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .ends rs_cmp
