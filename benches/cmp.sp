@@ -23,18 +23,18 @@ Rclk clk_src clk 50
 
 * x2 and x1 through the integrator output resistance
 * From 150 ns the inputs step through nine windows, two periods each (three for the x2 ramps), and the
-* second period of every window is measured: zero, x2 +0.1 V, x1 +0.1 V, x2 -0.28 V, x1 -0.4 V,
-* x2 +0.3 V, x2 -0.3 V, then x2 ramping at +0.14 V/ns and -0.04 V/ns against the triangle.
+* second period of every window is measured: zero, x2 +0.1 V, x1 +0.1 V, x2 -0.14 V, x2 +0.14 V with
+* x1 -0.4 V, x2 +0.2 V, x2 -0.2 V, then x2 ramping at +0.14 V/ns and -0.04 V/ns against the triangle.
 * The ramps span x1/tau2 + K (u - d)/tau1 over inputs of +-0.7 FS.
 Vx2p x2p_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc+0.05} 178.8875n {vc+0.05}
-+ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc-0.14} 203.8875n {vc-0.14} 203.9875n {vc} 216.3875n {vc}
-+ 216.4875n {vc+0.15} 228.8875n {vc+0.15} 228.9875n {vc-0.15} 241.3875n {vc-0.15} 241.4875n {vc-0.109375} 242.1875n {vc-0.109375}
++ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc-0.07} 203.8875n {vc-0.07} 203.9875n {vc+0.07} 216.3875n {vc+0.07}
++ 216.4875n {vc+0.1} 228.8875n {vc+0.1} 228.9875n {vc-0.1} 241.3875n {vc-0.1} 241.4875n {vc-0.109375} 242.1875n {vc-0.109375}
 + 245.3125n {vc+0.109375} 248.4375n {vc-0.109375} 251.5625n {vc+0.109375} 254.6875n {vc-0.109375} 260.1375n {vc-0.109375} 260.2375n {vc+0.03125}
 + 260.9375n {vc+0.03125} 264.0625n {vc-0.03125} 267.1875n {vc+0.03125} 270.3125n {vc-0.03125} 273.4375n {vc+0.03125} 278.8875n {vc+0.03125}
 + 278.9875n {vc})
 Vx2n x2n_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc-0.05} 178.8875n {vc-0.05}
-+ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc+0.14} 203.8875n {vc+0.14} 203.9875n {vc} 216.3875n {vc}
-+ 216.4875n {vc-0.15} 228.8875n {vc-0.15} 228.9875n {vc+0.15} 241.3875n {vc+0.15} 241.4875n {vc+0.109375} 242.1875n {vc+0.109375}
++ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc+0.07} 203.8875n {vc+0.07} 203.9875n {vc-0.07} 216.3875n {vc-0.07}
++ 216.4875n {vc-0.1} 228.8875n {vc-0.1} 228.9875n {vc+0.1} 241.3875n {vc+0.1} 241.4875n {vc+0.109375} 242.1875n {vc+0.109375}
 + 245.3125n {vc-0.109375} 248.4375n {vc+0.109375} 251.5625n {vc-0.109375} 254.6875n {vc+0.109375} 260.1375n {vc+0.109375} 260.2375n {vc-0.03125}
 + 260.9375n {vc-0.03125} 264.0625n {vc+0.03125} 267.1875n {vc-0.03125} 270.3125n {vc+0.03125} 273.4375n {vc-0.03125} 278.8875n {vc-0.03125}
 + 278.9875n {vc})
@@ -151,18 +151,21 @@ let vertex_ps = 1e12*(tbot - tckf)
 let tcmp_rise_ps = rise[0]
 let tcmp_fall_ps = fall[0]
 let tcmp_edge_diff_ps = abs(rise[0] - fall[0])
+let tcmp_mean_ps = (rise[0] + fall[0])/2
 let centre_ps = 1e12*((tpr + tpf)/2 - tckf)
 let treplica_ps = 1e12*(tclkr - tckr)
 let treplica_fall_ps = 1e12*(tclkrf - tckf)
 let wanted_ps = centre_ps - 98 - 60
 let residual_ps = treplica_ps - wanted_ps
 let ov_slope = 1000*(ov1 - ov0)/0.4
+let offset_mv = ov_slope*(rise[0] - fall[0])/2000
 let tail_headroom_mv = 1000*(vdd_now - max(vsa1, vsa2))
 let idd_ma = -1000*icmp
 
 * x1 weight from the width shifts, small and large
 let k_x1 = (width[2] - width[0])/(width[1] - width[0])
-let k_x1_large = 0.7*(width[4] - width[0])/(width[3] - width[0])
+let width_per_volt = (width[1] - width[0])/0.1
+let k_x1_large = (0.28 - (width[4] - width[3])/width_per_volt)/0.4
 
 * delay change with the crossing level and with x2 slope, worst edge
 let level_rise = max(abs(rise[5] - rise[0]), abs(rise[6] - rise[0]))
@@ -180,6 +183,7 @@ let idd_dac_ma = -1000*idac
 echo "tcmp_rise_ps = $&tcmp_rise_ps"
 echo "tcmp_fall_ps = $&tcmp_fall_ps"
 echo "tcmp_edge_diff_ps = $&tcmp_edge_diff_ps"
+echo "tcmp_mean_ps = $&tcmp_mean_ps"
 echo "tcmp_slope_ps = $&tcmp_slope_ps"
 echo "tcmp_level_ps = $&tcmp_level_ps"
 let tcmp_rise_fast_ps = rise[7]
@@ -192,6 +196,7 @@ echo "tcmp_rise_slow_ps = $&tcmp_rise_slow_ps"
 echo "tcmp_fall_slow_ps = $&tcmp_fall_slow_ps"
 echo "k_x1 = $&k_x1"
 echo "k_x1_large = $&k_x1_large"
+echo "offset_mv = $&offset_mv"
 echo "ov_slope_mv_per_ns = $&ov_slope"
 echo "vertex_ps = $&vertex_ps"
 echo "centre_ps = $&centre_ps"

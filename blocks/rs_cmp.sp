@@ -44,30 +44,36 @@ XRC sc1 sc2 vss rppd w=0.5u l=114u b=0 m=7
 * fold into cascodes and a PMOS mirror
 XMN4 x ns vss vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=7.14p as=8.925p pd=44.72u ps=55.9u ; 420 uA, 150 uA left for the cascode
 XMN5 y ns vss vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=7.14p as=8.925p pd=44.72u ps=55.9u
-XMN6 o2 cg x vss sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.55p as=3.825p pd=16.36u ps=24.54u
-XMN7 m cg y vss sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.55p as=3.825p pd=16.36u ps=24.54u
-XMP8 o2 m vdda vdda sg13_lv_pmos w=24u l=0.2u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
-XMP9 m m vdda vdda sg13_lv_pmos w=24u l=0.2u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+XMN6 m cg x vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMN7 o2 cg y vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMP8 o2 m vdda vdda sg13_lv_pmos w=12u l=0.2u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
+XMP9 m m vdda vdda sg13_lv_pmos w=12u l=0.2u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u ; 12.5 uA/um
 XC5 o2 vss cap_cmim w=1.5u l=1.5u ; estimated wire load, 4 fF
 
-* transimpedance inverter, then buffer to the rail
-XMP10 t o2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; same as the buffer, so its threshold matches
-XMN8 t o2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* transimpedance stage and second stage, both referenced to the mirror diode
+* Both stages are PMOS at the mirror's current density, so they switch where o2 equals m and the
+* mirror sees equal drain voltages. An inverter threshold here left 57 mV of offset at slow_cold.
+XMP10 t o2 vdda vdda sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 100 uA
+XMN8 t ns vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 XRF t o2 vss rppd w=0.5u l=38u b=0 ; 20 kohm
-XMP11 pa t vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-XMN9 pa t vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP11 u t vdda vdda sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XMN9 u ns vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+
+* buffer to the rail
+XMP13 pa u vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMN11 pa u vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMP12 p pa vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; drives 16 flops
 XMN10 p pa vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XC1 p vss cap_cmim w=2.6u l=2.6u ; estimated wire load, 10 fF
 
-* delay CLK by a tail-unit current ramp on a cap into a copy of the output chain
+* delay CLK by a tail-unit current ramp on a cap into a copy of the buffer
 XMR1 ckb clk vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMR2 ckb clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMR3 rs pb vdda vdda sg13_lv_pmos w=12u l=0.5u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u ; 30 uA, three tail units
 XMR4 r1 ckb rs vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on while CLK is high
 XMR5 r1 ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XC6 r1 vss cap_cmim w=2u l=2u ; 6 fF, sets the replica delay
-XMR6 r2 r1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; copy of the transimpedance inverter
+XMR6 r2 r1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; same threshold as the buffer
 XMR7 r2 r1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMR8 clkr r2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMR9 clkr r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
