@@ -23,27 +23,27 @@ Rclk clk_src clk 50
 
 * x2 and x1 through the integrator output resistance
 * From 150 ns the inputs step through nine windows, two periods each (three for the x2 ramps), and the
-* second period of every window is measured: zero, x2 +0.1 V, x1 +0.1 V, x2 -0.14 V, x2 +0.14 V with
-* x1 -0.4 V, x2 +0.2 V, x2 -0.2 V, then x2 ramping at +0.14 V/ns and -0.04 V/ns against the triangle.
-* The ramps span x1/tau2 + K (u - d)/tau1 over inputs of +-0.7 FS.
-Vx2p x2p_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc+0.05} 178.8875n {vc+0.05}
-+ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc-0.07} 203.8875n {vc-0.07} 203.9875n {vc+0.07} 216.3875n {vc+0.07}
-+ 216.4875n {vc+0.1} 228.8875n {vc+0.1} 228.9875n {vc-0.1} 241.3875n {vc-0.1} 241.4875n {vc-0.109375} 242.1875n {vc-0.109375}
-+ 245.3125n {vc+0.109375} 248.4375n {vc-0.109375} 251.5625n {vc+0.109375} 254.6875n {vc-0.109375} 260.1375n {vc-0.109375} 260.2375n {vc+0.03125}
-+ 260.9375n {vc+0.03125} 264.0625n {vc-0.03125} 267.1875n {vc+0.03125} 270.3125n {vc-0.03125} 273.4375n {vc+0.03125} 278.8875n {vc+0.03125}
+* second period of every window is measured: zero, x2 +0.05 V, x1 +0.05 V, x2 -0.07 V, x2 +0.07 V with
+* x1 -0.2 V, x2 +0.1 V, x2 -0.1 V, then x2 ramping at +0.07 V/ns and -0.02 V/ns against the triangle.
+* x2 counts twice against the triangle, so these are the old levels and ramps at the comparator's sum.
+Vx2p x2p_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc+0.025} 178.8875n {vc+0.025}
++ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc-0.035} 203.8875n {vc-0.035} 203.9875n {vc+0.035} 216.3875n {vc+0.035}
++ 216.4875n {vc+0.05} 228.8875n {vc+0.05} 228.9875n {vc-0.05} 241.3875n {vc-0.05} 241.4875n {vc-0.0546875} 242.1875n {vc-0.0546875}
++ 245.3125n {vc+0.0546875} 248.4375n {vc-0.0546875} 251.5625n {vc+0.0546875} 254.6875n {vc-0.0546875} 260.1375n {vc-0.0546875} 260.2375n {vc+0.015625}
++ 260.9375n {vc+0.015625} 264.0625n {vc-0.015625} 267.1875n {vc+0.015625} 270.3125n {vc-0.015625} 273.4375n {vc+0.015625} 278.8875n {vc+0.015625}
 + 278.9875n {vc})
-Vx2n x2n_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc-0.05} 178.8875n {vc-0.05}
-+ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc+0.07} 203.8875n {vc+0.07} 203.9875n {vc-0.07} 216.3875n {vc-0.07}
-+ 216.4875n {vc-0.1} 228.8875n {vc-0.1} 228.9875n {vc+0.1} 241.3875n {vc+0.1} 241.4875n {vc+0.109375} 242.1875n {vc+0.109375}
-+ 245.3125n {vc-0.109375} 248.4375n {vc+0.109375} 251.5625n {vc-0.109375} 254.6875n {vc+0.109375} 260.1375n {vc+0.109375} 260.2375n {vc-0.03125}
-+ 260.9375n {vc-0.03125} 264.0625n {vc+0.03125} 267.1875n {vc-0.03125} 270.3125n {vc+0.03125} 273.4375n {vc-0.03125} 278.8875n {vc-0.03125}
+Vx2n x2n_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc-0.025} 178.8875n {vc-0.025}
++ 178.9875n {vc} 191.3875n {vc} 191.4875n {vc+0.035} 203.8875n {vc+0.035} 203.9875n {vc-0.035} 216.3875n {vc-0.035}
++ 216.4875n {vc-0.05} 228.8875n {vc-0.05} 228.9875n {vc+0.05} 241.3875n {vc+0.05} 241.4875n {vc+0.0546875} 242.1875n {vc+0.0546875}
++ 245.3125n {vc-0.0546875} 248.4375n {vc+0.0546875} 251.5625n {vc-0.0546875} 254.6875n {vc+0.0546875} 260.1375n {vc+0.0546875} 260.2375n {vc-0.015625}
++ 260.9375n {vc-0.015625} 264.0625n {vc+0.015625} 267.1875n {vc-0.015625} 270.3125n {vc+0.015625} 273.4375n {vc-0.015625} 278.8875n {vc-0.015625}
 + 278.9875n {vc})
 Vx1p x1p_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc} 178.8875n {vc}
-+ 178.9875n {vc+0.05} 191.3875n {vc+0.05} 191.4875n {vc} 203.8875n {vc} 203.9875n {vc-0.2} 216.3875n {vc-0.2}
++ 178.9875n {vc+0.025} 191.3875n {vc+0.025} 191.4875n {vc} 203.8875n {vc} 203.9875n {vc-0.1} 216.3875n {vc-0.1}
 + 216.4875n {vc} 228.8875n {vc} 228.9875n {vc} 241.3875n {vc} 241.4875n {vc} 260.1375n {vc}
 + 260.2375n {vc} 278.8875n {vc} 278.9875n {vc})
 Vx1n x1n_src 0 pwl(0n {vc} 153.8875n {vc} 153.9875n {vc} 166.3875n {vc} 166.4875n {vc} 178.8875n {vc}
-+ 178.9875n {vc-0.05} 191.3875n {vc-0.05} 191.4875n {vc} 203.8875n {vc} 203.9875n {vc+0.2} 216.3875n {vc+0.2}
++ 178.9875n {vc-0.025} 191.3875n {vc-0.025} 191.4875n {vc} 203.8875n {vc} 203.9875n {vc+0.1} 216.3875n {vc+0.1}
 + 216.4875n {vc} 228.8875n {vc} 228.9875n {vc} 241.3875n {vc} 241.4875n {vc} 260.1375n {vc}
 + 260.2375n {vc} 278.8875n {vc} 278.9875n {vc})
 Rx2p x2p_src x2p 1k
@@ -51,7 +51,7 @@ Rx2n x2n_src x2n 1k
 Rx1p x1p_src x1p 1k
 Rx1n x1n_src x1n 1k
 
-Xtri clk trip trin vocm nbias vdd_tri 0 rs_tri
+Xtri clk 0 trip trin vocm nbias vdd_tri 0 rs_tri
 Xcmp x2p x2n x1p x1n trip trin clk p clkr nbias vdd_cmp 0 rs_cmp
 Cp p 0 40f ; estimated rs_tdc load, 16 flop inputs
 Cclkr clkr 0 15f ; estimated rs_dline input load
@@ -80,7 +80,7 @@ echo "cmp: transient 0 to 280 ns"
 tran 5p 280n 150n
 let tp = 6.25e-9
 let vd = v(trip) - v(trin)
-let ov = v(x2p) - v(x2n) - vd
+let ov = 2*(v(x2p) - v(x2n)) - vd
 let k = 0
 let t0 = 0
 
@@ -164,8 +164,8 @@ let idd_ma = -1000*icmp
 
 * x1 weight from the width shifts, small and large
 let k_x1 = (width[2] - width[0])/(width[1] - width[0])
-let width_per_volt = (width[1] - width[0])/0.1
-let k_x1_large = (0.28 - (width[4] - width[3])/width_per_volt)/0.4
+let width_per_volt = (width[1] - width[0])/0.05
+let k_x1_large = (0.14 - (width[4] - width[3])/width_per_volt)/0.2
 
 * delay change with the crossing level and with x2 slope, worst edge
 let level_rise = max(abs(rise[5] - rise[0]), abs(rise[6] - rise[0]))

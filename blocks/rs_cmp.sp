@@ -17,8 +17,9 @@ XC3 cg vss cap_cmim w=8u l=8u
 XC4 ns vss cap_cmim w=8u l=8u
 
 * Every input pair is built from one unit: two 4/0.3 um PMOS fingers at 10 uA each, split tails and a
-* 60 kohm rppd between the sources, which keeps a pair linear over +-0.4 V. Ten units take x2, ten take
-* the triangle and seven take x1, so K = 7/10 holds over corners.
+* 60 kohm rppd between the sources, which keeps a pair linear over +-0.4 V. Ten units take x2, five take
+* the triangle and six take x1, so x2 counts twice the triangle and x1 six tenths of x2 over corners. The double
+* weight on x2 halves its swing, which the second amplifier needs at slow_cold.
 
 * x2 pair, 10 units
 XMA1 x x2p sa1 sa1 sg13_lv_pmos w=40u l=0.3u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u ; bulk on source for headroom
@@ -27,23 +28,23 @@ XMA3 sa1 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u 
 XMA4 sa2 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
 XRA sa1 sa2 vss rppd w=0.5u l=114u b=0 m=10 ; 10 units of 60 kohm
 
-* triangle pair, 10 units, crossed
-XMB1 x refn sb1 sb1 sg13_lv_pmos w=40u l=0.3u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
-XMB2 y refp sb2 sb2 sg13_lv_pmos w=40u l=0.3u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
-XMB3 sb1 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
-XMB4 sb2 pb vdda vdda sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u
-XRB sb1 sb2 vss rppd w=0.5u l=114u b=0 m=10
+* triangle pair, 5 units, crossed
+XMB1 x refn sb1 sb1 sg13_lv_pmos w=20u l=0.3u ng=5 ad=3.4p as=4.76p pd=21.7u ps=30.4u
+XMB2 y refp sb2 sb2 sg13_lv_pmos w=20u l=0.3u ng=5 ad=3.4p as=4.76p pd=21.7u ps=30.4u
+XMB3 sb1 pb vdda vdda sg13_lv_pmos w=20u l=0.5u ng=5 ad=3.4p as=4.76p pd=21.7u ps=30.4u ; 50 uA
+XMB4 sb2 pb vdda vdda sg13_lv_pmos w=20u l=0.5u ng=5 ad=3.4p as=4.76p pd=21.7u ps=30.4u
+XRB sb1 sb2 vss rppd w=0.5u l=114u b=0 m=5
 
-* x1 pair, 7 units
-XMC1 x x1p sc1 sc1 sg13_lv_pmos w=28u l=0.3u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u
-XMC2 y x1n sc2 sc2 sg13_lv_pmos w=28u l=0.3u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u
-XMC3 sc1 pb vdda vdda sg13_lv_pmos w=28u l=0.5u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u ; 70 uA
-XMC4 sc2 pb vdda vdda sg13_lv_pmos w=28u l=0.5u ng=7 ad=5.44p as=5.44p pd=34.72u ps=34.72u
-XRC sc1 sc2 vss rppd w=0.5u l=114u b=0 m=7
+* x1 pair, 6 units
+XMC1 x x1p sc1 sc1 sg13_lv_pmos w=24u l=0.3u ng=6 ad=4.08p as=5.44p pd=26.0u ps=34.72u
+XMC2 y x1n sc2 sc2 sg13_lv_pmos w=24u l=0.3u ng=6 ad=4.08p as=5.44p pd=26.0u ps=34.72u
+XMC3 sc1 pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=5.44p pd=26.0u ps=34.72u ; 60 uA
+XMC4 sc2 pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=5.44p pd=26.0u ps=34.72u
+XRC sc1 sc2 vss rppd w=0.5u l=114u b=0 m=6
 
 * fold into cascodes and a PMOS mirror
-XMN4 x ns vss vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=7.14p as=8.925p pd=44.72u ps=55.9u ; 420 uA, 150 uA left for the cascode
-XMN5 y ns vss vss sg13_lv_nmos w=42u l=0.5u ng=8 ad=7.14p as=8.925p pd=44.72u ps=55.9u
+XMN4 x ns vss vss sg13_lv_nmos w=36u l=0.5u ng=7 ad=6.12p as=7.65p pd=38.4u ps=48.0u ; 360 uA, 150 uA left for the cascode
+XMN5 y ns vss vss sg13_lv_nmos w=36u l=0.5u ng=7 ad=6.12p as=7.65p pd=38.4u ps=48.0u
 XMN6 m cg x vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
 XMN7 o2 cg y vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
 XMP8 o2 m vdda vdda sg13_lv_pmos w=12u l=0.2u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
