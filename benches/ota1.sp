@@ -94,6 +94,10 @@ let pm_deg = 180 + loopph[k] + x*(loopph[k+1] - loopph[k])
 print pm_deg
 echo loop gain crossover in MHz: $&crossover_mhz
 
+* x1, the loop's proportional path, lags by about one loop time constant, in clock periods
+let x1_lag_t = 1/(2*pi*crossover_mhz*1e6*6.25e-9)
+print x1_lag_t
+
 * Break the common-mode loop at the CMFB diode (cmfb). The forward gain comes from a current into that
 * node, the return from a common-mode current into the outputs. The integrator's own common-mode path
 * through C1 stays closed, so the loop gain is not minimum phase: the phase is read modulo 360 deg.

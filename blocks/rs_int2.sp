@@ -4,7 +4,7 @@
 * The loop's proportional path is x1's own input pair in rs_cmp, so this stage is a plain integrator and its
 * amplifier works at a high feedback factor.
 .param int2_r2 = 10k
-.param int2_c2 = 0.919p
+.param int2_c2 = 1.042p
 
 .subckt rs_int2 x1p x1n x2p x2n rst vocm nbias vdda vss
 

@@ -27,6 +27,7 @@ class Loop:
     grid_offset: float = -0.25 / TAPS   # pulse centre against the tap grid
     centroid: bool = True
     x2_lag: float = 0.0          # time constant of the second integrator's closed loop, T (0 for an ideal one)
+    x1_lag: float = 0.0          # the same for the first integrator, as x1 reaches the comparator
 
     def spread(self, gain=1.0, rc=1.0):
         """The same loop with the quantizer gain and every RC product scaled."""
@@ -51,7 +52,7 @@ def simulate(loop, source, periods):
     """Run the loop for a number of periods; source(t) gives the input in FS at time t (in T)."""
     sample_offset = loop.grid_offset
     dac_lag = loop.retime_taps / TAPS + loop.comparator_delay + loop.gate_delay
-    x1 = x2i = x2f = 0.0
+    x1 = x2i = x2f = x1f = 0.0
     latch = 0
     events = []
     width = np.zeros(periods)
@@ -61,11 +62,11 @@ def simulate(loop, source, periods):
     now = 0.0
 
     def advance(until, level):
-        nonlocal x1, x2i, x2f, now
+        nonlocal x1, x2i, x2f, x1f, now
         span = until - now
         if span <= 0:
             return
-        start = x2i
+        start, start1 = x2i, x1
         drive = source(now + span / 2) - (2 * level - 1)
         x2i += x1 * span / loop.tau2 + drive * span * span / (2 * loop.tau1 * loop.tau2)
         x1 += drive * span / loop.tau1
@@ -76,6 +77,12 @@ def simulate(loop, source, periods):
             x2f = x2i + (x2f - start) * decay - slope * loop.x2_lag * (1 - decay)
         else:
             x2f = x2i
+        if loop.x1_lag > 0:
+            decay = np.exp(-span / loop.x1_lag)
+            slope = (x1 - start1) / span
+            x1f = x1 + (x1f - start1) * decay - slope * loop.x1_lag * (1 - decay)
+        else:
+            x1f = x1
         now = until
 
     def record(start, stop, level):
@@ -106,7 +113,7 @@ def simulate(loop, source, periods):
             advance(instant, latch)
             peak_x1[period] = max(peak_x1[period], abs(x1))
             peak_x2[period] = max(peak_x2[period], abs(x2f))
-            captured = loop.x2_weight * x2f + loop.weight * x1 > triangle(instant, loop.amplitude)
+            captured = loop.x2_weight * x2f + loop.weight * x1f > triangle(instant, loop.amplitude)
             if tap in SET_TAPS and captured:
                 events.append((instant + dac_lag, 1))
             elif tap in RESET_TAPS and not captured:
