@@ -1,7 +1,9 @@
-Feedback charge against the digital supply, retimed pulse path
+Feedback charge of every code into the first integrator
 
 * trim bits, and the p edges placed from the measured tap 0 and tap spacing
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0 toff=0.2n tap=390.625p
+
+.include ../blocks/rs_int1.sp
 
 * supplies and bias
 vdda vdda 0 {vdd}
@@ -23,20 +25,33 @@ vtrim2 trim2 0 {t2*vddd}
 vtrim1 trim1 0 {t1*vddd}
 vtrim0 trim0 0 {t0*vddd}
 
-* PWM level p through 200 ohm, half a tap ahead of its capturing tap, codes 8 8 1 8 15 16 0 0 8
-vp psrc 0 pwl(0 0 {0.0n+toff+4.5*tap-50p} 0 {0.0n+toff+4.5*tap+50p} {vdd} {0.0n+toff+12.5*tap-50p} {vdd} {0.0n+toff+12.5*tap+50p} 0 {6.25n+toff+4.5*tap-50p} 0 {6.25n+toff+4.5*tap+50p} {vdd} {6.25n+toff+12.5*tap-50p} {vdd} {6.25n+toff+12.5*tap+50p} 0 {12.5n+toff+7.5*tap-50p} 0 {12.5n+toff+7.5*tap+50p} {vdd} {12.5n+toff+8.5*tap-50p} {vdd} {12.5n+toff+8.5*tap+50p} 0 {18.75n+toff+4.5*tap-50p} 0 {18.75n+toff+4.5*tap+50p} {vdd} {18.75n+toff+12.5*tap-50p} {vdd} {18.75n+toff+12.5*tap+50p} 0 {25.0n+toff+0.5*tap-50p} 0 {25.0n+toff+0.5*tap+50p} {vdd} {25.0n+toff+15.5*tap-50p} {vdd} {25.0n+toff+15.5*tap+50p} 0 {31.25n+toff+0.5*tap-50p} 0 {31.25n+toff+0.5*tap+50p} {vdd} {37.5n+toff-0.5*tap-50p} {vdd} {37.5n+toff-0.5*tap+50p} 0 {50.0n+toff+4.5*tap-50p} 0 {50.0n+toff+4.5*tap+50p} {vdd} {50.0n+toff+12.5*tap-50p} {vdd} {50.0n+toff+12.5*tap+50p} 0)
+* PWM level p through 200 ohm, each edge half a tap ahead of its capturing tap
+* Codes by period: 8 8 1 15 2 14 3 13 4 12 5 11 6 10 7 9 0 16 16. Each short code is followed by its complement so that x1 stays within
+* half a volt, and codes 0 and 16 are read where no edge falls.
+vp psrc 0 pwl(0 0 {0n+toff+4.5*tap-50p} 0 {0n+toff+4.5*tap+50p} {vdd} {0n+toff+12.5*tap-50p} {vdd} {0n+toff+12.5*tap+50p} 0 {6.25n+toff+4.5*tap-50p} 0 {6.25n+toff+4.5*tap+50p} {vdd} {6.25n+toff+12.5*tap-50p} {vdd} {6.25n+toff+12.5*tap+50p} 0 {12.5n+toff+7.5*tap-50p} 0 {12.5n+toff+7.5*tap+50p} {vdd} {12.5n+toff+8.5*tap-50p} {vdd} {12.5n+toff+8.5*tap+50p} 0 {18.75n+toff+0.5*tap-50p} 0 {18.75n+toff+0.5*tap+50p} {vdd} {18.75n+toff+15.5*tap-50p} {vdd} {18.75n+toff+15.5*tap+50p} 0 {25n+toff+7.5*tap-50p} 0 {25n+toff+7.5*tap+50p} {vdd} {25n+toff+9.5*tap-50p} {vdd} {25n+toff+9.5*tap+50p} 0 {31.25n+toff+1.5*tap-50p} 0 {31.25n+toff+1.5*tap+50p} {vdd} {31.25n+toff+15.5*tap-50p} {vdd} {31.25n+toff+15.5*tap+50p} 0 {37.5n+toff+6.5*tap-50p} 0 {37.5n+toff+6.5*tap+50p} {vdd} {37.5n+toff+9.5*tap-50p} {vdd} {37.5n+toff+9.5*tap+50p} 0 {43.75n+toff+1.5*tap-50p} 0 {43.75n+toff+1.5*tap+50p} {vdd} {43.75n+toff+14.5*tap-50p} {vdd} {43.75n+toff+14.5*tap+50p} 0 {50n+toff+6.5*tap-50p} 0 {50n+toff+6.5*tap+50p} {vdd} {50n+toff+10.5*tap-50p} {vdd} {50n+toff+10.5*tap+50p} 0 {56.25n+toff+2.5*tap-50p} 0 {56.25n+toff+2.5*tap+50p} {vdd} {56.25n+toff+14.5*tap-50p} {vdd} {56.25n+toff+14.5*tap+50p} 0 {62.5n+toff+5.5*tap-50p} 0 {62.5n+toff+5.5*tap+50p} {vdd} {62.5n+toff+10.5*tap-50p} {vdd} {62.5n+toff+10.5*tap+50p} 0 {68.75n+toff+2.5*tap-50p} 0 {68.75n+toff+2.5*tap+50p} {vdd} {68.75n+toff+13.5*tap-50p} {vdd} {68.75n+toff+13.5*tap+50p} 0 {75n+toff+5.5*tap-50p} 0 {75n+toff+5.5*tap+50p} {vdd} {75n+toff+11.5*tap-50p} {vdd} {75n+toff+11.5*tap+50p} 0 {81.25n+toff+3.5*tap-50p} 0 {81.25n+toff+3.5*tap+50p} {vdd} {81.25n+toff+13.5*tap-50p} {vdd} {81.25n+toff+13.5*tap+50p} 0 {87.5n+toff+4.5*tap-50p} 0 {87.5n+toff+4.5*tap+50p} {vdd} {87.5n+toff+11.5*tap-50p} {vdd} {87.5n+toff+11.5*tap+50p} 0 {93.75n+toff+3.5*tap-50p} 0 {93.75n+toff+3.5*tap+50p} {vdd} {93.75n+toff+12.5*tap-50p} {vdd} {93.75n+toff+12.5*tap+50p} 0 {106.25n+toff+0.5*tap-50p} 0 {106.25n+toff+0.5*tap+50p} {vdd})
 rp psrc p 200
 
 * retimed feedback path
 xdline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 nbias vdda 0 rs_dline
 xtdc p tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 early vddd 0 rs_tdc
 xpulse q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq pqb vdda 0 rs_pulse
-xdacsw pq pqb dsrc s1p s1n vdda 0 rs_dacsw
+xdacsw pq pqb dsrc d1p d1n vdda 0 rs_dacsw
 xdac dsrc s1p s1n nbias vdda 0 rs_dac
 
-* summing nodes held at their level, about VCM - 0.2 V
-vs1p s1p 0 {vdd/2-0.2}
-vs1n s1n 0 {vdd/2-0.2}
+* read the charge in the switch drains
+vm1p d1p s1p 0
+vm1n d1n s1n 0
+
+* first integrator, inputs at VCM through the source resistance
+rinp vcmsrc vinp 100
+rinn vcmsrc vinn 100
+xint1 vinp vinn s1p s1n x1p x1n rst vocm nbias vdda 0 rs_int1
+
+* Hold the integrator in reset for the first nanosecond only, so that it starts from a defined state.
+* With rst low from the start its operating point is undefined, and an initial condition on x1 and s1
+* left the amplifier's common mode settling for 15 ns at slow_hot.
+vrst rstsrc 0 pwl(0 {vddd} 1n {vddd} 1.1n 0)
+rrst rstsrc rst 100
 
 .ic v(xpulse.lq)=0 v(xpulse.lqb)={vdd}
 
@@ -62,7 +77,7 @@ foreach bit 32 16 8 4 2 1
   alterparam t1 = $&b1
   alterparam t0 = $&b0
   reset
-  save v(clkr) v(tapa0) v(tapa16) v(vdda)
+  save v(tapa0) v(tapa16) v(vdda)
   tran 50p 20n
   let half = 0.5*v(vdda)[0]
   meas tran ta when v(tapa0)=$&half rise=2
@@ -108,122 +123,198 @@ alterparam tap = $spacing
 let span_ps = (tb - ta)*1e12
 echo "span_ps = $&span_ps"
 
-* run the code sequence at both ends of the digital supply and at the corner's own, with full accuracy
+* end each run half a tap after its last window
+let stop = 3*6.25e-9 + offset + 23.3*spacing
+set stop_short = "$&stop"
+let stop = 17*6.25e-9 + offset + 22.3*spacing
+set stop_full = "$&stop"
+
+* codes 1, 8 and 15 at both ends of the digital supply; a corner at one end takes that end from its own run
 option reltol=1e-4 chgtol=1e-14
-alterparam vddd = 1.08
-reset
-save v(pq) v(pqb) i(vs1p) i(vs1n) v(vdda) v(xpulse.en5) v(xpulse.qn13) v(xpulse.td7) v(xpulse.td15) v(xpulse.tn11) v(xpulse.td11) v(xpulse.tn3) v(xpulse.td3)
-tran 20p 59.25n
-let half = 0.5*v(vdda)[0]
-let idiff = i(vs1n) - i(vs1p)
-let wa = 2*6.25e-9 + $offset + 3.3*$spacing
-let wb = 2*6.25e-9 + $offset + 19.3*$spacing
-meas tran q1_low integ idiff from=$&wa to=$&wb
-set q1_low = "$&q1_low"
-let wa = 3*6.25e-9 + $offset + 3.3*$spacing
-let wb = 3*6.25e-9 + $offset + 19.3*$spacing
-meas tran q8_low integ idiff from=$&wa to=$&wb
-set q8_low = "$&q8_low"
-let wa = 4*6.25e-9 + $offset + 3.3*$spacing
-let wb = 4*6.25e-9 + $offset + 19.3*$spacing
-meas tran q15_low integ idiff from=$&wa to=$&wb
-set q15_low = "$&q15_low"
-let wa = 5*6.25e-9 + $offset + 3.3*$spacing
-let wb = 5*6.25e-9 + $offset + 19.3*$spacing
-meas tran q16_low integ idiff from=$&wa to=$&wb
-set q16_low = "$&q16_low"
-let wa = 7*6.25e-9 + $offset + 3.3*$spacing
-let wb = 7*6.25e-9 + $offset + 19.3*$spacing
-meas tran q0_low integ idiff from=$&wa to=$&wb
-set q0_low = "$&q0_low"
-alterparam vddd = 1.32
-reset
-save v(pq) v(pqb) i(vs1p) i(vs1n) v(vdda) v(xpulse.en5) v(xpulse.qn13) v(xpulse.td7) v(xpulse.td15) v(xpulse.tn11) v(xpulse.td11) v(xpulse.tn3) v(xpulse.td3)
-tran 20p 59.25n
-let half = 0.5*v(vdda)[0]
-let idiff = i(vs1n) - i(vs1p)
-let wa = 2*6.25e-9 + $offset + 3.3*$spacing
-let wb = 2*6.25e-9 + $offset + 19.3*$spacing
-meas tran q1_high integ idiff from=$&wa to=$&wb
-set q1_high = "$&q1_high"
-let wa = 3*6.25e-9 + $offset + 3.3*$spacing
-let wb = 3*6.25e-9 + $offset + 19.3*$spacing
-meas tran q8_high integ idiff from=$&wa to=$&wb
-set q8_high = "$&q8_high"
-let wa = 4*6.25e-9 + $offset + 3.3*$spacing
-let wb = 4*6.25e-9 + $offset + 19.3*$spacing
-meas tran q15_high integ idiff from=$&wa to=$&wb
-set q15_high = "$&q15_high"
-let wa = 5*6.25e-9 + $offset + 3.3*$spacing
-let wb = 5*6.25e-9 + $offset + 19.3*$spacing
-meas tran q16_high integ idiff from=$&wa to=$&wb
-set q16_high = "$&q16_high"
-let wa = 7*6.25e-9 + $offset + 3.3*$spacing
-let wb = 7*6.25e-9 + $offset + 19.3*$spacing
-meas tran q0_high integ idiff from=$&wa to=$&wb
-set q0_high = "$&q0_high"
+foreach supply 1.08 1.32
+  set end = high
+  if $supply < 1.2
+    set end = low
+  end
+  let step = abs($supply - $vcorner)
+  if step > 1e-3
+    alterparam vddd = $supply
+    reset
+    save i(vm1p) i(vm1n)
+    tran 10p $stop_short 0 50p
+    let period = 6.25e-9
+    let offset = $offset
+    let spacing = $spacing
+    let idiff = i(vm1n) - i(vm1p)
+    let wa = 2*period + offset + 5.3*spacing
+    let wb = 2*period + offset + 15.8*spacing
+    meas tran q1_x integ idiff from=$&wa to=$&wb
+    let wa = 1*period + offset + 3.8*spacing
+    let wb = 1*period + offset + 21.3*spacing
+    meas tran q8_x integ idiff from=$&wa to=$&wb
+    let wa = 3*period + offset + -0.2*spacing
+    let wb = 3*period + offset + 22.8*spacing
+    meas tran q15_x integ idiff from=$&wa to=$&wb
+    set q1_$end = "$&q1_x"
+    set q8_$end = "$&q8_x"
+    set q15_$end = "$&q15_x"
+  end
+end
+
+* run every code at the corner's own digital supply, at full accuracy
+* A 50 ps TMAX bounds the step only between edges; it moved no code by more than 0.01 tap against 20 ps.
 alterparam vddd = $vcorner
 reset
-save v(pq) v(pqb) i(vs1p) i(vs1n) v(vdda) v(xpulse.en5) v(xpulse.qn13) v(xpulse.td7) v(xpulse.td15) v(xpulse.tn11) v(xpulse.td11) v(xpulse.tn3) v(xpulse.td3)
-tran 20p 59.25n
-let half = 0.5*v(vdda)[0]
-let idiff = i(vs1n) - i(vs1p)
-let wa = 2*6.25e-9 + $offset + 3.3*$spacing
-let wb = 2*6.25e-9 + $offset + 19.3*$spacing
-meas tran q1_own integ idiff from=$&wa to=$&wb
-set q1_own = "$&q1_own"
-let wa = 3*6.25e-9 + $offset + 3.3*$spacing
-let wb = 3*6.25e-9 + $offset + 19.3*$spacing
-meas tran q8_own integ idiff from=$&wa to=$&wb
-set q8_own = "$&q8_own"
-let wa = 4*6.25e-9 + $offset + 3.3*$spacing
-let wb = 4*6.25e-9 + $offset + 19.3*$spacing
-meas tran q15_own integ idiff from=$&wa to=$&wb
-set q15_own = "$&q15_own"
-let wa = 5*6.25e-9 + $offset + 3.3*$spacing
-let wb = 5*6.25e-9 + $offset + 19.3*$spacing
-meas tran q16_own integ idiff from=$&wa to=$&wb
-set q16_own = "$&q16_own"
-let wa = 7*6.25e-9 + $offset + 3.3*$spacing
-let wb = 7*6.25e-9 + $offset + 19.3*$spacing
-meas tran q0_own integ idiff from=$&wa to=$&wb
-set q0_own = "$&q0_own"
-
-* share of the full-scale charge I_D T, and its change over the digital supply
+save i(vm1p) i(vm1n) v(dsrc) v(vdda) v(xpulse.en5) v(xpulse.qn13) v(xpulse.pl2) v(xpulse.pl3) v(xpulse.pl7) v(xpulse.pl10) v(xpulse.pl11) v(xpulse.pl15)
+tran 10p $stop_full 0 50p
 let period = 6.25e-9
-let idac = ($q16_own - $q0_own)/(2*period)
-let d1 = abs($q1_high - $q1_low)/(idac*period)*100
-let d8 = abs($q8_high - $q8_low)/(idac*period)*100
-let d15 = abs($q15_high - $q15_low)/(idac*period)*100
+let offset = $offset
+let spacing = $spacing
+let half = 0.5*v(vdda)[0]
+let idiff = i(vm1n) - i(vm1p)
+let isum = i(vm1n) + i(vm1p)
+let wa = 16*period + offset + 1.8*spacing
+let wb = 16*period + offset + 17.8*spacing
+meas tran q0_own integ idiff from=$&wa to=$&wb
+let wa = 2*period + offset + 5.3*spacing
+let wb = 2*period + offset + 15.8*spacing
+meas tran q1_own integ idiff from=$&wa to=$&wb
+let wa = 4*period + offset + 6.8*spacing
+let wb = 4*period + offset + 16.8*spacing
+meas tran q2_own integ idiff from=$&wa to=$&wb
+let wa = 6*period + offset + 6.3*spacing
+let wb = 6*period + offset + 16.8*spacing
+meas tran q3_own integ idiff from=$&wa to=$&wb
+let wa = 8*period + offset + 5.8*spacing
+let wb = 8*period + offset + 17.8*spacing
+meas tran q4_own integ idiff from=$&wa to=$&wb
+let wa = 10*period + offset + 5.3*spacing
+let wb = 10*period + offset + 17.8*spacing
+meas tran q5_own integ idiff from=$&wa to=$&wb
+let wa = 12*period + offset + 4.8*spacing
+let wb = 12*period + offset + 18.8*spacing
+meas tran q6_own integ idiff from=$&wa to=$&wb
+let wa = 14*period + offset + 4.3*spacing
+let wb = 14*period + offset + 18.8*spacing
+meas tran q7_own integ idiff from=$&wa to=$&wb
+let wa = 1*period + offset + 3.8*spacing
+let wb = 1*period + offset + 21.3*spacing
+meas tran q8_own integ idiff from=$&wa to=$&wb
+let wa = 15*period + offset + 2.8*spacing
+let wb = 15*period + offset + 25.8*spacing
+meas tran q9_own integ idiff from=$&wa to=$&wb
+let wa = 13*period + offset + 2.8*spacing
+let wb = 13*period + offset + 20.3*spacing
+meas tran q10_own integ idiff from=$&wa to=$&wb
+let wa = 11*period + offset + 1.8*spacing
+let wb = 11*period + offset + 20.8*spacing
+meas tran q11_own integ idiff from=$&wa to=$&wb
+let wa = 9*period + offset + 1.8*spacing
+let wb = 9*period + offset + 21.3*spacing
+meas tran q12_own integ idiff from=$&wa to=$&wb
+let wa = 7*period + offset + 0.8*spacing
+let wb = 7*period + offset + 21.8*spacing
+meas tran q13_own integ idiff from=$&wa to=$&wb
+let wa = 5*period + offset + 0.8*spacing
+let wb = 5*period + offset + 22.3*spacing
+meas tran q14_own integ idiff from=$&wa to=$&wb
+let wa = 3*period + offset + -0.2*spacing
+let wb = 3*period + offset + 22.8*spacing
+meas tran q15_own integ idiff from=$&wa to=$&wb
+let wa = 17*period + offset + 5.8*spacing
+let wb = 17*period + offset + 21.8*spacing
+meas tran q16_own integ idiff from=$&wa to=$&wb
+
+* take the own run for the end the corner sits at
+let low = abs(1.08 - $vcorner)
+if low < 1e-3
+  set q1_low = "$&q1_own"
+  set q8_low = "$&q8_own"
+  set q15_low = "$&q15_own"
+end
+let high = abs(1.32 - $vcorner)
+if high < 1e-3
+  set q1_high = "$&q1_own"
+  set q8_high = "$&q8_own"
+  set q15_high = "$&q15_own"
+end
+
+* I_D from the total drain current where no edge falls
+let wa = 16*period + offset + 1.8*spacing
+let wb = wa + period
+meas tran i0 avg isum from=$&wa to=$&wb
+let wa = 17*period + offset + 5.8*spacing
+let wb = wa + period
+meas tran i16 avg isum from=$&wa to=$&wb
+let idac = (i0 + i16)/2
+
+* widths in taps, from the charge, the window length and I_D
+let q0_taps = (q0_own/idac + 16*spacing)/(2*spacing)
+let q1_taps = (q1_own/idac + 10.5*spacing)/(2*spacing)
+let q2_taps = (q2_own/idac + 10*spacing)/(2*spacing)
+let q3_taps = (q3_own/idac + 10.5*spacing)/(2*spacing)
+let q4_taps = (q4_own/idac + 12*spacing)/(2*spacing)
+let q5_taps = (q5_own/idac + 12.5*spacing)/(2*spacing)
+let q6_taps = (q6_own/idac + 14*spacing)/(2*spacing)
+let q7_taps = (q7_own/idac + 14.5*spacing)/(2*spacing)
+let q8_taps = (q8_own/idac + 17.5*spacing)/(2*spacing)
+let q9_taps = (q9_own/idac + 23*spacing)/(2*spacing)
+let q10_taps = (q10_own/idac + 17.5*spacing)/(2*spacing)
+let q11_taps = (q11_own/idac + 19*spacing)/(2*spacing)
+let q12_taps = (q12_own/idac + 19.5*spacing)/(2*spacing)
+let q13_taps = (q13_own/idac + 21*spacing)/(2*spacing)
+let q14_taps = (q14_own/idac + 21.5*spacing)/(2*spacing)
+let q15_taps = (q15_own/idac + 23*spacing)/(2*spacing)
+let q16_taps = (q16_own/idac + 16*spacing)/(2*spacing)
+
+* largest distance of codes 1 to 15 from the line through codes 3 and 13
+let slope = (q13_taps - q3_taps)/10
+let width_gain_pct = (slope - 1)*100
+let edge_err_taps = (q3_taps - 3*slope)/2
+let lin_err_taps = 0
+let lin_err_taps = max(lin_err_taps, abs(q1_taps - q3_taps - slope*(1 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q2_taps - q3_taps - slope*(2 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q3_taps - q3_taps - slope*(3 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q4_taps - q3_taps - slope*(4 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q5_taps - q3_taps - slope*(5 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q6_taps - q3_taps - slope*(6 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q7_taps - q3_taps - slope*(7 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q8_taps - q3_taps - slope*(8 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q9_taps - q3_taps - slope*(9 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q10_taps - q3_taps - slope*(10 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q11_taps - q3_taps - slope*(11 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q12_taps - q3_taps - slope*(12 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q13_taps - q3_taps - slope*(13 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q14_taps - q3_taps - slope*(14 - 3)))
+let lin_err_taps = max(lin_err_taps, abs(q15_taps - q3_taps - slope*(15 - 3)))
+
+* change over the digital supply, as a share of the full-scale charge I_D T
+let full = idac*period
+let d1 = abs($q1_high - $q1_low)/full*100
+let d8 = abs($q8_high - $q8_low)/full*100
+let d15 = abs($q15_high - $q15_low)/full*100
 let dq_pct = max(d1, max(d8, d15))
 
-* widths in taps, from the charge at the corner's own supply
-let width0 = ($q0_own/(idac*period) + 1)*period/(2*$spacing)
-let width1 = ($q1_own/(idac*period) + 1)*period/(2*$spacing)
-let width8 = ($q8_own/(idac*period) + 1)*period/(2*$spacing)
-let width15 = ($q15_own/(idac*period) + 1)*period/(2*$spacing)
-let width16 = ($q16_own/(idac*period) + 1)*period/(2*$spacing)
-let e1 = abs(width1 - 1)/1*100
-let e8 = abs(width8 - 8)/8*100
-let e15 = abs(width15 - 15)/15*100
-let e16 = abs(width16 - 16)/16*100
-let width_err_pct = max(max(e1, e8), max(e15, e16))
-
-* gaps between the last set term and the first reset term, at taps 11 and 3
-meas tran g11a when v(xpulse.tn11)=$&half fall=1 from=12.5n
-meas tran g11b when v(xpulse.td11)=$&half rise=1 from=12.5n
-meas tran g3a when v(xpulse.tn3)=$&half fall=1 from=12.5n
-meas tran g3b when v(xpulse.td3)=$&half rise=1 from=12.5n
+* gaps between the last set pulse and the first reset pulse (taps 10 and 11), and the reverse (taps 2 and 3)
+meas tran g11a when v(xpulse.pl10)=$&half fall=1 from=12.5n
+meas tran g11b when v(xpulse.pl11)=$&half rise=1 from=$&g11a
+meas tran g3a when v(xpulse.pl2)=$&half fall=1 from=12.5n
+meas tran g3b when v(xpulse.pl3)=$&half rise=1 from=$&g3a
 let sr_gap_ps = min(g11b - g11a, g3b - g3a)*1e12
 let sr_overlap_ps = max(0, -sr_gap_ps)
 
-* enable slack to the gating tap: set enable 5 before tap 7 (code 8 to 1), reset enable 13 before tap 15 (8 to 15)
+* enable slack to the gating pulse: set enable 5 before pulse 7 (code 8 to 1), reset enable 13 before pulse 15 (1 to 15)
 meas tran e5 when v(xpulse.en5)=$&half fall=1 from=12.5n
-meas tran p7 when v(xpulse.td7)=$&half rise=1 from=$&e5
-meas tran e13 when v(xpulse.qn13)=$&half fall=1 from=25n
-meas tran p15 when v(xpulse.td15)=$&half rise=1 from=$&e13
+meas tran p7 when v(xpulse.pl7)=$&half rise=1 from=$&e5
+meas tran e13 when v(xpulse.qn13)=$&half fall=1 from=18.75n
+meas tran p15 when v(xpulse.pl15)=$&half rise=1 from=$&e13
 let enable_slack_ps = min(p7 - e5, p15 - e13)*1e12
+* source node while the switches change over, codes 1 to 15
+let wa = 1*period + offset
+let wb = 16*period + offset
+meas tran dsrc_min min v(dsrc) from=$&wa to=$&wb
+meas tran dsrc_max max v(dsrc) from=$&wa to=$&wb
 let idac_ua = idac*1e6
-print dq_pct width0 width1 width8 width15 width16 width_err_pct sr_gap_ps sr_overlap_ps enable_slack_ps idac_ua
+print dq_pct lin_err_taps q0_taps q1_taps q2_taps q3_taps q4_taps q5_taps q6_taps q7_taps q8_taps q9_taps q10_taps q11_taps q12_taps q13_taps q14_taps q15_taps q16_taps width_gain_pct edge_err_taps idac_ua dsrc_min dsrc_max enable_slack_ps sr_gap_ps sr_overlap_ps
 .endc
 .end

@@ -155,18 +155,24 @@ meas tran hi0 avg v(pq0) from=15n to=21.25n
 meas tran hi16 avg v(pq16) from=15n to=21.25n
 let w0 = 16*hi0/half/2
 let w16 = 16*hi16/half/2
-* gap between the last set pulse and the first reset pulse at tap 11, and the reverse at tap 3
-meas tran e11 when v(xp1.tn11)=$&half fall=1 from=15n
-meas tran s11 when v(xp1.td11)=$&half rise=1 from=15n
-meas tran e3 when v(xp1.tn3)=$&half fall=1 from=15n
-meas tran s3 when v(xp1.td3)=$&half rise=1 from=15n
+* gap between the last set pulse and the first reset pulse at taps 10 and 11, and the reverse at taps 2 and 3
+meas tran e11 when v(xp1.pl10)=$&half fall=1 from=15n
+meas tran s11 when v(xp1.pl11)=$&half rise=1 from=$&e11
+meas tran e3 when v(xp1.pl2)=$&half fall=1 from=15n
+meas tran s3 when v(xp1.pl3)=$&half rise=1 from=$&e3
 let gap11 = (s11-e11)*1e12
 let gap3 = (s3-e3)*1e12
+
+* switch gate crossings at both edges of code 8, in volts, and their place against the rising gate
 meas tran pcross when v(pq8)=v(pqb8) cross=1 from=15n
+meas tran pcross2 when v(pq8)=v(pqb8) cross=2 from=15n
+meas tran vcross1 find v(pq8) at=$&pcross
+meas tran vcross2 find v(pq8) at=$&pcross2
+let cross_v = max(vcross1, vcross2)
 meas tran pr8 when v(pq8)=$&half rise=1 from=15n
 let cross_ps = (pcross - pr8)*1e12
 meas tran ia avg i(vdda) from=15n to=21.25n
 let idd_ma = -ia*1e3/5
-print w0 w1 w8 w15 w16 gap11 gap3 cross_ps idd_ma
+print w0 w1 w8 w15 w16 gap11 gap3 cross_ps cross_v idd_ma
 .endc
 .end
