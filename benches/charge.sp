@@ -26,8 +26,9 @@ vtrim1 trim1 0 {t1*vddd}
 vtrim0 trim0 0 {t0*vddd}
 
 * PWM level p through 200 ohm, each edge half a tap ahead of its capturing tap
-* Codes by period: 8 8 1 15 2 14 3 13 4 12 5 11 6 10 7 9 0 16 16. Each short code is followed by its complement so that x1 stays within
-* half a volt, and codes 0 and 16 are read where no edge falls.
+* Codes by period: 8 8 1 15 2 14 3 13 4 12 5 11 6 10 7 9 0 16 16.
+* Each short code is followed by its complement so that x1 stays within half a volt, and codes 0 and
+* 16 are read where no edge falls.
 vp psrc 0 pwl(0 0 {0n+toff+4.5*tap-50p} 0 {0n+toff+4.5*tap+50p} {vdd} {0n+toff+12.5*tap-50p} {vdd} {0n+toff+12.5*tap+50p} 0 {6.25n+toff+4.5*tap-50p} 0 {6.25n+toff+4.5*tap+50p} {vdd} {6.25n+toff+12.5*tap-50p} {vdd} {6.25n+toff+12.5*tap+50p} 0 {12.5n+toff+7.5*tap-50p} 0 {12.5n+toff+7.5*tap+50p} {vdd} {12.5n+toff+8.5*tap-50p} {vdd} {12.5n+toff+8.5*tap+50p} 0 {18.75n+toff+0.5*tap-50p} 0 {18.75n+toff+0.5*tap+50p} {vdd} {18.75n+toff+15.5*tap-50p} {vdd} {18.75n+toff+15.5*tap+50p} 0 {25n+toff+7.5*tap-50p} 0 {25n+toff+7.5*tap+50p} {vdd} {25n+toff+9.5*tap-50p} {vdd} {25n+toff+9.5*tap+50p} 0 {31.25n+toff+1.5*tap-50p} 0 {31.25n+toff+1.5*tap+50p} {vdd} {31.25n+toff+15.5*tap-50p} {vdd} {31.25n+toff+15.5*tap+50p} 0 {37.5n+toff+6.5*tap-50p} 0 {37.5n+toff+6.5*tap+50p} {vdd} {37.5n+toff+9.5*tap-50p} {vdd} {37.5n+toff+9.5*tap+50p} 0 {43.75n+toff+1.5*tap-50p} 0 {43.75n+toff+1.5*tap+50p} {vdd} {43.75n+toff+14.5*tap-50p} {vdd} {43.75n+toff+14.5*tap+50p} 0 {50n+toff+6.5*tap-50p} 0 {50n+toff+6.5*tap+50p} {vdd} {50n+toff+10.5*tap-50p} {vdd} {50n+toff+10.5*tap+50p} 0 {56.25n+toff+2.5*tap-50p} 0 {56.25n+toff+2.5*tap+50p} {vdd} {56.25n+toff+14.5*tap-50p} {vdd} {56.25n+toff+14.5*tap+50p} 0 {62.5n+toff+5.5*tap-50p} 0 {62.5n+toff+5.5*tap+50p} {vdd} {62.5n+toff+10.5*tap-50p} {vdd} {62.5n+toff+10.5*tap+50p} 0 {68.75n+toff+2.5*tap-50p} 0 {68.75n+toff+2.5*tap+50p} {vdd} {68.75n+toff+13.5*tap-50p} {vdd} {68.75n+toff+13.5*tap+50p} 0 {75n+toff+5.5*tap-50p} 0 {75n+toff+5.5*tap+50p} {vdd} {75n+toff+11.5*tap-50p} {vdd} {75n+toff+11.5*tap+50p} 0 {81.25n+toff+3.5*tap-50p} 0 {81.25n+toff+3.5*tap+50p} {vdd} {81.25n+toff+13.5*tap-50p} {vdd} {81.25n+toff+13.5*tap+50p} 0 {87.5n+toff+4.5*tap-50p} 0 {87.5n+toff+4.5*tap+50p} {vdd} {87.5n+toff+11.5*tap-50p} {vdd} {87.5n+toff+11.5*tap+50p} 0 {93.75n+toff+3.5*tap-50p} 0 {93.75n+toff+3.5*tap+50p} {vdd} {93.75n+toff+12.5*tap-50p} {vdd} {93.75n+toff+12.5*tap+50p} 0 {106.25n+toff+0.5*tap-50p} 0 {106.25n+toff+0.5*tap+50p} {vdd})
 rp psrc p 200
 
@@ -47,9 +48,9 @@ rinp vcmsrc vinp 100
 rinn vcmsrc vinn 100
 xint1 vinp vinn s1p s1n x1p x1n rst vocm nbias vdda 0 rs_int1
 
-* Hold the integrator in reset for the first nanosecond only, so that it starts from a defined state.
-* With rst low from the start its operating point is undefined, and an initial condition on x1 and s1
-* left the amplifier's common mode settling for 15 ns at slow_hot.
+* Hold the integrator in reset for its first nanosecond only. With rst low throughout, nothing defines
+* its operating point, and an initial condition on x1 and s1 leaves its common mode settling for
+* several periods at slow_hot.
 vrst rstsrc 0 pwl(0 {vddd} 1n {vddd} 1.1n 0)
 rrst rstsrc rst 100
 
@@ -58,40 +59,69 @@ rrst rstsrc rst 100
 .control
 set num_threads=1
 
-* search the trim for a span of one period, MSB first, on short runs
-* The search runs with a relaxed charge tolerance, which resolves the span to a few ps.
+* search the largest trim code whose span still exceeds one period, as the calibration does
+* The line's delay goes about as 1/(34 + code) in trim steps, so each run aims at the boundary from its own
+* span, within the codes still open. The search runs with a relaxed charge tolerance, which resolves the
+* span to a few ps, and the run at the chosen code places p.
 option reltol=1e-3 chgtol=1e-12
-set code = 0
-foreach bit 32 16 8 4 2 1
-  let trial = $code + $bit
-  let b5 = floor(trial/32)
-  let b4 = floor(trial/16) - 2*floor(trial/32)
-  let b3 = floor(trial/8) - 2*floor(trial/16)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b0 = trial - 2*floor(trial/2)
-  alterparam t5 = $&b5
-  alterparam t4 = $&b4
-  alterparam t3 = $&b3
-  alterparam t2 = $&b2
-  alterparam t1 = $&b1
-  alterparam t0 = $&b0
-  reset
-  save v(tapa0) v(tapa16) v(vdda)
-  tran 50p 20n
-  let half = 0.5*v(vdda)[0]
-  meas tran ta when v(tapa0)=$&half rise=2
-  let tfrom = ta + 3.125e-9
-  meas tran tb when v(tapa16)=$&half rise=1 from=$&tfrom
-  let span = tb - ta
-  if span > 6.25e-9
-    set code = "$&trial"
+set low = -1
+set high = 64
+set trial = 32
+repeat 7
+  let open = $high - $low
+  if open > 1
+    let b5 = floor($trial/32)
+    let b4 = floor($trial/16) - 2*floor($trial/32)
+    let b3 = floor($trial/8) - 2*floor($trial/16)
+    let b2 = floor($trial/4) - 2*floor($trial/8)
+    let b1 = floor($trial/2) - 2*floor($trial/4)
+    let b0 = $trial - 2*floor($trial/2)
+    alterparam t5 = $&b5
+    alterparam t4 = $&b4
+    alterparam t3 = $&b3
+    alterparam t2 = $&b2
+    alterparam t1 = $&b1
+    alterparam t0 = $&b0
+    reset
+    save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd)
+    tran 50p 20n
+    let half = 0.5*v(vdda)[0]
+    meas tran tc when v(clkr)=$&half rise=2
+    meas tran ta when v(tapa0)=$&half rise=2
+    let tfrom = ta + 3.125e-9
+    meas tran tb when v(tapa16)=$&half rise=1 from=$&tfrom
+    let span = tb - ta
+    let aim = floor(span*(34 + $trial)/6.25e-9 - 34)
+    set keep = 0
+    if span > 6.25e-9
+      set keep = 1
+    end
+    if $trial < 0.5
+      set keep = 1
+    end
+    if $keep > 0
+      let offset = ta - tc + 50e-12
+      let spacing = (tb - ta)/16
+      let span_ps = (tb - ta)*1e12
+      set offset = "$&offset"
+      set spacing = "$&spacing"
+      set span_ps = "$&span_ps"
+      let vcorner = v(vddd)[0]
+      set vcorner = "$&vcorner"
+    end
+    if span > 6.25e-9
+      set low = $trial
+    else
+      set high = $trial
+    end
+    let next = max($low + 1, min($high - 1, aim))
+    set trial = "$&next"
   end
 end
+let final = max($low, 0)
+set code = "$&final"
 echo "trim_code = $code"
-
-* place p from the measured tap 0 and tap spacing at the chosen code
-let final = $code
+echo "span_ps = $span_ps"
 let b5 = floor(final/32)
 let b4 = floor(final/16) - 2*floor(final/32)
 let b3 = floor(final/8) - 2*floor(final/16)
@@ -104,26 +134,11 @@ alterparam t3 = $&b3
 alterparam t2 = $&b2
 alterparam t1 = $&b1
 alterparam t0 = $&b0
-reset
-save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd)
-tran 50p 20n
-let half = 0.5*v(vdda)[0]
-let vcorner = v(vddd)[0]
-set vcorner = "$&vcorner"
-meas tran tc when v(clkr)=$&half rise=2
-meas tran ta when v(tapa0)=$&half rise=2
-let tfrom = ta + 3.125e-9
-meas tran tb when v(tapa16)=$&half rise=1 from=$&tfrom
-let offset = ta - tc + 50e-12
-let spacing = (tb - ta)/16
-set offset = "$&offset"
-set spacing = "$&spacing"
 alterparam toff = $offset
 alterparam tap = $spacing
-let span_ps = (tb - ta)*1e12
-echo "span_ps = $&span_ps"
-
 * end each run half a tap after its last window
+let offset = $offset
+let spacing = $spacing
 let stop = 3*6.25e-9 + offset + 23.3*spacing
 set stop_short = "$&stop"
 let stop = 17*6.25e-9 + offset + 22.3*spacing
@@ -288,6 +303,27 @@ let lin_err_taps = max(lin_err_taps, abs(q13_taps - q3_taps - slope*(13 - 3)))
 let lin_err_taps = max(lin_err_taps, abs(q14_taps - q3_taps - slope*(14 - 3)))
 let lin_err_taps = max(lin_err_taps, abs(q15_taps - q3_taps - slope*(15 - 3)))
 
+* The same line with the codes whose reset falls on the next period's taps moved by the span error, which
+* separates the line's calibration from the pulse path
+let wrap_taps = (16*spacing - period)/spacing
+let slope_nowrap = ((q13_taps + wrap_taps) - q3_taps)/10
+let lin_err_nowrap_taps = 0
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q1_taps - q3_taps - slope_nowrap*(1 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q2_taps - q3_taps - slope_nowrap*(2 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q3_taps - q3_taps - slope_nowrap*(3 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q4_taps - q3_taps - slope_nowrap*(4 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q5_taps - q3_taps - slope_nowrap*(5 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q6_taps - q3_taps - slope_nowrap*(6 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q7_taps - q3_taps - slope_nowrap*(7 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q8_taps - q3_taps - slope_nowrap*(8 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q9_taps - q3_taps - slope_nowrap*(9 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q10_taps - q3_taps - slope_nowrap*(10 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs(q11_taps - q3_taps - slope_nowrap*(11 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs((q12_taps + wrap_taps) - q3_taps - slope_nowrap*(12 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs((q13_taps + wrap_taps) - q3_taps - slope_nowrap*(13 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs((q14_taps + wrap_taps) - q3_taps - slope_nowrap*(14 - 3)))
+let lin_err_nowrap_taps = max(lin_err_nowrap_taps, abs((q15_taps + wrap_taps) - q3_taps - slope_nowrap*(15 - 3)))
+
 * change over the digital supply, as a share of the full-scale charge I_D T
 let full = idac*period
 let d1 = abs($q1_high - $q1_low)/full*100
@@ -297,9 +333,11 @@ let dq_pct = max(d1, max(d8, d15))
 
 * gaps between the last set pulse and the first reset pulse (taps 10 and 11), and the reverse (taps 2 and 3)
 meas tran g11a when v(xpulse.pl10)=$&half fall=1 from=12.5n
-meas tran g11b when v(xpulse.pl11)=$&half rise=1 from=$&g11a
+let gfrom = g11a - 0.2*spacing
+meas tran g11b when v(xpulse.pl11)=$&half rise=1 from=$&gfrom
 meas tran g3a when v(xpulse.pl2)=$&half fall=1 from=12.5n
-meas tran g3b when v(xpulse.pl3)=$&half rise=1 from=$&g3a
+let gfrom = g3a - 0.2*spacing
+meas tran g3b when v(xpulse.pl3)=$&half rise=1 from=$&gfrom
 let sr_gap_ps = min(g11b - g11a, g3b - g3a)*1e12
 let sr_overlap_ps = max(0, -sr_gap_ps)
 
@@ -315,6 +353,6 @@ let wb = 16*period + offset
 meas tran dsrc_min min v(dsrc) from=$&wa to=$&wb
 meas tran dsrc_max max v(dsrc) from=$&wa to=$&wb
 let idac_ua = idac*1e6
-print dq_pct lin_err_taps q0_taps q1_taps q2_taps q3_taps q4_taps q5_taps q6_taps q7_taps q8_taps q9_taps q10_taps q11_taps q12_taps q13_taps q14_taps q15_taps q16_taps width_gain_pct edge_err_taps idac_ua dsrc_min dsrc_max enable_slack_ps sr_gap_ps sr_overlap_ps
+print dq_pct lin_err_taps q0_taps q1_taps q2_taps q3_taps q4_taps q5_taps q6_taps q7_taps q8_taps q9_taps q10_taps q11_taps q12_taps q13_taps q14_taps q15_taps q16_taps wrap_taps lin_err_nowrap_taps width_gain_pct edge_err_taps idac_ua dsrc_min dsrc_max enable_slack_ps sr_gap_ps sr_overlap_ps
 .endc
 .end

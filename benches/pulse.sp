@@ -157,9 +157,11 @@ let w0 = 16*hi0/half/2
 let w16 = 16*hi16/half/2
 * gap between the last set pulse and the first reset pulse at taps 10 and 11, and the reverse at taps 2 and 3
 meas tran e11 when v(xp1.pl10)=$&half fall=1 from=15n
-meas tran s11 when v(xp1.pl11)=$&half rise=1 from=$&e11
+let gfrom = e11 - 0.2*tap
+meas tran s11 when v(xp1.pl11)=$&half rise=1 from=$&gfrom
 meas tran e3 when v(xp1.pl2)=$&half fall=1 from=15n
-meas tran s3 when v(xp1.pl3)=$&half rise=1 from=$&e3
+let gfrom = e3 - 0.2*tap
+meas tran s3 when v(xp1.pl3)=$&half rise=1 from=$&gfrom
 let gap11 = (s11-e11)*1e12
 let gap3 = (s3-e3)*1e12
 
