@@ -137,14 +137,14 @@ def draw_dacsw(pcells):
     order = ["dummy", "A", "B", "B", "A", "dummy"]
 
     # Buses: gates above the row, source and drains below it
-    bus_y = {"pq": 5.2, "pqb": 5.9, "dsrc": -1.0, "s1p": -1.7, "s1n": -2.4}
+    height = max(strip[2] for strip in finger_strips(unit))
+    bus_y = {"pq": height + 1.2, "pqb": height + 1.9, "dsrc": -1.0, "s1p": -1.7, "s1n": -2.4}
     gate_of = {"A": "pq", "B": "pqb"}
     drain_of = {"A": "s1p", "B": "s1n"}
 
     # Place the row, a well tap first and last
     x = 0.0
     tap_width = 0.3
-    height = 4.0
     taps = [x]
     x += tap_width + gap
     for role in order:
@@ -204,16 +204,17 @@ def draw_dacsw(pcells):
     pin(cell, (METAL1, METAL1_PIN, METAL1_TEXT), "vss", 0, -3.6, 0.6, -3.3)
 
     # The block draws no VDDA wire; its port is a labelled stub
-    rect(cell, METAL2, right - 0.6, 6.45, right + 0.4, 6.75)
-    pin(cell, (METAL2, METAL2_PIN, METAL2_TEXT), "vdda", right - 0.6, 6.45, right + 0.4, 6.75)
+    stub = bus_y["pqb"] + 0.6
+    rect(cell, METAL2, right - 0.6, stub - 0.15, right + 0.4, stub + 0.15)
+    pin(cell, (METAL2, METAL2_PIN, METAL2_TEXT), "vdda", right - 0.6, stub - 0.15, right + 0.4, stub + 0.15)
     return cell
 
 
 def main(argv=None):
     names = (argv or sys.argv[1:]) or ["rs_dacsw"]
     pcells = make_pcells([
-        ("dacsw_unit", "pmos", {"w": "8u", "l": "0.2u", "ng": "2"}),
-        ("dacsw_dummy", "pmos", {"w": "4u", "l": "0.2u", "ng": "1"}),
+        ("dacsw_unit", "pmos", {"w": "4u", "l": "0.2u", "ng": "2"}),
+        ("dacsw_dummy", "pmos", {"w": "2u", "l": "0.2u", "ng": "1"}),
     ])
     for name in names:
         if name != "rs_dacsw":
