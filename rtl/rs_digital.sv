@@ -10,14 +10,16 @@ module rs_digital (
   output logic       cal_done
 );
 
-  localparam int SETTLE_CYCLES = 6;
-  localparam int BIT_CYCLES    = SETTLE_CYCLES + 3;
+  // A trial trim reaches the line just after the edge that sets it. The next edge launches the first span
+  // on the new trim, EARLY gives its result one edge later, and the retiming flop holds it for the decision
+  // on the edge after that.
+  localparam int BIT_CYCLES = 4;
 
   logic [1:0] reset_sync;
   logic       reset_n;
-  logic [1:0] early_sync;
+  logic       early_q;
   logic [2:0] bit_index;
-  logic [3:0] cycle;
+  logic [1:0] cycle;
 
   // Release reset synchronously
   always_ff @(posedge clk or negedge rst_n)
@@ -26,10 +28,11 @@ module rs_digital (
 
   assign reset_n = reset_sync[1];
 
-  // Synchronise EARLY
+  // Retime EARLY
+  // EARLY changes a fixed delay after tap 0, well inside the period, so one flop is enough.
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) early_sync <= 2'b00;
-    else          early_sync <= {early_sync[0], early};
+    if (!reset_n) early_q <= 1'b0;
+    else          early_q <= early;
 
   // Search the trim from the MSB
   // EARLY high means the line is fast, and a higher code is faster still, so the trial bit is cleared.
@@ -37,14 +40,14 @@ module rs_digital (
     if (!reset_n) begin
       trim      <= 6'b100000;
       bit_index <= 3'd5;
-      cycle     <= 4'd0;
+      cycle     <= 2'd0;
       cal_done  <= 1'b0;
     end else if (!cal_done) begin
-      if (cycle != 4'(BIT_CYCLES - 1)) begin
-        cycle <= cycle + 4'd1;
+      if (cycle != 2'(BIT_CYCLES - 1)) begin
+        cycle <= cycle + 2'd1;
       end else begin
-        cycle <= 4'd0;
-        if (early_sync[1]) trim[bit_index] <= 1'b0;
+        cycle <= 2'd0;
+        if (early_q) trim[bit_index] <= 1'b0;
         if (bit_index == 3'd0) begin
           cal_done <= 1'b1;
         end else begin

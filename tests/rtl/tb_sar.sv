@@ -3,9 +3,9 @@
 
 module tb_sar;
 
-  localparam real PERIOD_NS = 6.25;
-  localparam int  LINE_LAG  = 3;
-  localparam int  CYCLES_EXPECTED = 56;
+  localparam real PERIOD_NS       = 6.25;
+  localparam real EARLY_DELAY_NS  = 1.5;
+  localparam int  CYCLES_EXPECTED = 26;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -14,7 +14,7 @@ module tb_sar;
   logic       int_rst;
   logic       cal_done;
 
-  logic [5:0] applied [LINE_LAG];
+  logic [5:0] launched = 6'd0;
   int         true_code;
   int         failures = 0;
   int         passes = 0;
@@ -23,11 +23,12 @@ module tb_sar;
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
-  // Model the line: the trim reaches the line a few cycles late, and the line is fast above its true code
+  // Model the line and the early-late flop
+  // The edge launched at a clock edge runs on the trim set at the edge before. Its span is judged at tap 0
+  // of the next period, and the line is fast above its true code.
   always @(posedge clk) begin
-    for (int i = LINE_LAG - 1; i > 0; i--) applied[i] <= applied[i - 1];
-    applied[0] <= trim;
-    early      <= (applied[LINE_LAG - 1] > true_code);
+    early    <= #(EARLY_DELAY_NS) (launched > true_code);
+    launched <= trim;
   end
 
   task automatic run_case(input int code);
@@ -35,6 +36,10 @@ module tb_sar;
     true_code = code;
     rst_n = 1'b0;
     repeat (4) @(posedge clk);
+    if (trim != 6'b100000 || !int_rst || cal_done) begin
+      $display("FAIL code %0d: trim %b, int_rst %0b, cal_done %0b in reset", code, trim, int_rst, cal_done);
+      failures++;
+    end
     #1 rst_n = 1'b1;
     cycles = 0;
     while (!cal_done && cycles < 200) begin
@@ -55,16 +60,16 @@ module tb_sar;
       failures++;
     end
 
-    // Check that the trim stays frozen after calibration
+    // Check that the trim stays frozen after calibration, whatever EARLY does
+    true_code = 63 - code;
     repeat (20) @(posedge clk);
-    if (trim != code || !cal_done) begin
+    if (trim != code || !cal_done || int_rst) begin
       $display("FAIL code %0d: trim moved to %0d after CAL_DONE", code, trim);
       failures++;
     end
   endtask
 
   initial begin
-    for (int i = 0; i < LINE_LAG; i++) applied[i] = 6'd0;
     run_case(0);
     run_case(1);
     run_case(31);
