@@ -1,8 +1,5 @@
 Delay-line calibration from reset with the RTL in co-simulation
 
-* Relax the charge tolerance so that the step follows TMAX (50 ps) rather than every fast internal node.
-.option reltol=1e-3 chgtol=1e-12
-
 * supplies and bias
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -20,23 +17,11 @@ vrst rst_n 0 pwl(0 0 10n 0 10.1n {vddd})
 xdline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 nbias vdda 0 rs_dline
 xtdc 0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 early vddd 0 rs_tdc
 
-* pulse generator inputs on tapb, estimated
-ctapb1 tapb1 0 6f
-ctapb2 tapb2 0 6f
-ctapb3 tapb3 0 6f
-ctapb4 tapb4 0 6f
-ctapb5 tapb5 0 6f
-ctapb6 tapb6 0 6f
-ctapb7 tapb7 0 6f
-ctapb8 tapb8 0 6f
-ctapb9 tapb9 0 6f
-ctapb10 tapb10 0 6f
-ctapb11 tapb11 0 6f
-ctapb12 tapb12 0 6f
-ctapb13 tapb13 0 6f
-ctapb14 tapb14 0 6f
-ctapb15 tapb15 0 6f
-ctapb16 tapb16 0 6f
+* pulse generator on tapb and the capture flops' outputs
+* The switch pair's gates, about 30 fF each, stand in for the DAC behind it.
+xpulse q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq pqb vdda 0 rs_pulse
+cpq pq 0 30f
+cpqb pqb 0 30f
 
 * calibration logic in Icarus
 * The clock and reset bridges switch at one level, so that no edge passes through an unknown state.
@@ -54,7 +39,7 @@ aout [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dint_rst dcal_done] [trim5 trim4
 .control
 set num_threads=1
 save v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
-tran 50p 420n
+tran 50p 215n
 set wr_singlescale
 set wr_vecnames
 wrdata cal.txt v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)

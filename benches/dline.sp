@@ -39,6 +39,7 @@ set num_threads=1
 let target = 6250
 let span0_ps = 0
 let span63_ps = 0
+let span32_ps = 0
 let code_cal = 0
 let span_cal_ps = 0
 let step_pct = 0
@@ -48,47 +49,56 @@ let lo = 0
 let hi = 63
 let slo = 0
 let shi = 0
-let vlo = 0
-let vhi = 0
+let v0 = 0
+let v63 = 0
 let band = 0
-let tstop = 0
+let tstop = 12.5e-9
 let n = 0
 let c = 0
 let s = 0
 
-* measure both ends of the trim range
-foreach c 0 63
+* measure both ends of the trim range and the middle code
+foreach c 0 63 32
   alterparam code = $c
   alterparam codeb = $c
   reset
   save tapa0 tapa16 vdl xline.nstarve
+  tran 20p $&tstop 0 25p
   if $c = 0
-    tran 20p 12.5n 0 25p
     meas tran va find v(vdl) at=0.5n
     let vh = va/2
     set vh = "$&vh"
-  else
-    let tstop = 3e-9 + 0.9e-12*span0_ps
-    tran 20p $&tstop 0 25p
   end
   meas tran t0 when v(tapa0)=$vh rise=1
   meas tran t16 when v(tapa16)=$vh rise=1
   meas tran vavg avg v(xline.nstarve) from=0.5n to=0.9n
   let s = 1e12*(t16 - t0)
-  if $c > 0
-    let span63_ps = s
-    let shi = s
-    let vhi = vavg
-  else
+  if $c = 0
     let span0_ps = s
     let slo = s
-    let vlo = vavg
+    let v0 = vavg
+    let tstop = 3.3e-9 + 1e-12*s
+  end
+  if $c = 63
+    let span63_ps = s
+    let shi = s
+    let v63 = vavg
+  end
+  if $c = 32
+    let span32_ps = s
+    if s > target
+      let lo = 32
+      let slo = s
+    else
+      let hi = 32
+      let shi = s
+    end
   end
   echo dline: code $c span $&s ps
 end
 
-* close in on one period by secants on 1/span, at most 5 runs
-while n < 5
+* close in on one period by secants on 1/span, at most 6 runs
+while n < 6
   if hi - lo > 1
     if slo > target
       if shi < target
@@ -102,22 +112,18 @@ while n < 5
         alterparam code = $&c
         alterparam codeb = $&c
         reset
-        save tapa0 tapa16 xline.nstarve
-        let tstop = 3.3e-9 + 1e-12*slo
+        save tapa0 tapa16
         tran 20p $&tstop 0 25p
         meas tran t0 when v(tapa0)=$vh rise=1
         meas tran t16 when v(tapa16)=$vh rise=1
-        meas tran vavg avg v(xline.nstarve) from=0.5n to=0.9n
         let s = 1e12*(t16 - t0)
         echo dline: code $&c span $&s ps
         if s > target
           let lo = c
           let slo = s
-          let vlo = vavg
         else
           let hi = c
           let shi = s
-          let vhi = vavg
         end
       end
     end
@@ -142,22 +148,30 @@ tran 20p 7.3n 0 25p
 meas tran iavg avg i(vdl) from=1n to=7.25n
 let idd_ma = -1e3*iavg
 
-* settle after the largest trim step, 011111 to 100000, with the clock stopped
-* The band is 0.1% of T in span, turned into volts with the slope found near code_cal.
-let band = 0.001*target*abs(vlo - vhi)/abs(slo - shi)
+* settle after the largest steps of the search, 32 to 16 and 32 to 48, with the clock stopped
+* The cells take their current from the starve line alone, so its voltage shows the span settling.
+* The band is a quarter of the mean trim step in that voltage.
+let band = 0.25*abs(v63 - v0)/63
 alterparam clkon = 0
-alterparam code = 31
-alterparam codeb = 32
+alterparam clkhigh = 20n
+alterparam code = 32
 alterparam tsw = 2n
-reset
-save xline.nstarve
-tran 20p 14n 0 20p
-meas tran vfin find v(xline.nstarve) at=13.9n
-let dev = abs(v(xline.nstarve) - vfin)
-meas tran tset when dev=$&band fall=last
-let settle_ns = 1e9*(tset - 2n)
+foreach c 16 48
+  alterparam codeb = $c
+  reset
+  save xline.nstarve
+  tran 20p 22n 0 20p
+  meas tran vfin find v(xline.nstarve) at=21.9n
+  let dev = abs(v(xline.nstarve) - vfin)
+  meas tran tset when dev=$&band fall=last
+  let s = 1e9*(tset - 2n)
+  echo dline: code 32 to $c settles in $&s ns
+  if s > settle_ns
+    let settle_ns = s
+  end
+end
 echo dline: settle band $&band V
 
-print span0_ps span63_ps code_cal span_cal_ps step_pct idd_ma settle_ns
+print span0_ps span63_ps span32_ps code_cal span_cal_ps step_pct idd_ma settle_ns
 .endc
 .end

@@ -35,8 +35,8 @@ def record(path, span, done_at, settle_tau=2e-9, flip_early_at=None):
 
 
 def test_known_span_and_cycles(tmp_path):
-    values = calibration.figures(calibration.load(record(tmp_path / "a.txt", PERIOD * 1.02, 10e-9 + 56.2 * PERIOD)))
-    assert values["cycles"] == pytest.approx(56.2, abs=0.01)
+    values = calibration.figures(calibration.load(record(tmp_path / "a.txt", PERIOD * 1.02, 10e-9 + 25.4 * PERIOD)))
+    assert values["cycles"] == pytest.approx(25.4, abs=0.01)
     assert values["span_err_pct"] == pytest.approx(2.0, abs=0.1)
     assert values["trim_code"] == 0b001001
     assert values["early_disagreements"] == 0
@@ -44,13 +44,13 @@ def test_known_span_and_cycles(tmp_path):
 
 
 def test_short_span_reads_the_same_distance(tmp_path):
-    values = calibration.figures(calibration.load(record(tmp_path / "b.txt", PERIOD * 0.98, 10e-9 + 56.2 * PERIOD)))
+    values = calibration.figures(calibration.load(record(tmp_path / "b.txt", PERIOD * 0.98, 10e-9 + 25.4 * PERIOD)))
     assert values["span_err_pct"] == pytest.approx(2.0, abs=0.1)
 
 
 def test_a_disagreeing_early_read_is_counted(tmp_path):
-    # EARLY rises between the two reads before the first decision (clock edges 9 and 10 after release)
-    path = record(tmp_path / "c.txt", PERIOD, 10e-9 + 56.2 * PERIOD, flip_early_at=11 * PERIOD - 2e-9)
+    # EARLY rises between the two reads around the first decision (clock edges 5 and 6 after release)
+    path = record(tmp_path / "c.txt", PERIOD, 10e-9 + 25.4 * PERIOD, flip_early_at=40e-9)
     assert calibration.figures(calibration.load(path))["early_disagreements"] == 1
 
 

@@ -9,9 +9,9 @@ from . import waves
 PERIOD = 6.25e-9
 RELEASE = 10e-9              # reset release in the cal bench
 BITS = 6
-FIRST_DECISION = 11          # clock edges after release: two for the reset synchroniser, nine for a bit
-BIT_CYCLES = 9
-SETTLE_BAND = 0.001          # of the period
+FIRST_DECISION = 6           # clock edges after release: two for the reset synchroniser, four for a bit
+BIT_CYCLES = 4
+SETTLE_BAND = 0.0015         # of the period, a quarter of a 0.6% trim step
 COLUMNS = ["time", "v(clkr)", "v(tapa0)", "v(tapa16)", "v(early)", "v(cal_done)", "v(trim5)", "v(trim4)",
            "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdda)", "v(vddd)"]
 
@@ -49,13 +49,13 @@ def figures(waves):
     if after.size < 2:
         raise WaveError("fewer than two spans after CAL_DONE")
 
-    # Read EARLY twice before each decision
+    # Compare the EARLY that each decision uses with the one a period later, still on the same trim
     disagreements = 0
     for bit in range(BITS):
         decision = FIRST_DECISION + BIT_CYCLES * bit
         if decision > edges.size:
             raise WaveError(f"the record ends before decision {bit + 1}")
-        reads = [np.interp(edges[decision - lag - 1] - 0.3e-9, time, waves["v(early)"]) > vddd / 2 for lag in (2, 1)]
+        reads = [np.interp(edges[decision - lag] - 0.3e-9, time, waves["v(early)"]) > vddd / 2 for lag in (2, 1)]
         disagreements += reads[0] != reads[1]
 
     # Time the settling of the first, largest trim step
