@@ -39,7 +39,7 @@ aout [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dint_rst dcal_done] [trim5 trim4
 .control
 set num_threads=1
 save v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
-tran 50p 215n
+tran 50p 203n
 set wr_singlescale
 set wr_vecnames
 wrdata cal.txt v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
