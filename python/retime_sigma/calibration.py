@@ -59,8 +59,9 @@ def figures(waves):
         disagreements += reads[0] != reads[1]
 
     # Time the settling of the first, largest trim step
+    # The span launched just before the next decision ends on the next trial trim, so it is left out.
     step = edges[FIRST_DECISION - 1]
-    window = span[(span[:, 0] > step) & (span[:, 0] < edges[FIRST_DECISION + BIT_CYCLES - 1])]
+    window = span[(span[:, 0] > step) & (span[:, 0] < edges[FIRST_DECISION + BIT_CYCLES - 2])]
     if window.shape[0] < 3:
         raise WaveError("too few spans after the first trim step")
     final = window[-1, 1]
