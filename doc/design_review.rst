@@ -126,3 +126,72 @@ Second review
        moves between 64.1 and 67.2 dB over -0.3 to +0.3 tap against 63.9 dB with no error. The ``cmp`` bench holds
        the replica residual within 24 to 68 ps (0.06 to 0.17 tap).
      - Loop study (``make loop``), replica errors of -0.3 to +0.3 tap; ``cmp`` bench
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The whole-circuit loop rang: at a zero input the code swung from 4 to 11 every 6.5 clocks, and at +-0.7 FS
+       it cycled to the end codes, while only mean codes were judged.
+     - blocker
+     - Diagnosed with ideal stand-ins (design notes, "Loop ringing in the whole circuit"): the second amplifier's
+       lag, then the comparator's delay, and at an early release the triangle's start-up offset. The proportional
+       path moved into a third comparator pair, rs_ota2 became a plain integrator, rs_tri recentres its outputs
+       during INT_RST, and the loop was chosen again for the measured delays.
+     - ``modulator`` bench: code_rms, end_codes, ring_cycles and pq_code_diff as rows at typical (five inputs) and
+       at +0.35 FS at every corner; ``make loop-health`` for 0 and +-0.7 FS at every corner
+   * - 14
+     - The loop study spread quantizer gain and RC apart, but the triangle tracks R1 C, so the gain moves with RC.
+     - major
+     - The study runs the tracking line with +-10% of gain apart at each corner's measured delays, and stability at
+       +-0.8 FS over the whole +-25% box.
+     - ``loop`` bench (rows loop_sqndr, loop_distortion, loop_codes, loop_stability)
+   * - 15
+     - Short pulses lost charge (code 1 gave 0.2 to 0.55 tap), and the charge bench held the summing nodes with
+       ideal sources.
+     - major
+     - The charge bench feeds the real rs_int1. The switch drivers make before they break, every tap makes its own
+       one-tap pulse, and the DAC's cascode and switches were made smaller.
+     - ``charge`` bench (q0_taps to q16_taps, lin_err_taps, dq_pct); ``pulse`` bench
+   * - 16
+     - Calibration could not reach its accuracy: the span moved 1.6:1 over the corners, the step was 1.6 to 2.2% of
+       T, the line settled in 52 ns against a 37.5 ns wait, and the cal bench ran at a relaxed tolerance.
+     - blocker
+     - The starving current is a threshold over rppd with a bleed from VDDA, so the span moves 1.12:1 over the
+       corners. The trim steers binary mirrors at the reference, which settles in 4 ns. EARLY is retimed in one
+       flop and a bit takes 4 cycles, 26 in all.
+     - ``dline`` bench (span32_ps, step_pct, settle_ns); ``cal`` bench (span_error, span_error_mismatch,
+       cal_cycles)
+   * - 17
+     - The capture flops regenerate with a 437 ps time constant at slow_cold.
+     - major
+     - Not fixed yet; it belongs to the model's work, which carries the decision time.
+     - ``tdc`` bench (tau_ps). Open, listed in ``signoff/pending``
+   * - 18
+     - The DAC is the loudest noise source, through its unfiltered sinks and reference.
+     - major
+     - Not fixed yet; the noise deck and the gate-line filters belong to the model's work.
+     - Not built: ``noise`` in ``signoff/pending``
+   * - 19
+     - Benches replaced next stages with ideal parts: summing-node sources in the charge bench, an ideal virtual
+       ground for R2 in the ota1 bench, 6 fF for rs_pulse in the cal bench.
+     - major
+     - The charge bench feeds the real rs_int1, the ota1 bench loads rs_ota1 with the real rs_int2 and the
+       comparator's x1 pair, the ota2 bench with the comparator's x2 pair, and the cal bench loads the taps with the
+       real rs_tdc and rs_pulse.
+     - ``charge``, ``ota1``, ``ota2`` and ``cal`` benches
+   * - 20
+     - CI took 35 to 37 minutes on 8 cores and could not grow.
+     - major
+     - Calibration in 26 cycles, whole-circuit runs of 75 cycles, loop health judged on the existing runs and
+       the other inputs and corners left to ``make loop-health``.
+     - CI log: wall time and each whole-circuit run's CPU seconds
