@@ -230,8 +230,22 @@ outputs sit 0.34 V above ground. The first three attempts lose the loop at the s
 spread from 10 to 16 at +0.8 FS and x2 grows past 0.45 V, although the mean code stays right. The last attempt holds
 every point of the box and shows all 17 codes, but it gives up about 1.5 dB of SQNDR and 3 dB of HD3 at the long-RC
 end, where k1 is lowest. With these delays no pair of gains met 68 dB and -72 dBc along the line together with the
-box, so the loop keeps stability and the two figures stay listed in ``signoff/pending``. A path that feeds the pulse
-back to the comparator's input, to cancel the 3.5 taps of excess delay, is the lever that remains.
+box.
+
+The comparator with the third pair then measured 575 ps at typical and 741 ps at slow_hot (``cmp`` bench), three to
+four times the 0.5 tap of the plan, and the first whole-circuit run with it (typical, zero input, the previous delay
+line) settled for 25 clocks and then grew a limit cycle of four clocks (codes 5, 10, 10, 5). The behavioural loop
+missed part of the cause: x1, now the proportional path, lags by the first amplifier's closed-loop time constant,
+0.11 to 0.23 T (``ota1`` bench, which now prints x1_lag_t). With both measured delays and lags the loop study gave
+60.8 dB and 11 runs out of range at k1 = 1.7, k2 = 1.5. A scan of both gains at slow_hot's delays kept the box in
+range only up to k1 = 1.0 and k2 = 1.0 or 1.25, so the loop now has tau1 = 3 T (C1 = 0.94 pF) and tau2 = 1.67 T
+(C2 = 1.04 pF), with x2 weighed twice the triangle and x1 1.2 times. The larger C1 also cut x1's lag by about a
+fifth. The study then gives 61.1 dB at the worst point of the tracking line (64 to 68 dB at each corner's nominal
+point), HD -63 dBc and no run out of range, and the whole circuit at typical and zero input held codes 7 to 9, 0.55
+tap rms, against 0.73 tap in the behavioural loop at the same delays (both from scratch runs at typical).
+
+The two study figures stay listed in ``signoff/pending``. The comparator's delay and x1's lag are the levers: both
+add to the 2 taps of retiming, about 5 to 7 taps of excess delay in all.
 
 Crossed corners
 ---------------
