@@ -79,3 +79,22 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(modulator.RunError):
         modulator.environment()
+
+
+def test_transistor_count_expands_units():
+    netlist = "\n".join([
+        ".subckt unit a b vss", "xm1 a b vss vss sg13_lv_nmos w=1u l=1u", "xm2 b a vss vss sg13_lv_pmos w=1u l=1u",
+        ".ends",
+        ".subckt rs_dline a b vss", "xu1 a n1 vss unit", "xu2 n1 b vss unit", "xm3 a b vss vss sg13_lv_nmos w=1u l=1u",
+        ".ends",
+    ] + [f".subckt {cell} a\nxm a a a a sg13_lv_nmos w=1u l=1u\n.ends" for cell in modulator.LEAVES if cell != "rs_dline"])
+    counts = modulator.subcircuit_devices(netlist)
+    assert counts["unit"] == 2
+    assert counts["rs_dline"] == 5
+    parents = 4  # reset switches of rs_int1 and rs_int2
+    assert modulator.transistor_count(netlist) == 5 + len(modulator.LEAVES) - 1 + parents
+
+
+def test_transistor_count_needs_every_leaf():
+    with pytest.raises(modulator.RunError):
+        modulator.transistor_count(".subckt rs_bias a\nxm a a a a sg13_lv_nmos w=1u l=1u\n.ends\n")

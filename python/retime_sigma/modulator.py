@@ -41,16 +41,43 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def subcircuit_devices(netlist_text):
+    """MOS count of every subcircuit in a netlist, with the subcircuits that it instantiates expanded."""
+    bodies = dict(re.findall(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", netlist_text))
+    bodies = {name.lower(): body for name, body in bodies.items()}
+    counts = {}
+
+    def count(name, depth=0):
+        if depth > 20:
+            raise RunError(f"subcircuit {name} nests too deep")
+        if name not in counts:
+            total = 0
+            for line in bodies[name].splitlines():
+                words = line.split()
+                if not words or not words[0].lower().startswith("x"):
+                    continue
+                if re.search(r"\bsg13_lv_[np]mos\b", line, re.IGNORECASE):
+                    total += 1
+                    continue
+                cells = [word.lower() for word in words[1:] if "=" not in word and word.lower() in bodies]
+                if cells:
+                    total += count(cells[-1], depth + 1)
+            counts[name] = total
+        return counts[name]
+
+    return {name: count(name) for name in bodies}
+
+
 def transistor_count(netlist_text):
-    """MOS instances of every leaf cell in the netlist plus the parents' own switches."""
-    found = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text))
-    absent = [cell for cell in LEAVES if cell not in found]
+    """MOS devices of every leaf cell in the netlist, units expanded, plus the parents' own switches."""
+    counts = subcircuit_devices(netlist_text)
+    absent = [cell for cell in LEAVES if cell not in counts]
     if absent:
         raise RunError(f"the netlist lacks the cells {absent}")
-    count = len(re.findall(r"(?im)^\s*x\S*\s.*\bsg13_lv_[np]mos\b", netlist_text))
+    total = sum(counts[cell] for cell in LEAVES)
     for parent in PARENTS[:2]:
-        count += len(re.findall(r"(?im)^\s*x\S*\s.*\bsg13_lv_[np]mos\b", (ROOT / "blocks" / parent).read_text()))
-    return count
+        total += len(re.findall(r"(?im)^\s*x\S*\s.*\bsg13_lv_[np]mos\b", (ROOT / "blocks" / parent).read_text()))
+    return total
 
 
 def deck(env, vvp_name):
