@@ -23,7 +23,7 @@ def record(path, first_high, first_low, vdda_ma=2.0, vddd_ma=0.5):
     for k in range(1, codes.TAPS + 1):
         level = first_high <= k < first_low
         columns[f"v(q{k})"] = np.full_like(time, 1.2 if level else 0.0)
-    columns["v(xmod.tapa0)"] = square(time, tap0_start, PERIOD / 2)
+    columns["v(xmod.tapa15)"] = square(time, tap0_start, PERIOD / 2)
     high = square(time, tap0_start + (first_high + 2) * TAP, (first_low - first_high) * TAP)
     columns["v(xmod.pq)"] = high
     columns["v(xmod.pqb)"] = 1.2 - high

@@ -24,7 +24,7 @@ LEAVES = ("rs_bias", "rs_ota1", "rs_ota2", "rs_tri", "rs_cmp", "rs_dline", "rs_t
 TAPS = codes.TAPS
 
 PROBES = ["v(q{})".format(k) for k in range(1, TAPS + 1)] + [
-    "v(xmod.tapa0)", "v(xmod.pq)", "v(xmod.pqb)", "v(xmod.x1p)", "v(xmod.x1n)", "v(xmod.x2p)", "v(xmod.x2n)",
+    "v(xmod.tapa15)", "v(xmod.pq)", "v(xmod.pqb)", "v(xmod.x1p)", "v(xmod.x1n)", "v(xmod.x2p)", "v(xmod.x2n)",
     "v(cal_done)", "v(int_rst)", "i(vdda)", "i(vddd)", "i(vcm)", "v(nbias)", "v(vcm)",
 ]
 
@@ -155,8 +155,9 @@ def measure(waves, vdd, vddd, vin):
         raise RunError("CAL_DONE never rose")
     cal_cycles = (done[0] - RELEASE) / PERIOD
 
-    # Sample each q[k] one and a half taps after its capture, from tap 0's rising edges
-    tap0 = rising(time, waves["v(xmod.tapa0)"], vdd / 2)
+    # Sample each q[k] one and a half taps after its capture, from the rising edges of the capture taps' tap 0
+    # (the line's tap 15 of the previous wave)
+    tap0 = rising(time, waves["v(xmod.tapa15)"], vdd / 2)
     tap0 = tap0[tap0 > done[0]]
     if tap0.size < SETTLE_CYCLES + WINDOW_CYCLES + 2:
         raise RunError(f"only {tap0.size} tap-0 edges after CAL_DONE")
