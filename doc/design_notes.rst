@@ -306,3 +306,74 @@ At slow_cold_short_rc the input pairs of rs_ota1 and rs_ota2 keep only 87 mV and
 the 100 mV that the amplifiers were sized for, because the summing nodes sit higher when R1 is short. They still
 work there, and both loops keep their margins. The capture flops' regeneration time constant reaches 437 ps at slow
 and cold, as at the locked slow_cold corner, and stays listed in ``signoff/pending``.
+
+Comparator with the proportional path
+-------------------------------------
+
+rs_cmp sums x2, x1 and the triangle in pseudo-differential PMOS units with an rppd between their sources, so each
+pair stays linear over +-0.4 V and the weights are ratios of identical units (x2 ten, triangle five, x1 six). Its
+first cuts failed in ways worth keeping:
+
+- Diode loads with a 1:0.5 mirror into an inverter transimpedance stage gave 246 and 785 ps at typical (scratch runs
+  with an ideal triangle). A mirror offset of a few percent of 270 uA swamped the summed signal current.
+- With the transimpedance stage holding its node at the inverter's threshold (0.49 V) while the mirror diode sat at
+  0.39 V, a 57 mV offset appeared at slow_cold and the +-0.3 V windows of the ``cmp`` bench lost their crossings.
+  Two PMOS gain stages at the mirror diode's current density now switch where the mirror's drains are equal, and
+  the offset is 7 to 21 mV.
+- The first folded cascode left its sinks in triode at 0.07 V. A 28 kohm rppd under the cascode reference puts the
+  folding nodes near 0.2 to 0.27 V.
+
+Keeping the x1 pair linear costs about ten times in gm per current, and the transimpedance stage recovers slowly
+from saturation, so the delay is 475 to 741 ps over the corners (``cmp`` bench). Halving the degeneration, larger
+transimpedance inverters and 20 uA units each traded one corner or edge against another, or cost 2 mA. The delay
+stays listed in ``signoff/pending``.
+
+In the whole circuit the captured high run of p centred near tap 7.4 at zero input and 6.9 at -0.7 FS (modulator
+bench at typical), because the line's input dummy and first cell put its tap 0 about a tap after the comparator's
+replica. Codes 1 and 2 could then not be formed: a short pulse lying wholly in the set half always reset at tap 11,
+and at -0.7 FS the codes ran 3, 3, 0, 3. The capture flops and pulse terms now take the line's taps one place
+earlier, with the early-late flop on a data tap of its own, and at -0.7 FS the codes run 1 to 3 once settled.
+
+Delay line and calibration
+--------------------------
+
+The line's starving current is a device threshold held across an rppd resistor, with a second rppd from VDDA into
+the same node. The resistor and the threshold alone moved together over the corners, so the current hardly changed
+while the cells slowed down, and the span at code 32 moved 1.41:1 from fast_cold to slow_cold, 13% with VDDA alone
+(scratch runs of the line). The bleed from VDDA makes the current fall as VDDA rises, and the span now moves 1.12:1
+over the corners and 1.20:1 with the crossed corners (``dline`` bench).
+
+Halving the trim mirrors' widths pushed the reference follower into triode at VDDA = 1.08 V, and the span at code
+32 rose from 6678 to 7618 ps at slow_cold, so the widths were restored. The steering switches kicked the mirror gate,
+which recovered with a 6 to 7 ns time constant (settle_ns 8.0 at typical); slow-rising switch gates did not help,
+and a 40 x 5 um PMOS capacitor on the gate brought settling to 2.4 to 4.0 ns at all nine corners. The post script
+first counted the span that ends on the next trial trim as unsettled (19.9 ns on sample 1); that span is now left
+out.
+
+The calibrated span comes out 0.6 to 1.3% long (``cal`` bench), because the early-late flop decides about 45 ps past
+T: at typical code 33 gave 6297 ps in the ``dline`` bench, yet calibration kept code 32. It meets the specification's
+3% but not the plan's 1%, and stays listed.
+
+Feedback charge
+---------------
+
+The charge bench now feeds rs_dac and rs_dacsw into the real rs_int1. Its failures on the way:
+
+- With INT_RST low from the start the integrator's operating point was undefined and x1n sat at 20 mV, and an
+  initial condition left its common mode settling for 15 ns at slow_hot. The bench holds INT_RST high for 1 ns.
+- The NAND latch's second output lagged its first, so the turning-off switch gate rose about 80 ps before the
+  turning-on gate fell. With both switches off, dsrc rose from 0.52 to 0.77 V and the current came back as a tail of
+  up to 86 uA lasting 1.5 taps. Cross-coupled NOR drivers now make before they break, both gates follow the latch's
+  one output, and dsrc stays within 0.36 to 0.57 V.
+- With the enable on top of each term's stack, every enabled stack added its internal nodes to the term node, so
+  code 1 came out 1.17 taps and code 2 2.06. Dummy stacks equalised the load but made a one-tap set too slow at
+  slow_cold. Each tap now makes its own one-tap pulse (tap j AND NOT tap j+1), and each term is a two-device stack
+  with the pulse device on top, which gave widths of 0.994 to 14.993 taps.
+- The gate kick left dsrc 35 mV high for most of a tap at slow_hot, and code 1 lost 0.05 tap. 1 pF on the DAC's gate
+  lines made it worse; a smaller cascode (40/0.5 um) and switches (8/0.2 um) brought it to 0.026 tap.
+- Pulses 10 and 11 overlapped by 10.7 ps with the real tap edges. The pulse NOR now pulls down at 1 um and up at
+  0.8 um, which parts them by 67 to 130 ps.
+
+rs_pulse's width error is now a constant -0.06 tap at codes 1, 8 and 15 (``pulse`` bench), so the 3% width gain
+error of the first circuit is gone. The charge at the codes whose reset falls on the next period's taps carries the
+span error, 16 x (span/T - 1) taps, so the linearity of codes 12 to 15 rests on the calibrated span.
