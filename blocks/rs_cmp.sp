@@ -42,35 +42,55 @@ XMC3 sc1 pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=5.44p pd=26.0u 
 XMC4 sc2 pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=5.44p pd=26.0u ps=34.72u
 XRC sc1 sc2 vss rppd w=0.5u l=114u b=0 m=6
 
-* fold into cascodes and a PMOS mirror
-XMN4 x ns vss vss sg13_lv_nmos w=36u l=0.5u ng=7 ad=6.12p as=7.65p pd=38.4u ps=48.0u ; 360 uA, 150 uA left for the cascode
-XMN5 y ns vss vss sg13_lv_nmos w=36u l=0.5u ng=7 ad=6.12p as=7.65p pd=38.4u ps=48.0u
-XMN6 m cg x vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XMN7 o2 cg y vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XMP8 o2 m vdda vdda sg13_lv_pmos w=12u l=0.2u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
-XMP9 m m vdda vdda sg13_lv_pmos w=12u l=0.2u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u ; 12.5 uA/um
-XC5 o2 vss cap_cmim w=1.5u l=1.5u ; estimated wire load, 4 fF
+* fold into cascodes with resistor loads
+* The sinks leave about 120 uA in each cascode, so the loads can be 2.4 kohm and still keep the first gain
+* stage's tail out of triode at slow_cold. Resistor loads hold the sums a and b within 0.3 V of each other,
+* so nothing after the inputs saturates far from the crossing.
+XMN4 x ns vss vss sg13_lv_nmos w=26u l=0.5u ng=5 ad=5.3p as=5.3p pd=33.2u ps=33.2u ; 260 uA
+XMN5 y ns vss vss sg13_lv_nmos w=26u l=0.5u ng=5 ad=5.3p as=5.3p pd=33.2u ps=33.2u
+XMN6 a cg x vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMN7 b cg y vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XRLA vdda a vss rppd w=1u l=9u b=0 ; 2.4 kohm
+XRLB vdda b vss rppd w=1u l=9u b=0
+XC5 a vss cap_cmim w=1.5u l=1.5u ; estimated wire load, 4 fF
+XC7 b vss cap_cmim w=1.5u l=1.5u
 
-* transimpedance stage and second stage, both referenced to the mirror diode
-* Both stages are PMOS at the mirror's current density, so they switch where o2 equals m and the
-* mirror sees equal drain voltages. An inverter threshold here left 57 mV of offset at slow_cold.
-XMP10 t o2 vdda vdda sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 100 uA
-XMN8 t ns vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-XRF t o2 vss rppd w=0.5u l=38u b=0 ; 20 kohm
-XMP11 u t vdda vdda sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XMN9 u ns vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+* three resistor-loaded gain stages, 300 uA each
+XMS1 c a s1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS2 d b s1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS3 s1 ns vss vss sg13_lv_nmos w=30u l=0.5u ng=4 ad=5.1p as=7.65p pd=16.4u ps=24.5u
+XRS1 vdda c vss rppd w=1u l=5u b=0 ; 1.35 kohm
+XRS2 vdda d vss rppd w=1u l=5u b=0
+
+XMS4 e c s2 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS5 f d s2 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS6 s2 ns vss vss sg13_lv_nmos w=30u l=0.5u ng=4 ad=5.1p as=7.65p pd=16.4u ps=24.5u
+XRS3 vdda e vss rppd w=1u l=5u b=0
+XRS4 vdda f vss rppd w=1u l=5u b=0
+
+XMS7 g e s3 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS8 h f s3 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS9 s3 ns vss vss sg13_lv_nmos w=30u l=0.5u ng=4 ad=5.1p as=7.65p pd=16.4u ps=24.5u
+XRS5 vdda g vss rppd w=1u l=5u b=0
+XRS6 vdda h vss rppd w=1u l=5u b=0
+
+* convert to one side through a PMOS mirror
+XMS10 k h s4 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS11 q g s4 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+XMS12 s4 ns vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=22.7u ps=28.4u ; 400 uA
+XMS13 k k vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
+XMS14 q k vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
+XC8 q vss cap_cmim w=1.5u l=1.5u ; estimated wire load, 4 fF
 
 * buffer to the rail
-XMP13 pa u vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-XMN11 pa u vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMP12 p pa vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; drives 16 flops
-XMN10 p pa vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMP12 p q vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; drives 16 flops
+XMN10 p q vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XC1 p vss cap_cmim w=2.6u l=2.6u ; estimated wire load, 10 fF
 
 * delay CLK by a tail-unit current ramp on a cap into a copy of the buffer
 XMR1 ckb clk vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMR2 ckb clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMR3 rs pb vdda vdda sg13_lv_pmos w=12u l=0.5u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u ; 30 uA, three tail units
+XMR3 rs pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=4.76p pd=26.0u ps=30.4u ; 60 uA, six tail units
 XMR4 r1 ckb rs vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on while CLK is high
 XMR5 r1 ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XC6 r1 vss cap_cmim w=2u l=2u ; 6 fF, sets the replica delay
