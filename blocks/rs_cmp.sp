@@ -44,8 +44,8 @@ XRC sc1 sc2 vss rppd w=0.5u l=114u b=0 m=6
 
 * fold into cascodes with resistor loads
 * The sinks leave about 120 uA in each cascode, so the loads can be 2.4 kohm and still keep the first gain
-* stage's tail out of triode at slow_cold. Resistor loads hold the sums a and b within 0.3 V of each other,
-* so nothing after the inputs saturates far from the crossing.
+* stage's tail out of triode at slow_cold. Resistor loads keep every node from the sums to q within a few
+* hundred mV of its resting level, so no stage has to come back from a rail at the crossing.
 XMN4 x ns vss vss sg13_lv_nmos w=26u l=0.5u ng=5 ad=5.3p as=5.3p pd=33.2u ps=33.2u ; 260 uA
 XMN5 y ns vss vss sg13_lv_nmos w=26u l=0.5u ng=5 ad=5.3p as=5.3p pd=33.2u ps=33.2u
 XMN6 a cg x vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
@@ -77,24 +77,28 @@ XRS6 vdda h vss rppd w=1u l=5u b=0
 * convert to one side through a PMOS mirror
 XMS10 k h s4 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
 XMS11 q g s4 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-XMS12 s4 ns vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=22.7u ps=28.4u ; 400 uA
+XMS12 s4 ns vss vss sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.1p as=6.8p pd=17.0u ps=22.7u ; 300 uA
 XMS13 k k vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
 XMS14 q k vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
 XC8 q vss cap_cmim w=1.5u l=1.5u ; estimated wire load, 4 fF
 
-* buffer to the rail
+* buffer to the rail, with shunt feedback
+* The resistor holds q at the buffer's own threshold, so q never leaves it by more than a few hundred mV
+* and the mirror's current swings p directly. Left open, q rested 0.5 V away from the threshold and
+* added about 100 ps.
 XMP12 p q vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; drives 16 flops
-XMN10 p q vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMN10 p q vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u ; equal edges at slow_hot
+XRF p q vss rppd w=0.5u l=5u b=0 ; 2.7 kohm
 XC1 p vss cap_cmim w=2.6u l=2.6u ; estimated wire load, 10 fF
 
-* delay CLK by a tail-unit current ramp on a cap into a copy of the buffer
+* delay CLK by a current ramp on the gates of a copy of the buffer
+* The ramp charges only the gates and drains on r1, which gives about 140 ps at typical.
 XMR1 ckb clk vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMR2 ckb clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMR3 rs pb vdda vdda sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=4.76p pd=26.0u ps=30.4u ; 60 uA, six tail units
+XMR3 rs pb vdda vdda sg13_lv_pmos w=48u l=0.5u ng=12 ad=8.16p as=9.52p pd=28.1u ps=32.8u ; 120 uA, twelve tail units
 XMR4 r1 ckb rs vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; on while CLK is high
 XMR5 r1 ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XC6 r1 vss cap_cmim w=2u l=2u ; 6 fF, sets the replica delay
-XMR6 r2 r1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u ; same threshold as the buffer
+XMR6 r2 r1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMR7 r2 r1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMR8 clkr r2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMR9 clkr r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
