@@ -2,7 +2,7 @@
 
 * Set the loop coefficients here. The ota1 bench builds its open-loop copy from the same values.
 .param int1_r1 = 20k
-.param int1_c1 = 0.9375p
+.param int1_c1 = 0.75p
 
 .subckt rs_int1 vinp vinn s1p s1n x1p x1n rst vocm nbias vdda vss
 
