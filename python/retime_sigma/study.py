@@ -40,10 +40,10 @@ class Delays:
 
 # Each corner's delays, typed in from the block benches named in source
 CORNERS = {
-    "typical": Delays(comparator=0.63, pulse=1.0, x1_lag=0.146, x2_lag=0.088, source="cmp, ota1 and ota2 benches; pulse path estimated"),
-    "slow_hot": Delays(comparator=0.80, pulse=1.2, x1_lag=0.186, x2_lag=0.119, source="cmp, ota1 and ota2 benches; pulse path estimated"),
-    "slow_cold": Delays(comparator=0.82, pulse=1.2, x1_lag=0.136, x2_lag=0.078, source="cmp, ota1 and ota2 benches; pulse path estimated"),
-    "fast_cold": Delays(comparator=0.54, pulse=0.8, x1_lag=0.110, x2_lag=0.061, source="cmp, ota1 and ota2 benches; pulse path estimated"),
+    "typical": Delays(comparator=0.63, pulse=1.0, x1_lag=0.162, x2_lag=0.088, source="cmp, ota1 and ota2 benches; pulse path estimated"),
+    "slow_hot": Delays(comparator=0.80, pulse=1.2, x1_lag=0.205, x2_lag=0.119, source="cmp, ota1 and ota2 benches; pulse path estimated"),
+    "slow_cold": Delays(comparator=0.82, pulse=1.2, x1_lag=0.152, x2_lag=0.078, source="cmp, ota1 and ota2 benches; pulse path estimated"),
+    "fast_cold": Delays(comparator=0.54, pulse=0.8, x1_lag=0.124, x2_lag=0.061, source="cmp, ota1 and ota2 benches; pulse path estimated"),
 }
 
 # tau1 = R1 C1, tau2 = R2 C2, the weights of x1's and x2's comparator pairs against the triangle's, triangle peak
