@@ -23,7 +23,11 @@ xpulse q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 tapb1 tapb2 tapb3 
 cpq pq 0 30f
 cpqb pqb 0 30f
 
-* calibration logic in Icarus
+* calibration logic in Icarus, or the trim held at the code it chose
+* A reset reloads the deck but cannot restart Icarus, so the held-code run leaves the logic out and drives the
+* trim bits from sources at the levels that the logic left at the end of the search.
+.param hold=0 held5=0 held4=0 held3=0 held2=0 held1=0 held0=0
+.if (hold == 0)
 * The clock and reset bridges switch at one level, so that no edge passes through an unknown state.
 aclock [clkr] [dclk] bridge_clock
 arst [rst_n] [drst] bridge_reset
@@ -35,13 +39,53 @@ adigital [dclk drst dearly] [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dint_rst 
 .model rs_digital d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rs_digital.vvp"] delay=50p)
 aout [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dint_rst dcal_done] [trim5 trim4 trim3 trim2 trim1 trim0 int_rst cal_done] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+.else
+vtrim5 trim5 0 {held5*vddd}
+vtrim4 trim4 0 {held4*vddd}
+vtrim3 trim3 0 {held3*vddd}
+vtrim2 trim2 0 {held2*vddd}
+vtrim1 trim1 0 {held1*vddd}
+vtrim0 trim0 0 {held0*vddd}
+.endif
 
 .control
 set num_threads=1
-save v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
-tran 50p 203n
 set wr_singlescale
 set wr_vecnames
+
+* search the trim from reset
+* The calibration is a search, so it runs with the relaxed tolerances of the whole-circuit run. It gives the
+* trim code, the cycle count and the EARLY reads, and ends a little after CAL_DONE.
+option reltol=1e-3 chgtol=1e-12
+save v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
+tran 50p 175n
 wrdata cal.txt v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
+
+* read back the final trim bits
+let last = length(time) - 1
+let half = v(vddd)[last]/2
+let bit5 = v(trim5)[last] gt half
+let bit4 = v(trim4)[last] gt half
+let bit3 = v(trim3)[last] gt half
+let bit2 = v(trim2)[last] gt half
+let bit1 = v(trim1)[last] gt half
+let bit0 = v(trim0)[last] gt half
+echo cal: search ends on trim bits $&bit5 $&bit4 $&bit3 $&bit2 $&bit1 $&bit0
+
+* run the line on the held code at full accuracy
+* The span figure comes from this run alone. The operating point starts the line settled on the code, and
+* four periods leave two whole spans after the first, which is left out.
+alterparam hold = 1
+alterparam held5 = $&bit5
+alterparam held4 = $&bit4
+alterparam held3 = $&bit3
+alterparam held2 = $&bit2
+alterparam held1 = $&bit1
+alterparam held0 = $&bit0
+reset
+option reltol=1e-4 chgtol=1e-14
+save v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
+tran 50p 25n
+wrdata cal_span.txt v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
 .endc
 .end

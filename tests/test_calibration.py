@@ -1,4 +1,4 @@
-"""Tests of the calibration measurement on a made-up record."""
+"""Tests of the calibration measurement on made-up records."""
 
 import numpy as np
 import pytest
@@ -34,29 +34,92 @@ def record(path, span, done_at, settle_tau=2e-9, flip_early_at=None):
     return path
 
 
+def span_record(path, span, code=0b001001, first_span=None, stop=4 * PERIOD):
+    """Held-code run: tap 16 follows tap 0 by span, the first span by first_span when given."""
+    time = np.arange(0, stop, 5e-12)
+    tap0 = square(time, 100e-12)
+    tap16 = np.zeros_like(time)
+    for index, start in enumerate(np.arange(100e-12, stop, PERIOD)):
+        delay = first_span if index == 0 and first_span is not None else span
+        tap16 = np.where((time >= start + delay) & (time < start + delay + PERIOD / 2), 1.2, tap16)
+    trims = [np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in (5, 4, 3, 2, 1, 0)]
+    columns = [time, tap0, tap16, *trims, np.full_like(time, 1.2), np.full_like(time, 1.2)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(calibration.SPAN_COLUMNS) + "\n")
+        np.savetxt(handle, np.column_stack(columns))
+    return path
+
+
+def measure(folder, span, done_at=10e-9 + 25.4 * PERIOD, flip_early_at=None, search_span=PERIOD, **held):
+    print(f"measuring a span of {span * 1e12:.1f} ps, CAL_DONE at {done_at * 1e9:.2f} ns")
+    record(folder / "cal.txt", search_span, done_at, flip_early_at=flip_early_at)
+    span_record(folder / calibration.SPAN_RECORD, span, **held)
+    return calibration.measure(folder / "cal.txt")
+
+
 def test_known_span_and_cycles(tmp_path):
-    values = calibration.figures(calibration.load(record(tmp_path / "a.txt", PERIOD * 1.02, 10e-9 + 25.4 * PERIOD)))
+    values = measure(tmp_path, PERIOD * 1.02)
     assert values["cycles"] == pytest.approx(25.4, abs=0.01)
     assert values["span_err_pct"] == pytest.approx(2.0, abs=0.1)
+    assert values["span_ps"] == pytest.approx(PERIOD * 1.02e12, abs=0.5)
     assert values["trim_code"] == 0b001001
     assert values["early_disagreements"] == 0
     assert 5e-9 < values["settle_ns"] * 1e-9 < 25e-9
 
 
+def test_span_comes_from_the_held_code_run(tmp_path):
+    # The search record's own span is 3% long and the held-code run's is exact
+    values = measure(tmp_path, PERIOD, search_span=PERIOD * 1.03)
+    assert values["span_err_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_first_held_span_is_left_out(tmp_path):
+    values = measure(tmp_path, PERIOD * 1.01, first_span=PERIOD * 1.2)
+    assert values["span_err_pct"] == pytest.approx(1.0, abs=0.1)
+
+
 def test_short_span_reads_the_same_distance(tmp_path):
-    values = calibration.figures(calibration.load(record(tmp_path / "b.txt", PERIOD * 0.98, 10e-9 + 25.4 * PERIOD)))
+    values = measure(tmp_path, PERIOD * 0.98)
     assert values["span_err_pct"] == pytest.approx(2.0, abs=0.1)
 
 
 def test_a_disagreeing_early_read_is_counted(tmp_path):
     # EARLY rises between the two reads around the first decision (clock edges 5 and 6 after release)
-    path = record(tmp_path / "c.txt", PERIOD, 10e-9 + 25.4 * PERIOD, flip_early_at=40e-9)
-    assert calibration.figures(calibration.load(path))["early_disagreements"] == 1
+    assert measure(tmp_path, PERIOD, flip_early_at=40e-9)["early_disagreements"] == 1
 
 
 def test_no_cal_done_fails(tmp_path):
     with pytest.raises(calibration.WaveError):
-        calibration.figures(calibration.load(record(tmp_path / "d.txt", PERIOD, 1.0)))
+        measure(tmp_path, PERIOD, done_at=1.0)
+
+
+def test_missing_span_record_fails(tmp_path):
+    record(tmp_path / "cal.txt", PERIOD, 10e-9 + 25.4 * PERIOD)
+    with pytest.raises(calibration.WaveError, match="missing"):
+        calibration.measure(tmp_path / "cal.txt")
+
+
+def test_missing_search_record_fails(tmp_path):
+    span_record(tmp_path / calibration.SPAN_RECORD, PERIOD)
+    with pytest.raises(calibration.WaveError, match="missing"):
+        calibration.measure(tmp_path / "cal.txt")
+
+
+def test_garbled_span_record_fails(tmp_path):
+    record(tmp_path / "cal.txt", PERIOD, 10e-9 + 25.4 * PERIOD)
+    (tmp_path / calibration.SPAN_RECORD).write_text(" ".join(calibration.SPAN_COLUMNS) + "\n0 0 0\n")
+    with pytest.raises(calibration.WaveError):
+        calibration.measure(tmp_path / "cal.txt")
+
+
+def test_span_record_on_another_code_fails(tmp_path):
+    with pytest.raises(calibration.WaveError, match="code"):
+        measure(tmp_path, PERIOD, code=0b100000)
+
+
+def test_too_short_span_run_fails(tmp_path):
+    with pytest.raises(calibration.WaveError, match="fewer than two spans"):
+        measure(tmp_path, PERIOD, stop=2.5 * PERIOD)
 
 
 def test_garbled_record_fails(tmp_path):

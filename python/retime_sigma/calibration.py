@@ -1,4 +1,4 @@
-"""Calibration figures from the cal bench's waveforms."""
+"""Calibration figures from the cal bench's search and held-code records."""
 
 import sys
 
@@ -12,8 +12,11 @@ BITS = 6
 FIRST_DECISION = 6           # clock edges after release: two for the reset synchroniser, four for a bit
 BIT_CYCLES = 4
 SETTLE_BAND = 0.0015         # of the period, a quarter of a 0.6% trim step
-COLUMNS = ["time", "v(clkr)", "v(tapa0)", "v(tapa16)", "v(early)", "v(cal_done)", "v(trim5)", "v(trim4)",
-           "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdda)", "v(vddd)"]
+TRIMS = [f"v(trim{bit})" for bit in range(BITS - 1, -1, -1)]
+COLUMNS = ["time", "v(clkr)", "v(tapa0)", "v(tapa16)", "v(early)", "v(cal_done)", *TRIMS, "v(vdda)", "v(vddd)"]
+SPAN_RECORD = "cal_span.txt"
+SPAN_COLUMNS = ["time", "v(tapa0)", "v(tapa16)", *TRIMS, "v(vdda)", "v(vddd)"]
+SPAN_SKIP = PERIOD           # the first span of the held-code run is left out
 
 
 WaveError = waves.WaveError
@@ -22,6 +25,15 @@ rising = waves.rising
 
 def load(path):
     return waves.load(path, COLUMNS)
+
+
+def load_span(path):
+    return waves.load(path, SPAN_COLUMNS)
+
+
+def code(record):
+    vddd = record["v(vddd)"][-1]
+    return sum(int(record[f"v(trim{bit})"][-1] > vddd / 2) << bit for bit in range(BITS))
 
 
 def spans(time, tap0, tap16, level):
@@ -36,7 +48,24 @@ def spans(time, tap0, tap16, level):
     return np.array(result).reshape(-1, 2)
 
 
-def figures(waves):
+def held_span(record, searched):
+    """Mean span of the held-code run, which must hold the code that the search chose."""
+    held = code(record)
+    if held != searched:
+        raise WaveError(f"the span run holds code {held}, the search chose {searched}")
+    vdd, vddd = record["v(vdda)"][-1], record["v(vddd)"][-1]
+    for bit in range(BITS):
+        level = record[f"v(trim{bit})"]
+        if np.ptp(level) > 0.01 * vddd:
+            raise WaveError(f"trim bit {bit} moves during the span run")
+    span = spans(record["time"], record["v(tapa0)"], record["v(tapa16)"], vdd / 2)
+    kept = span[span[:, 0] > SPAN_SKIP, 1]
+    if kept.size < 2:
+        raise WaveError("fewer than two spans in the span run")
+    return kept.mean()
+
+
+def figures(waves, span_record):
     time = waves["time"]
     vdd, vddd = waves["v(vdda)"][-1], waves["v(vddd)"][-1]
     done = rising(time, waves["v(cal_done)"], vddd / 2)
@@ -45,9 +74,6 @@ def figures(waves):
     edges = rising(time, waves["v(clkr)"], vdd / 2)
     edges = edges[edges > RELEASE]
     span = spans(time, waves["v(tapa0)"], waves["v(tapa16)"], vdd / 2)
-    after = span[span[:, 0] > done[0] + 2 * PERIOD, 1]
-    if after.size < 2:
-        raise WaveError("fewer than two spans after CAL_DONE")
 
     # Compare the EARLY that each decision uses with the one a period later, still on the same trim
     disagreements = 0
@@ -68,16 +94,23 @@ def figures(waves):
     outside = np.nonzero(np.abs(window[:, 1] - final) > SETTLE_BAND * PERIOD)[0]
     settle = 0.0 if outside.size == 0 else window[outside[-1], 0] + window[outside[-1], 1] - step
 
-    code = sum(int(waves[f"v(trim{bit})"][-1] > vddd / 2) << bit for bit in range(BITS))
+    # Take the span from the held-code run at full accuracy
+    searched = code(waves)
+    mean = held_span(span_record, searched)
     return {
         "cycles": (done[0] - RELEASE) / PERIOD,
-        "span_err_pct": abs(after.mean() - PERIOD) / PERIOD * 100,
-        "span_ps": after.mean() * 1e12,
-        "trim_code": code,
+        "span_err_pct": abs(mean - PERIOD) / PERIOD * 100,
+        "span_ps": mean * 1e12,
+        "trim_code": searched,
         "early_disagreements": disagreements,
         "settle_ns": settle * 1e9,
     }
 
 
+def measure(path):
+    """Figures from the search record at path and the span record beside it; both must be readable."""
+    return figures(load(path), load_span(path.with_name(SPAN_RECORD)))
+
+
 if __name__ == "__main__":
-    sys.exit(waves.post(lambda path: figures(load(path)), "cal.txt", "calibration"))
+    sys.exit(waves.post(measure, "cal.txt", "calibration"))
