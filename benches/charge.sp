@@ -60,13 +60,21 @@ rrst rstsrc rst 100
 set num_threads=1
 
 * search the largest trim code whose span still exceeds one period, as the calibration does
-* The line's delay goes about as 1/(34 + code) in trim steps, so each run aims at the boundary from its own
-* span, within the codes still open. The search runs with a relaxed charge tolerance, which resolves the
-* span to a few ps, and the run at the chosen code places p.
-option reltol=1e-3 chgtol=1e-12
+* The line's span goes about as 1/(k + code), with k near 193 for the base of 143 units plus the cells' fixed
+* delay. From the second run on, k comes from the last two spans, and each run aims at the boundary from its
+* own span within the codes still open. The search runs with a relaxed tolerance, which resolves the span to a
+* few ps, and the run at the chosen code places p. Its runs stop just after the second clock edge's span,
+* and a span too long to end by then reads as 10 ns.
+* Every run starts its operating point from source stepping, with 1 pS from each node to ground. At
+* slow_cold, Newton and gmin stepping end in NaN and the run gives no figures, and source stepping converges
+* only with the shunt in place. The shunt equals the gmin that every junction carries already and draws
+* about 1 pA, far below what the charge windows resolve. A reset drops these options, so each run sets them.
 set low = -1
 set high = 64
-set trial = 32
+set trial = 40
+set kfit = 193
+set prev_code = -1
+set prev_span = 0
 repeat 7
   let open = $high - $low
   if open > 1
@@ -83,15 +91,31 @@ repeat 7
     alterparam t1 = $&b1
     alterparam t0 = $&b0
     reset
+    option reltol=1e-3 chgtol=1e-12 rshunt=1e12 gminsteps=0 noopiter
     save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd)
-    tran 50p 20n
+    tran 50p 16n
     let half = 0.5*v(vdda)[0]
     meas tran tc when v(clkr)=$&half rise=2
     meas tran ta when v(tapa0)=$&half rise=2
     let tfrom = ta + 3.125e-9
+    let tb = ta + 10e-9
     meas tran tb when v(tapa16)=$&half rise=1 from=$&tfrom
     let span = tb - ta
-    let aim = floor(span*(34 + $trial)/6.25e-9 - 34)
+
+    * fit k to the last two runs
+    let kfit = $kfit
+    if $prev_code > -0.5
+      let dspan = abs(span - $prev_span)
+      if dspan > 1e-13
+        let kfit = (span*$trial - $prev_span*$prev_code)/($prev_span - span)
+        let kfit = max(50, min(1000, kfit))
+      end
+    end
+    set kfit = "$&kfit"
+    set prev_code = $trial
+    let last_span = span
+    set prev_span = "$&last_span"
+    let aim = floor(span*(kfit + $trial)/6.25e-9 - kfit)
     set keep = 0
     if span > 6.25e-9
       set keep = 1
@@ -145,7 +169,6 @@ let stop = 17*6.25e-9 + offset + 22.3*spacing
 set stop_full = "$&stop"
 
 * codes 1, 8 and 15 at both ends of the digital supply; a corner at one end takes that end from its own run
-option reltol=1e-4 chgtol=1e-14
 foreach supply 1.08 1.32
   set end = high
   if $supply < 1.2
@@ -155,6 +178,7 @@ foreach supply 1.08 1.32
   if step > 1e-3
     alterparam vddd = $supply
     reset
+    option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
     save i(vm1p) i(vm1n)
     tran 10p $stop_short 0 50p
     let period = 6.25e-9
@@ -180,6 +204,7 @@ end
 * A 50 ps TMAX bounds the step only between edges; it moved no code by more than 0.01 tap against 20 ps.
 alterparam vddd = $vcorner
 reset
+option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
 save i(vm1p) i(vm1n) v(dsrc) v(vdda) v(xpulse.en5) v(xpulse.qn13) v(xpulse.pl2) v(xpulse.pl3) v(xpulse.pl7) v(xpulse.pl10) v(xpulse.pl11) v(xpulse.pl15)
 tran 10p $stop_full 0 50p
 let period = 6.25e-9
