@@ -244,8 +244,14 @@ fifth. The study then gives 61.1 dB at the worst point of the tracking line (64 
 point), HD -63 dBc and no run out of range, and the whole circuit at typical and zero input held codes 7 to 9, 0.55
 tap rms, against 0.73 tap in the behavioural loop at the same delays (both from scratch runs at typical).
 
-The two study figures stay listed in ``signoff/pending``. The comparator's delay and x1's lag are the levers: both
-add to the 2 taps of retiming, about 5 to 7 taps of excess delay in all.
+The second cut of the comparator (resistor-loaded folds and differential gain stages, with shunt feedback that holds
+its output node at the buffer's threshold) measured 211 to 319 ps over the corners (``cmp`` bench). With its delays a
+scan at slow_hot allowed both gains up to 1.25 with the box still in range, so C1 came down to 0.75 pF (tau1 = 2.4 T)
+with C2 at 1.04 pF. The loop study then gives 63.5 dB at the worst point of the tracking line, HD3 -66.2 dBc, all 17
+codes and no run out of range.
+
+The two study figures stay listed in ``signoff/pending``. The comparator's delay, the pulse path and x1's lag (0.12
+to 0.21 T) are the levers: they add to the 2 taps of retiming, about 4 to 6 taps of excess delay in all.
 
 Crossed corners
 ---------------
@@ -377,3 +383,16 @@ The charge bench now feeds rs_dac and rs_dacsw into the real rs_int1. Its failur
 rs_pulse's width error is now a constant -0.06 tap at codes 1, 8 and 15 (``pulse`` bench), so the 3% width gain
 error of the first circuit is gone. The charge at the codes whose reset falls on the next period's taps carries the
 span error, 16 x (span/T - 1) taps, so the linearity of codes 12 to 15 rests on the calibrated span.
+
+The cal bench ran 19 to 31 CPU minutes at the project's accuracy, far too long for 12 runs in CI. It now runs the
+calibration as a search at reltol 1e-3 and chgtol 1e-12, reads the chosen trim back, and measures the span in a
+25 ns run at full accuracy with the trim held at that code (5.0 to 5.4 CPU minutes at typical and slow_cold). The
+relaxed search ends about four codes lower than a full-accuracy one (28 against 32 at typical, 44 against 48 at
+slow_cold), because EARLY's decision moves by 100 to 150 ps, so the span figure is that of the code the relaxed
+search chose. Icarus cannot restart inside one ngspice run after ``reset``, so the held run drives the trim from
+sources and loads no co-simulator.
+
+The charge bench's operating point gave NaN at every node at slow_cold, with Newton, gmin and source stepping alike.
+A 1 pS shunt from every node, the size of the junctions' own gmin, with source stepping first made it converge. Its
+trim search also ran at full accuracy, because ``reset`` drops options set with ``option``; each run now sets its own
+options.
