@@ -7,76 +7,103 @@ single-level current DAC carries the multi-bit information in pulse edges that a
 Linearity therefore rests on timing and on one matched edge path, not on matched currents.
 
 ```
- VINP/VINN -> [rs_int1: R1, C1, rs_ota1] -x1-> [rs_int2: R2, C2, Rz, rs_ota2] -x2-> [rs_cmp] <-tri- [rs_tri] <- CLK
-                    ^                                                                  | p
-               [rs_dac] <- [rs_dacsw] <- pq/pqb -- [rs_pulse: enables, one-tap terms, latch]
-                                                        ^ tapb[1:16]      ^ q[1:16]
- CLK -> rs_cmp replica -> clkr -> [rs_dline: 16 starved cells, trim[5:0]] -tapa[0:16]-> [rs_tdc: capture flops, VDDD]
-                          tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR] -> TRIM[5:0], INT_RST, CAL_DONE
+ VINP/VINN -> [rs_int1: R1, C1, rs_ota1] -x1-+-> [rs_int2: R2, C2, rs_ota2] -x2-> [rs_cmp: 2 x2 + 1.2 x1 - tri] <- [rs_tri] <- CLK, INT_RST
+                    ^                        +-------------------------------------------^              | p
+               [rs_dac] <- [rs_dacsw] <- pq/pqb -- [rs_pulse: one-tap pulses, terms, NOR latch, make-before-break drivers]
+                                                        ^ taps 16, 1..15         ^ q[1:16]
+ CLK -> rs_cmp replica -> clkr -> [rs_dline: 19 starved cells, threshold-over-rppd bias, trim[5:0]] -taps-> [rs_tdc: capture flops, VDDD]
+                          tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR, 4 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
 ```
 
 Each period gives one code from 0 to 16, the feedback pulse's high time in taps. The ideal transfer is
-code = 8 (1 + vin / FS) with FS = I_D R1 = 1 V peak differential.
+code = 8 (1 + vin / FS) with FS = I_D R1 = 1 V peak differential. The comparator weighs x2 twice and x1 1.2 times
+against the triangle, so x1 is the loop's proportional path and rs_ota2 is a plain integrator. The capture flops and
+pulse terms take the line's taps one place earlier than its own numbering (tap 16 of the previous wave serves as tap
+1), which puts the pulse centre near tap 8.25; the early-late flop compares the line's own taps 0 and 16.
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of this design (commit b8e76d3, 8 cores, 37 minutes in all,
-36 of them for `signoff run signoff/retime_sigma.toml`), which ended SIGNOFF OPEN; an earlier clean-clone run of
-the same circuits gave the same table. Every circuit figure is from the SPICE netlists of the blocks, with estimated
-wire loads and no layout (kind models: "schematic"). The whole-circuit rows are transistors with the calibration RTL
-in Icarus through d_cosim.
+All figures below come from one `.ci/run` on a clean clone of this design (commit 4e9e10a, 8 cores, with an empty
+HOME and the shared documents beside the clone). Its `signoff run signoff/retime_sigma.toml` took 27 minutes and
+ended SIGNOFF FAIL for one reason: mismatch sample 7 of the cal bench stopped with "timestep too small" in its
+relaxed calibration search, so span_error_mismatch had no figure there; the other seven samples ran. Every other
+miss was on the pending list. The cal deck's search was changed after that run (see the design notes), and the row
+is listed in `signoff/pending` until a run shows all eight samples. `signoff run signoff/rs_dacsw.toml` ended SIGNOFF
+PASS. Every circuit figure is from the SPICE netlists of the blocks with estimated wire loads, except rs_dacsw, which
+is simulated from its extracted layout; the whole-circuit rows are transistors with the calibration RTL in Icarus
+through d_cosim.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical: mean-code error, five DC inputs | at most 3 % FS | 2.13 % FS | typical, -0.35 FS | modulator bench, transistors with RTL | met |
-| function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.74 % FS | slow_hot | modulator bench, transistors with RTL | met |
-| power_typical: VDDA, VDDD and references | at most 10.5 mW | 4.65 mW | typical, +0.35 FS | modulator bench, transistors with RTL | met |
-| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 0.41 % | slow_hot | charge bench, schematic | met |
-| span_error: span after calibration | at most 3 % | 2.17 % | slow_cold | cal bench, schematic with RTL | met |
-| span_error_mismatch: 8 mismatch samples | at most 3 % | 3.30 % | typical, sample 3 | cal bench, schematic with RTL | missed, listed |
-| cal_cycles: calibration after reset release | at most 64 | 55.4 | every corner | cal bench, schematic with RTL | met |
-| ota1_ugf: first amplifier with its integrator load | at least 150 MHz | 214 MHz | slow_hot | ota1 bench, schematic | met |
-| ota1_pm, ota1_cm_pm | 60 deg, 45 deg | 72.6 deg, 48.0 deg | slow_hot, fast_cold | ota1 bench, schematic | met |
-| ota2_pm, ota2_cm_pm | 60 deg, 45 deg | 64.6 deg, 74.3 deg | fast_cold, slow_hot | ota2 bench, schematic | met |
-| startup_settle: from supplies ramping in 100 ns | at most 500 ns | 177 ns | slow_cold | startup bench, schematic | met |
+| function_typical: mean-code error, five DC inputs | at most 3 % FS | 0.80 % FS | typical, +0.7 FS | modulator bench, transistors with RTL | met |
+| function_corners: mean-code error at +0.35 FS | at most 10 % FS | 2.43 % FS | slow_hot | modulator bench, transistors with RTL | met |
+| power_typical: VDDA, VDDD and references | at most 10.5 mW | 6.67 mW | typical, +0.35 FS | modulator bench, transistors with RTL | met |
+| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 0.12 % | slow_hot | charge bench, schematic with rs_dacsw extracted | met |
+| span_error: span after calibration | at most 3 % | 1.95 % | slow_hot | cal bench, schematic with RTL | met |
+| span_error_mismatch: 8 mismatch samples | at most 3 % | no figure for sample 7 | typical | cal bench, schematic with RTL | listed |
+| cal_cycles: calibration after reset release | at most 64 | 25.4 | every corner | cal bench, schematic with RTL | met |
+| ota1_ugf: first amplifier with its integrator load | at least 150 MHz | 188 MHz | slow_hot | ota1 bench, schematic | met |
+| ota1_pm, ota1_cm_pm | 60 deg, 45 deg | 74.3 deg, 51.7 deg | slow_hot, fast_cold | ota1 bench, schematic | met |
+| ota2_pm, ota2_cm_pm | 60 deg, 45 deg | 69.5 deg, 60.0 deg | fast_cold | ota2 bench, schematic | met |
+| startup_settle: from supplies ramping in 100 ns | at most 500 ns | 175 ns | slow_hot | startup bench, schematic | met |
+| ota1_cm_pm_fast_hot_low, ota2_pm_fast_hot_low (own rows) | 45 deg, 60 deg | 46.3 deg, 61.8 deg | ff, 85 C, VDDA 1.08 V | ota1, ota2 benches, schematic | met |
+| loop_code_rms (own rows): code rms about its mean | at most 1.2 taps | 0.98 taps | typical, -0.7 FS | modulator bench | met |
+| loop_end_codes (own rows): periods at code 0 or 16 | 0 | 3 | typical, -0.7 FS | modulator bench | missed, listed |
+| loop_ring (own rows): clocks to settle after INT_RST | at most 10 | 31 | typical, -0.7 FS | modulator bench | missed, listed |
+| loop_code_charge (own rows): fed-back high time less code | within 0.25 tap | 0.14 tap | slow_cold, +0.35 FS | modulator bench | met |
+| loop_sqndr, loop_distortion (own rows) | 68 dB, -72 dBc | 63.5 dB, -66.2 dBc | worst tracking point | loop bench, behavioural model | missed, listed |
+| loop_codes, loop_stability (own rows) | 0, 0 | 0, 0 | every corner's delays | loop bench, behavioural model | met |
+| dacsw_split (rs_dacsw.toml): on-switch share of I_D | at least 99.9 % | 100.0 % | every corner | dacsw bench, extracted | met |
 | sndr_peak, sndr_peak_mismatch, ripple_spur, model_agreement* | see the specification | | | model, not built | listed |
 | logic_*, flow_* | see the specification | | | logic bench and flow, not built | listed |
 
-The whole-circuit run counts 716 MOS and took 14 to 17 minutes of CPU each in that run, with eight running side by
-side (modulator bench, `mos_count` and `cpu_s`; 10 to 12 minutes in the earlier run).
-The mean codes at typical are 2.35, 5.03, 7.94, 10.81 and 13.66 for -0.7, -0.35, 0, +0.35 and +0.7 FS, and the
-code agrees with the latch's measured high time within 0.2 tap at every point (`pq_code_diff`).
+The whole circuit counts 792 MOS. Its eight runs took 599 to 767 s of CPU each (modulator bench, `cpu_s`), with
+fast_cold the slowest. The codes at typical hold 7 to 9 at zero input (0.53 tap rms), 13 to 15 at +0.7 FS and 2 to 3
+at -0.7 FS once settled, and the code equals the latch's fed-back high time within 0.14 tap everywhere
+(`pq_code_diff`). At -0.7 FS the loop takes about 30 clocks to settle after INT_RST falls, and three periods in the
+window still read code 0.
 
 ![Codes and integrator outputs, typical, +0.35 FS](doc/modulator_typical.png)
 
 The plot was made by `python -m retime_sigma.plot` from the modulator bench's run at typical and +0.35 FS in the same
 CI run; `make main` makes it again.
 
-The behavioural loop study (`make loop`) chose the loop and records its own misses in `doc/design_notes.rst`. The
-items not met or not built yet are all in `signoff/pending`, with their figures.
+The behavioural loop study (`make loop`) chose the loop, and its attempts and misses are in `doc/design_notes.rst`
+with the crossed-corner table. The items not met or not built yet are all in `signoff/pending`, with their figures.
 
-Only the last line of `signoff run signoff/retime_sigma.toml`, SIGNOFF PASS, signs the design off. A run that ends
-SIGNOFF OPEN has every miss listed in `signoff/pending`, with its figure and reason.
+![The DAC switch pair as drawn](doc/rs_dacsw.png)
+
+The switch pair is drawn by `layout/draw.py` as A B B A halves of two fingers each, with a dummy at each end, in one
+well tied to dsrc; `make layout-plots` draws the picture again. rs_dline and rs_pulse are not drawn yet.
+
+Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. A run that ends SIGNOFF OPEN has every
+miss listed in `signoff/pending`, with its figure and reason.
 
 ## Setting up
 
-You need the machine's EDA tools (ngspice 45 with d_cosim and Icarus Verilog 13, the IHP SG13G2 kit under
-`PDK_ROOT`) and `signoff`, the project's sign-off tool, on `PATH`. Then:
+You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog 13, KLayout with the IHP SG13G2 PCells,
+Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT`) and `signoff`, the project's sign-off tool, on `PATH`.
+Then:
 
 ```
 python3 -m venv --system-site-packages build/venv && build/venv/bin/pip install -r requirements.txt
 export PATH=$PWD/build/venv/bin:$PATH
 ```
 
-The test command is `make test`: it compiles the calibration RTL, runs `signoff run signoff/retime_sigma.toml`
-(every bench at every corner, about 35 minutes on 8 cores), and then the Python and RTL tests with pytest.
-`.ci/run` installs the Python packages and calls it.
+The test command is `make test`: it compiles the calibration RTL, draws the switch pair, runs `signoff run` on
+every configuration in `signoff/` (`retime_sigma.toml`, every bench at every corner, and `rs_dacsw.toml`, the drawn
+switch pair), and then the Python and RTL tests with pytest. `.ci/run` installs the Python packages, calls it, and
+prints each whole-circuit run's CPU seconds and the open items.
 
 | Target | What it does |
 |---|---|
-| `make build` | Compiles `rtl/rs_digital.sv` for d_cosim and its SAR test |
+| `make build` | Compiles `rtl/rs_digital.sv` for d_cosim and its SAR test, and draws the laid-out blocks |
+| `make layout` | Draws the laid-out blocks into `build/layout/` |
+| `make layout-plots` | Draws their pictures into `doc/` |
 | `make main` | Runs the whole circuit at typical for one DC input (`VIN=0.35`), prints the mean code and plots the codes and integrators to `build/modulator_typical.png` |
-| `make loop` | Prints the behavioural loop study over the quantizer-gain and RC spread |
+| `make loop` | Prints the behavioural loop study along the gain and RC tracking line at each corner's delays |
+| `make loop-health` | Runs the whole circuit at 0 and +-0.7 FS at every corner and tabulates its code sequences, outside CI |
+| `make crossed BENCH=name CORNER=name` | Runs one bench at one crossed corner of `sweeps/crossed.toml`, outside CI |
 | `make rtl-test` | Runs the SAR test in Icarus |
 | `make test` | The test command |
 
@@ -86,8 +113,10 @@ The test command is `make test`: it compiles the calibration RTL, runs `signoff 
 |---|---|
 | `blocks/` | One SPICE subcircuit per block; the parents `rs_int1`, `rs_int2` and `rs_modulator` are included by benches |
 | `benches/` | ngspice decks, one per bench |
+| `layout/` | `draw.py`, which draws the switch pair from the kit's PCells with gdstk, and `plot.py` for its picture |
 | `rtl/` | `rs_digital.sv`, the calibration logic |
 | `python/retime_sigma/` | Loop study, latch-replay code rule, spectrum, and the measurement code of the command and post scripts |
-| `signoff/` | The configuration, the locked limits copy and the pending list |
-| `tests/` | pytest tests and the SAR test bench |
-| `doc/` | Design review table, design notes and datasheet |
+| `signoff/` | The configurations, the locked limits copy and the pending list |
+| `sweeps/` | The crossed-corner configuration |
+| `tests/` | pytest tests, the SAR test bench and the planted faults |
+| `doc/` | Design review table, design notes and pictures |
