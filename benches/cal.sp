@@ -56,8 +56,9 @@ set wr_vecnames
 * search the trim from reset
 * The calibration is a search, so it runs with the relaxed tolerances of the whole-circuit run. It gives the
 * trim code, the cycle count and the EARLY reads, and ends a little after CAL_DONE. Note that the relaxed
-* tolerance moves EARLY's decision, and the search ends about four codes below a full-accuracy one.
-option reltol=1e-3 chgtol=1e-12
+* tolerance moves EARLY's decision, and the search ends about four codes below a full-accuracy one. A 1 pS shunt
+* from every node, the size of the junctions' own gmin, keeps the relaxed step from collapsing on some samples.
+option reltol=1e-3 chgtol=1e-12 rshunt=1e12
 save v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
 tran 50p 175n
 wrdata cal.txt v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
