@@ -396,3 +396,8 @@ The charge bench's operating point gave NaN at every node at slow_cold, with New
 A 1 pS shunt from every node, the size of the junctions' own gmin, with source stepping first made it converge. Its
 trim search also ran at full accuracy, because ``reset`` drops options set with ``option``; each run now sets its own
 options.
+
+In the clean-clone CI run, mismatch sample 7 of the cal bench stopped with "timestep too small" at 19.6 ns, in the
+relaxed search. The same deck with a 1 pS shunt from every node (``rshunt``) ran through and chose code 31, as did
+a variant with chgtol 1e-13 (scratch copies of that run's deck). The shunt was kept, because it leaves the search's
+tolerances as they were.
