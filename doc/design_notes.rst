@@ -406,8 +406,9 @@ Loop health of the whole circuit
 --------------------------------
 
 The table gives the modulator bench's figures for the merged circuit. The typical rows and the +0.35 FS rows come
-from the clean-clone CI run (commit 4e9e10a); the slow_hot rows at 0 and +-0.7 FS from ``make loop-health``
-(``signoff sim`` of the modulator bench on the same circuit). The last column is the behavioural loop's code rms at
+from the clean-clone CI run (commit 4e9e10a); the other corners at 0 and +-0.7 FS from ``make loop-health``
+(``signoff sim`` of the modulator bench on the same circuit; the slow_cold and fast_cold runs were repeated after the
+first attempt, started at low priority beside CI, ran past the bench's 40-minute limit). The last column is the behavioural loop's code rms at
 the same corner's delays and input (``study_code_rms``).
 
 .. list-table::
@@ -497,11 +498,55 @@ the same corner's delays and input (``study_code_rms``).
      - 33
      - 0.36
      - 0.59
+   * - slow_cold, -0.7
+     - 2.59
+     - 1.44
+     - 11
+     - 43
+     - -0.04
+     - 1.07
+   * - slow_cold, 0
+     - 1.57
+     - 0.57
+     - 0
+     - 0
+     - -0.15
+     - 0.80
+   * - slow_cold, +0.7
+     - 1.87
+     - 0.79
+     - 0
+     - 6
+     - 0.37
+     - 0.67
+   * - fast_cold, -0.7
+     - 3.98
+     - 1.26
+     - 7
+     - 39
+     - 0.05
+     - 0.93
+   * - fast_cold, 0
+     - 0.15
+     - 0.73
+     - 0
+     - 1
+     - -0.02
+     - 0.44
+   * - fast_cold, +0.7
+     - 3.61
+     - 1.00
+     - 5
+     - 43
+     - 0.06
+     - 0.66
 
 At typical every input but -0.7 FS meets the four targets; at -0.7 FS the loop needs about 30 clocks to settle
-after INT_RST and three window periods read code 0. At slow_hot the two large inputs miss: the code no longer
+after INT_RST and three window periods read code 0. At zero input every corner meets them. At +-0.7 FS the other
+corners miss as well: the loop needs 39 to 43 clocks to settle at slow_cold and fast_cold, with 5 to 11 end codes in
+the window and mean-code errors up to 4% FS. At slow_hot the two large inputs also miss: the code no longer
 equals the fed-back charge (0.36 to 0.46 tap) and the mean-code error grows to 4 to 5% FS. There the pulse
 centre moves about 0.6 tap early at +-0.7 FS, as the captured runs at typical show, and the comparator is slowest, so
-the p edges leave their tap windows. The behavioural loop's code rms lies within 30% of the circuit's at
-slow_hot and fast_cold, but not at typical, where it reads 0.81 against 0.53 tap at zero input and 0.51 against
+the p edges leave their tap windows. The behavioural loop's code rms lies within 30% of the circuit's at +0.35 FS
+at slow_hot and fast_cold, but not at typical, where it reads 0.81 against 0.53 tap at zero input and 0.51 against
 0.78 tap at +0.35 FS, so it does not yet carry every dynamic of the circuit.
