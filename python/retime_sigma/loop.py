@@ -48,6 +48,15 @@ def triangle(time, amplitude):
     return amplitude * (1 - 4 * phase) if phase < 0.5 else amplitude * (4 * phase - 3)
 
 
+def lagged(output, start, end, span, lag):
+    """Output of a first-order lag after a ramp of its input from start to end over span, exact for the ramp."""
+    if lag <= 0:
+        return end
+    decay = np.exp(-span / lag)
+    slope = (end - start) / span
+    return end + (output - start) * decay - slope * lag * (1 - decay)
+
+
 def simulate(loop, source, periods):
     """Run the loop for a number of periods; source(t) gives the input in FS at time t (in T)."""
     sample_offset = loop.grid_offset
@@ -70,19 +79,8 @@ def simulate(loop, source, periods):
         drive = source(now + span / 2) - (2 * level - 1)
         x2i += x1 * span / loop.tau2 + drive * span * span / (2 * loop.tau1 * loop.tau2)
         x1 += drive * span / loop.tau1
-        if loop.x2_lag > 0:
-            # Follow x2 through a first-order lag, exact for a ramp between the end points
-            decay = np.exp(-span / loop.x2_lag)
-            slope = (x2i - start) / span
-            x2f = x2i + (x2f - start) * decay - slope * loop.x2_lag * (1 - decay)
-        else:
-            x2f = x2i
-        if loop.x1_lag > 0:
-            decay = np.exp(-span / loop.x1_lag)
-            slope = (x1 - start1) / span
-            x1f = x1 + (x1f - start1) * decay - slope * loop.x1_lag * (1 - decay)
-        else:
-            x1f = x1
+        x2f = lagged(x2f, start, x2i, span, loop.x2_lag)
+        x1f = lagged(x1f, start1, x1, span, loop.x1_lag)
         now = until
 
     def record(start, stop, level):
