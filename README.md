@@ -74,7 +74,7 @@ with the crossed-corner table. The items not met or not built yet are all in `si
 
 ![The DAC switch pair as drawn](doc/rs_dacsw.png)
 
-The switch pair is drawn by `layout/draw.py` as A B B A halves of two fingers each, with a dummy at each end, in one
+The switch pair is drawn by `layout/rs_dacsw.py` (run through `layout/draw.py`) as A B B A halves of two fingers each, with a dummy at each end, in one
 well tied to dsrc; `make layout-plots` draws the picture again. rs_dline and rs_pulse are not drawn yet.
 
 Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. A run that ends SIGNOFF OPEN has every
@@ -114,7 +114,7 @@ prints each whole-circuit run's CPU seconds and the open items.
 |---|---|
 | `blocks/` | One SPICE subcircuit per block; the parents `rs_int1`, `rs_int2` and `rs_modulator` are included by benches |
 | `benches/` | ngspice decks, one per bench |
-| `layout/` | `draw.py`, which draws the switch pair from the kit's PCells with gdstk, and `plot.py` for its picture |
+| `layout/` | `draw.py` with one module per drawn block and `kit.py` for the kit's layers and shapes (gdstk and the kit's PCells), and `plot.py` for the pictures |
 | `rtl/` | `rs_digital.sv`, the calibration logic |
 | `python/retime_sigma/` | Loop study, latch-replay code rule, spectrum, and the measurement code of the command and post scripts |
 | `signoff/` | The configurations, the locked limits copy and the pending list |
