@@ -356,6 +356,12 @@ and a 40 x 5 um PMOS capacitor on the gate brought settling to 2.4 to 4.0 ns at 
 first counted the span that ends on the next trial trim as unsettled (19.9 ns on sample 1); that span is now left
 out.
 
+The SAR first spent four clocks a bit, one of them in a flop that retimed EARLY, and finished in 25.4 cycles.
+EARLY changes a fixed delay after tap 0, so the trim flops now take it directly, and a bit takes three clocks: the
+trial trim settles within 4 ns of the edge that sets it, the next edge launches a span on it, and EARLY gives that
+span's result a fixed delay after the edge after that. Calibration ends in about 19.4 cycles, and every whole-circuit
+run is eight cycles shorter.
+
 The calibrated span comes out 0.6 to 1.3% long (``cal`` bench), because the early-late flop decides about 45 ps past
 T: at typical code 33 gave 6297 ps in the ``dline`` bench, yet calibration kept code 32. It meets the specification's
 3% but not the plan's 1%, and stays listed.

@@ -10,14 +10,13 @@ module rs_digital (
   output logic       cal_done
 );
 
-  // A trial trim reaches the line just after the edge that sets it. The next edge launches the first span
-  // on the new trim, EARLY gives its result one edge later, and the retiming flop holds it for the decision
-  // on the edge after that.
-  localparam int BIT_CYCLES = 4;
+  // A trial trim reaches the line just after the edge that sets it and settles within 4 ns. The next edge
+  // launches the first span on the new trim, EARLY gives its result a fixed delay after the edge after that,
+  // and the third edge decides on it.
+  localparam int BIT_CYCLES = 3;
 
   logic [1:0] reset_sync;
   logic       reset_n;
-  logic       early_q;
   logic [2:0] bit_index;
   logic [1:0] cycle;
 
@@ -28,14 +27,9 @@ module rs_digital (
 
   assign reset_n = reset_sync[1];
 
-  // Retime EARLY
-  // EARLY changes a fixed delay after tap 0, well inside the period, so one flop is enough.
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) early_q <= 1'b0;
-    else          early_q <= early;
-
   // Search the trim from the MSB
   // EARLY high means the line is fast, and a higher code is faster still, so the trial bit is cleared.
+  // EARLY changes a fixed delay after tap 0, well inside the period, so the trim flops take it directly.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       trim      <= 6'b100000;
@@ -47,7 +41,7 @@ module rs_digital (
         cycle <= cycle + 2'd1;
       end else begin
         cycle <= 2'd0;
-        if (early_q) trim[bit_index] <= 1'b0;
+        if (early) trim[bit_index] <= 1'b0;
         if (bit_index == 3'd0) begin
           cal_done <= 1'b1;
         end else begin
