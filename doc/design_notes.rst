@@ -547,8 +547,9 @@ the same corner's delays and input (``study_code_rms``).
      - 0.06
      - 0.66
 
-At typical every input but -0.7 FS meets the four targets; at -0.7 FS the loop needs about 30 clocks to settle
-after INT_RST and three window periods read code 0. At zero input every corner meets them. At +-0.7 FS the other
+At typical every input but -0.7 FS meets the four targets; at -0.7 FS three window periods read code 0, and the
+last of them, 30 clocks after INT_RST, sets ring_cycles to 31 (the count runs to the last period more than 2 taps
+from the window's mean, so an isolated excursion reads as ringing). At zero input every corner meets them. At +-0.7 FS the other
 corners miss as well: the loop needs 39 to 43 clocks to settle at slow_cold and fast_cold, with 5 to 11 end codes in
 the window and mean-code errors up to 4% FS. At slow_hot the two large inputs also miss: the code no longer
 equals the fed-back charge (0.36 to 0.46 tap) and the mean-code error grows to 4 to 5% FS. There the pulse
@@ -556,3 +557,43 @@ centre moves about 0.6 tap early at +-0.7 FS, as the captured runs at typical sh
 the p edges leave their tap windows. The behavioural loop's code rms lies within 30% of the circuit's at +0.35 FS
 at slow_hot and fast_cold, but not at typical, where it reads 0.81 against 0.53 tap at zero input and 0.51 against
 0.78 tap at +0.35 FS, so it does not yet carry every dynamic of the circuit.
+
+End codes at -0.7 FS
+--------------------
+
+At -0.7 FS and typical the codes alternate between 2 and 3 (mean 2.4), code 1 never occurs, and three single
+periods drop to code 0, each where x1 and x2 are both low (typical run of the modulator bench, commit 4e9e10a). A
+scratch deck of rs_cmp with the real rs_tri, with x2 ramped slowly past the triangle's lower vertex, showed that the
+comparator is not the cause: p's high time grows smoothly from 0.18 tap and reads 1.00 tap where the triangle gives
+0.98. The behavioural loop at the typical delays reaches code 0 too, in 22 of 896 periods at -0.7 FS with 1.06 taps
+rms, and never at +0.7 FS (0.71 taps rms), so the end codes belong to the loop at these delays.
+
+Three changes were tried in the loop study, each with one coefficient changed (scratch runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - End codes at -0.7 FS, typical
+     - SQNDR, worst (dB)
+     - HD, worst (dBc)
+   * - None (chosen loop)
+     - 22 of 896
+     - 63.5
+     - -66.2
+   * - x2 weight 1.6 against 2
+     - 0
+     - 61.2
+     - -64.3
+   * - Triangle peak 0.5 FS against 0.4
+     - 0
+     - 61.2
+     - -63.9
+   * - Pulse centre on the tap grid (offset 0 against -0.25 tap)
+     - 0
+     - 62.6
+     - -65.3
+
+Each removes the end codes only by losing SQNDR and distortion, both already short of their targets, and the last
+would need a half-tap shift of the retiming. The chosen loop stays, and loop_end_codes and loop_ring stay listed.
+

@@ -61,8 +61,8 @@ through d_cosim.
 The whole circuit counts 792 MOS. Its eight runs took 599 to 767 s of CPU each (modulator bench, `cpu_s`), with
 fast_cold the slowest. In the measured window the codes at typical hold 7 to 9 at zero input (0.53 tap rms), 12 to 15 at +0.7 FS and 0 to
 4 at -0.7 FS (2 to 4 once settled), and in every CI run the code equals the latch's fed-back high time within 0.14
-tap (`pq_code_diff`); at +-0.7 FS at slow_hot it does not (0.36 to 0.46 tap, `make loop-health`). At -0.7 FS the loop takes about 30 clocks to settle after INT_RST falls, and three periods in the
-window still read code 0.
+tap (`pq_code_diff`); at +-0.7 FS at slow_hot it does not (0.36 to 0.46 tap, `make loop-health`). At -0.7 FS three single periods in the
+window read code 0, which the behavioural loop at the same delays does as well (design notes, "End codes at -0.7 FS").
 
 ![Codes and integrator outputs, typical, +0.35 FS](doc/modulator_typical.png)
 
