@@ -39,7 +39,7 @@ cclkr clkr 0 20f
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(x2p) v(x2n) v(trip) v(trin) v(vdda)
-tran 20p 1000n 0 100p
+tran 20p 700n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(x1p) v(x1n) v(x2p) v(x2n) v(trip) v(trin)
