@@ -23,6 +23,10 @@ METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 NWELL = (31, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 
 # Rules used below, um
 CONT_SIZE = 0.16

@@ -1,0 +1,306 @@
+"""The trimmed delay line."""
+
+import math
+
+import gdstk
+
+from kit import (GATPOLY, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, NSD, NWELL,
+                 PSD, VIA1, VIA2, VIA1_SIZE, finger_strips, gate_fingers, pin, poly_contact, rect, square, tap)
+
+GAP = 0.8          # Activ to Activ between row parts
+LANE = 0.4         # gate riser left of its device
+TIE_SPACING = 12.0
+PITCH = 0.3        # Metal3 track space
+VIA_HALF = 0.145   # Via1 or Via2 centre to the end of its Metal2
+
+
+def mos(kind, w, l, ng=1):
+    name = f"dline_{kind}_{w}_{l}_{ng}".replace(".", "p")
+    return (name, kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+
+
+# Delay cell: (device, gate, nets of the source and drain strips left to right)
+CELL = [
+    (mos("pmos", 1, 0.13), "in", ["vdda", "xb"]),
+    (mos("pmos", 1, 0.13), "xb", ["vdda", "out"]),
+    (mos("pmos", 1.2, 0.13), "xb", ["vdda", "tapa"]),
+    (mos("pmos", 1.2, 0.13), "xb", ["vdda", "tapb"]),
+    (mos("nmos", 1, 0.13), "in", ["s1", "xb"]),
+    (mos("nmos", 3, 1), "nstarve", ["vss", "s1"]),
+    (mos("nmos", 0.5, 0.13), "xb", ["s2", "out"]),
+    (mos("nmos", 2, 1), "nstarve", ["vss", "s2"]),
+    (mos("nmos", 0.6, 0.13), "xb", ["vss", "tapa"]),
+    (mos("nmos", 0.6, 0.13), "xb", ["vss", "tapb"]),
+]
+
+
+def fingers(source, drain, count):
+    return [source if index % 2 == 0 else drain for index in range(count + 1)]
+
+
+def periphery():
+    loads = [("tapb0", "tapb0_l"), ("dum_in_a", "dum_in_a_l"), ("dum_in_b", "dum_in_b_l"),
+             ("dum_out_a", "dum_out_a_l"), ("dum_out_b", "dum_out_b_l")]
+    parts = [(mos("pmos", 1, 0.13), tap_net, ["vdda", out]) for tap_net, out in loads]
+    parts.append((mos("pmos", 1, 0.13), "dum_out_x", ["vdda", "dum_out_xb2"]))
+
+    # Trim buffers and their mirror units
+    for bit in range(6):
+        parts += [(mos("pmos", 0.3, 0.5), f"trim{bit}", ["vdda", f"trim_b{bit}"]),
+                  (mos("pmos", 0.3, 0.5), f"trim_b{bit}", ["vdda", f"trim_on{bit}"])]
+    parts += [(mos("pmos", 4, 1), "vref_g", ["vdda", "vref_g"]),
+              (mos("pmos", 4, 1), "vref_g", ["vdda", "vx"]),
+              (mos("pmos", 8, 1, 2), "pvt", fingers("vdda", "pvt", 2)),
+              (mos("pmos", 40, 5, 8), "pvt", fingers("vdda", "vdda", 8)),
+              (mos("pmos", 114.4, 1, 22), "pvt", fingers("vdda", "nstarve", 22))]
+    units = [(0.8, 1, 1), (1.6, 1, 1), (3.2, 1, 1), (6.4, 2, 1), (12.8, 4, 2), (25.6, 8, 4)]
+    for bit, (width, count, switch) in enumerate(units):
+        parts += [(mos("pmos", width, 1, count), "pvt", fingers("vdda", f"dac{bit}", count)),
+                  (mos("pmos", switch, 0.13), f"trim_b{bit}", [f"dac{bit}", "nstarve"]),
+                  (mos("pmos", switch, 0.13), f"trim_on{bit}", [f"dac{bit}", "vss"])]
+
+    # Starve mirror, threshold reference and bench mirror
+    parts += [(mos("nmos", 36, 1, 12), "nstarve", fingers("vss", "nstarve", 12)),
+              (mos("nmos", 16, 0.5, 4), "vx", fingers("vy", "pvt", 4)),
+              (mos("nmos", 4, 1), "vy", ["vss", "vx"]),
+              (mos("nmos", 2, 1), "nbias", ["vss", "vref_g"])]
+    for bit in range(6):
+        parts += [(mos("nmos", 1, 0.13), f"trim{bit}", ["vss", f"trim_b{bit}"]),
+                  (mos("nmos", 1, 0.13), f"trim_b{bit}", ["vss", f"trim_on{bit}"])]
+    parts += [(mos("nmos", 0.5, 0.13), tap_net, ["vss", out]) for tap_net, out in loads]
+    parts.append((mos("nmos", 1, 0.13), "dum_out_x", ["vss", "dum_out_xb2"]))
+    return parts
+
+
+RESISTORS = [(("dline_rppd_26", "rppd", {"w": "0.5u", "l": "26u"}), 26, ["vy", "vss"]),
+             (("dline_rppd_172", "rppd", {"w": "0.5u", "l": "172u"}), 172, ["vy", "vdda"])]
+
+# Kit devices drawn through KLayout
+DEVICES = list({device[0]: device for device, _, _ in CELL + periphery() + RESISTORS}.values())
+KINDS = {name: kind for name, kind, _ in DEVICES}
+
+
+def place_row(cell, pcells, parts, x):
+    """Place devices left to right on y = 0 with a tie at each change of well and every TIE_SPACING.
+
+    Every source, drain and gate ends in a Via1 whose Metal2 riser the channel above takes up. Returns the
+    risers as (net, x, y) and the right end of the row."""
+    risers = []
+    runs = []
+    last_tie = {}
+    for device, gate, nets in parts:
+        name = device[0]
+        pmos = KINDS[name] == "pmos"
+
+        # Tie the well or substrate where needed
+        if not runs or runs[-1][0] != pmos or x - last_tie.get(pmos, -1e9) > TIE_SPACING:
+            x += GAP
+            tap(cell, x, 0, x + 0.36, 0.6, NSD if pmos else PSD)
+            square(cell, VIA1, x + 0.18, 0.3, VIA1_SIZE)
+            risers.append(("vdda" if pmos else "vss", x + 0.18, 0.3))
+            last_tie[pmos] = x
+            if not runs or runs[-1][0] != pmos:
+                runs.append([pmos, x, x + 0.36, 0.6])
+            x += 0.36
+
+        # Place the device and bring up its strips
+        x += GAP
+        pcell = pcells[name]
+        cell.add(gdstk.Reference(pcell, (x, 0)))
+        strips = finger_strips(pcell)
+        if len(strips) != len(nets):
+            raise ValueError(f"{name} has {len(strips)} strips, not {len(nets)}")
+        for (strip_x, _, top), net in zip(strips, nets):
+            rect(cell, METAL1, x + strip_x - 0.105, top - 0.29, x + strip_x + 0.105, top)
+            square(cell, VIA1, x + strip_x, top - VIA_HALF, VIA1_SIZE)
+            risers.append((net, x + strip_x, top - VIA_HALF))
+
+        # Join the gate fingers above the channel and take the gate out to the lane on the left
+        gates = gate_fingers(pcell)
+        gate_top = gates[0][2]
+        pad_y = gate_top + 0.27
+        pad_x = x + (gates[0][0] + gates[-1][1]) / 2
+        rect(cell, GATPOLY, x + gates[0][0], gate_top - 0.01, x + gates[-1][1], pad_y + 0.15)
+        poly_contact(cell, pad_x, pad_y)
+        rect(cell, METAL1, x - LANE - 0.105, pad_y - 0.155, pad_x, pad_y + 0.155)
+        square(cell, VIA1, x - LANE, pad_y, VIA1_SIZE)
+        risers.append((gate, x - LANE, pad_y))
+
+        top = max(strip[2] for strip in strips)
+        x += max(strip[0] for strip in strips) + 0.15
+        runs[-1][2] = x
+        runs[-1][3] = max(runs[-1][3], top)
+
+    # Draw one well over each run of p-type parts
+    for pmos, x0, x1, top in runs:
+        if pmos:
+            rect(cell, NWELL, x0 - 0.31, -0.31, x1 + 0.31, top + 0.31)
+    return risers, x
+
+
+def row_top(risers):
+    """The lowest track that clears every gate contact of the row below."""
+    return max(y for _, _, y in risers) + 0.155 + 0.45
+
+
+def wire(cell, risers, tracks, reach=None):
+    """Run each riser in Metal2 to its net's Metal3 track, given as {net: (y, width)}; reach widens a track."""
+    spans = {net: list(span) for net, span in (reach or {}).items()}
+    for net, x, y in risers:
+        track_y = tracks[net][0]
+        rect(cell, METAL2, x - 0.1, min(y, track_y) - VIA_HALF, x + 0.1, max(y, track_y) + VIA_HALF)
+        square(cell, VIA2, x, track_y, VIA1_SIZE)
+        span = spans.setdefault(net, [x - VIA_HALF, x + VIA_HALF])
+        span[0] = min(span[0], x - VIA_HALF)
+        span[1] = max(span[1], x + VIA_HALF)
+    for net, (x0, x1) in spans.items():
+        y, width = tracks[net]
+        if x1 - x0 < 0.8:
+            x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
+        rect(cell, METAL3, x0, y - width / 2, x1, y + width / 2)
+    return spans
+
+
+def pack(risers, base, width=0.2):
+    """Share tracks between nets whose spans do not overlap, lowest first."""
+    spans = {}
+    for net, x, _ in risers:
+        span = spans.setdefault(net, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+    ends = []
+    tracks = {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
+        x0, x1 = min(x0, (x0 + x1) / 2 - 0.4 + VIA_HALF), max(x1, (x0 + x1) / 2 + 0.4 - VIA_HALF)
+        for index, end in enumerate(ends):
+            if end + 2 * VIA_HALF + 0.4 < x0:
+                break
+        else:
+            index = len(ends)
+            ends.append(0)
+        ends[index] = x1
+        tracks[net] = (base + index * (width + PITCH), width)
+    return tracks, base + len(ends) * (width + PITCH)
+
+
+def draw_cell(pcells):
+    """One delay cell with its two tap buffers, channel on top, the taps carried to the top edge."""
+    cell = gdstk.Cell("rs_dline_cell")
+    risers, right = place_row(cell, pcells, CELL, 0.0)
+    width = right + 1.2
+
+    # Tracks, supplies wider
+    base = row_top(risers)
+    order = [("vss", 0.6), ("nstarve", 0.2), ("vdda", 0.6), ("s1", 0.2), ("s2", 0.2), ("xb", 0.2),
+             ("out", 0.2), ("in", 0.2), ("tapa", 0.2), ("tapb", 0.2)]
+    tracks = {}
+    y = base
+    for net, track_width in order:
+        y += track_width / 2
+        tracks[net] = (y, track_width)
+        y += track_width / 2 + PITCH
+    top = y + 0.4
+
+    # Carry each tap from its n-type buffer drain to the top edge
+    for net in ("tapa", "tapb"):
+        x = max(x for name, x, _ in risers if name == net)
+        risers.append((net, x, top - VIA_HALF))
+
+    # Step the output down to the input's track at the right edge, where the next cell takes it
+    jog = width - 0.75
+    risers.append(("out", jog, tracks["in"][0]))
+    square(cell, VIA2, jog, tracks["in"][0], VIA1_SIZE)
+    in_y = tracks["in"][0]
+    rect(cell, METAL3, jog - VIA_HALF, in_y - 0.1, width, in_y + 0.1)
+
+    reach = {net: (0.0, width) for net in ("vss", "nstarve", "vdda")}
+    reach["in"] = (0.0, max(x for name, x, _ in risers if name == "in") + VIA_HALF)
+    wire(cell, risers, tracks, reach)
+    taps = {net: (max(x for name, x, _ in risers if name == net), top) for net in ("tapa", "tapb")}
+    return cell, width, top, tracks, taps
+
+
+def draw(pcells):
+    """The line of nineteen cells above its bias, reference, trim mirrors and buffers."""
+    top_cell = gdstk.Cell("rs_dline")
+    unit, unit_width, unit_top, unit_tracks, unit_taps = draw_cell(pcells)
+
+    # Periphery row and its packed channel
+    risers, right = place_row(top_cell, pcells, periphery(), 0.0)
+    base = row_top(risers)
+
+    # Resistors lie above the channel, and the line above them; their heights follow the channel's
+    left_nets = ["nstarve", "vdda", "vss", "dum_in_a", "dum_in_b", "tapb0"]
+    right_nets = ["dum_out_x", "dum_out_a", "dum_out_b"]
+    count = 19
+    line_width = count * unit_width
+    left_x = {net: -1.0 - 0.6 * index for index, net in enumerate(left_nets)}
+    right_x = {net: line_width + 1.0 + 0.6 * index for index, net in enumerate(right_nets)}
+
+    # Pack a first time with placeholders for the resistor and line risers, which only set the spans
+    resistor_x = []
+    x = 1.0
+    for device, length, nets in RESISTORS:
+        origin = x + length + 0.61
+        resistor_x.append((device[0], origin, length, nets))
+        x = origin + 0.61 + 1.5
+    extra = [(net, x, 0.0) for net, x in left_x.items()] + [(net, x, 0.0) for net, x in right_x.items()]
+    for name, origin, length, nets in resistor_x:
+        extra += [(nets[0], origin + 0.28, 0.0), (nets[1], origin - length - 0.28, 0.0)]
+    tracks, channel_top = pack(risers + extra, base)
+
+    # Resistors
+    resistor_y = channel_top + 1.0
+    for name, origin, length, nets in resistor_x:
+        top_cell.add(gdstk.Reference(pcells[name], (origin, resistor_y), rotation=math.pi / 2))
+        for net, x in ((nets[0], origin + 0.28), (nets[1], origin - length - 0.28)):
+            square(top_cell, VIA1, x, resistor_y + 0.25, VIA1_SIZE)
+            risers.append((net, x, resistor_y + 0.25))
+
+    # The line: dummy, seventeen tapped cells, dummy
+    line_y = resistor_y + 2.0
+    for index in range(count):
+        top_cell.add(gdstk.Reference(unit, (index * unit_width, line_y)))
+    pin_y = line_y + unit_top
+    roles = ["dum_in"] + [str(index) for index in range(17)] + ["dum_out"]
+    load_risers = []
+    for index, role in enumerate(roles):
+        for net, (x, _) in unit_taps.items():
+            name = {"dum_in": f"dum_in_{net[-1]}", "dum_out": f"dum_out_{net[-1]}"}.get(role, net + role)
+            x += index * unit_width
+            if name in left_nets + right_nets:
+                load_risers.append((name, x, pin_y - VIA_HALF))
+            else:
+                rect(top_cell, METAL2, x - 0.1, pin_y - 0.4, x + 0.1, pin_y)
+                pin(top_cell, (METAL2, METAL2_PIN, METAL2_TEXT), name, x - 0.1, pin_y - 0.4, x + 0.1, pin_y)
+
+    # Load tracks above the line for the dummies' taps and tapb0
+    load_tracks = {"dum_in_a": 0, "dum_in_b": 1, "tapb0": 2, "dum_out_a": 0, "dum_out_b": 1}
+    for net, index in load_tracks.items():
+        load_risers.append((net, left_x.get(net, right_x.get(net)), pin_y + 0.6 + 0.5 * index))
+    wire(top_cell, load_risers, {net: (pin_y + 0.6 + 0.5 * index, 0.2) for net, index in load_tracks.items()})
+
+    # Rails and the last cell's output to the ends of the line, then down to the channel
+    for net in ("nstarve", "vdda", "vss"):
+        y, width = unit_tracks[net]
+        rect(top_cell, METAL3, left_x[net] - VIA_HALF, line_y + y - width / 2, 0.0, line_y + y + width / 2)
+        square(top_cell, VIA2, left_x[net], line_y + y, VIA1_SIZE)
+        risers.append((net, left_x[net], line_y + y))
+    in_y = line_y + unit_tracks["in"][0]
+    rect(top_cell, METAL3, line_width, in_y - 0.1, right_x["dum_out_x"] + VIA_HALF, in_y + 0.1)
+    square(top_cell, VIA2, right_x["dum_out_x"], in_y, VIA1_SIZE)
+    risers.append(("dum_out_x", right_x["dum_out_x"], in_y))
+    for net in load_tracks:
+        x = left_x.get(net, right_x.get(net))
+        risers.append((net, x, pin_y + 0.6 + 0.5 * load_tracks[net]))
+    spans = wire(top_cell, risers, tracks)
+
+    # Clock input on the first cell's input track
+    rect(top_cell, METAL3, -0.8, in_y - 0.1, 0.0, in_y + 0.1)
+    pin(top_cell, (METAL3, METAL3_PIN, METAL3_TEXT), "clkr", -0.8, in_y - 0.1, -0.2, in_y + 0.1)
+
+    # Label the ports of the channel at their left ends
+    for net in ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "nbias", "vdda", "vss"]:
+        y, width = tracks[net]
+        x0 = spans[net][0]
+        pin(top_cell, (METAL3, METAL3_PIN, METAL3_TEXT), net, x0, y - width / 2, x0 + 0.5, y + width / 2)
+    return top_cell
