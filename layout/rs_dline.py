@@ -51,7 +51,8 @@ def periphery():
     parts += [(mos("pmos", 4, 1), "vref_g", ["vdda", "vref_g"]),
               (mos("pmos", 4, 1), "vref_g", ["vdda", "vx"]),
               (mos("pmos", 8, 1, 2), "pvt", fingers("vdda", "pvt", 2)),
-              (mos("pmos", 40, 5, 8), "pvt", fingers("vdda", "vdda", 8)),
+              (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
+              (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
               (mos("pmos", 114.4, 1, 22), "pvt", fingers("vdda", "nstarve", 22))]
     units = [(0.8, 1, 1), (1.6, 1, 1), (3.2, 1, 1), (6.4, 2, 1), (12.8, 4, 2), (25.6, 8, 4)]
     for bit, (width, count, switch) in enumerate(units):
@@ -111,7 +112,7 @@ def place_row(cell, pcells, parts, x):
         if len(strips) != len(nets):
             raise ValueError(f"{name} has {len(strips)} strips, not {len(nets)}")
         for (strip_x, _, top), net in zip(strips, nets):
-            rect(cell, METAL1, x + strip_x - 0.105, top - 0.29, x + strip_x + 0.105, top)
+            rect(cell, METAL1, x + strip_x - 0.105, top - 0.45, x + strip_x + 0.105, top)
             square(cell, VIA1, x + strip_x, top - VIA_HALF, VIA1_SIZE)
             risers.append((net, x + strip_x, top - VIA_HALF))
 
@@ -127,9 +128,14 @@ def place_row(cell, pcells, parts, x):
         risers.append((gate, x - LANE, pad_y))
 
         top = max(strip[2] for strip in strips)
-        x += max(strip[0] for strip in strips) + 0.15
+        width = max(strip[0] for strip in strips) + 0.15
+        x += width
         runs[-1][2] = x
         runs[-1][3] = max(runs[-1][3], top)
+
+        # Tie again right after a wide device, so that no part of it lies far from a tie
+        if width > TIE_SPACING:
+            last_tie[pmos] = -1e9
 
     # Draw one well over each run of p-type parts
     for pmos, x0, x1, top in runs:
@@ -237,9 +243,18 @@ def draw(pcells):
     right_x = {net: line_width + 1.0 + 0.6 * index for index, net in enumerate(right_nets)}
 
     # Pack a first time with placeholders for the resistor and line risers, which only set the spans
+    # Keep the resistors' risers clear of the row's risers, which share the channel
+    taken = [x for _, x, _ in risers]
     resistor_x = []
     x = 1.0
     for device, length, nets in RESISTORS:
+        for _ in range(2000):
+            ends = (x + length + 0.89, x + 0.33)
+            if all(abs(end - other) > 0.6 for end in ends for other in taken):
+                break
+            x += 0.1
+        else:
+            raise RuntimeError(f"no room in the channel for the risers of {device[0]}")
         origin = x + length + 0.61
         resistor_x.append((device[0], origin, length, nets))
         x = origin + 0.61 + 1.5
