@@ -64,13 +64,15 @@ xlb16 tapb16 vdda 0 tap_load
 
 .control
 set num_threads=1
-save tapa0 tapa16
+save tapa0 tapa16 vdda
 tran 20p 12.5n 0 25p
 
-* rising edge from tap 0 to tap 16
-let vh = {vdd}/2
-meas tran t0 when v(tapa0)=vh rise=1
-meas tran t16 when v(tapa16)=vh rise=1
+* rising edge from tap 0 to tap 16, at half the supply
+meas tran va find v(vdda) at=0.5n
+let vh = va/2
+set vh = "$&vh"
+meas tran t0 when v(tapa0)=$vh rise=1
+meas tran t16 when v(tapa16)=$vh rise=1
 let span32_ps = 1e12*(t16 - t0)
 print span32_ps
 .endc

@@ -105,10 +105,6 @@ Xdum_out_b_lp dum_out_b_l dum_out_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=
 Xdum_out_xl dum_out_xb2 dum_out_x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stands in for a next cell
 Xdum_out_xlp dum_out_xb2 dum_out_x vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire loads, estimated
-Cw_starve nstarve vss 60f
-Cw_pvt pvt vss 20f
-
 .ends rs_dline
 
 * delay cell with its two tap buffers
@@ -125,6 +121,4 @@ Xtapa_p tapa xb vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p p
 Xtapa_n tapa xb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xtapb_p tapb xb vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xtapb_n tapb xb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Cw_xb xb vss 2f
-Cw_out out vss 2f
 .ends rs_dline_cell

@@ -12,7 +12,8 @@ from matplotlib.patches import Polygon  # noqa: E402
 # Drawing order and colours of the layers shown
 LAYERS = [((31, 0), "NWell", "#d9d9d9"), ((1, 0), "Activ", "#4caf50"), ((14, 0), "pSD", "none"),
           ((7, 0), "nSD", "none"), ((5, 0), "GatPoly", "#e53935"), ((6, 0), "Cont", "#000000"),
-          ((8, 0), "Metal1", "#1e88e5"), ((19, 0), "Via1", "#6d4c41"), ((10, 0), "Metal2", "#8e24aa")]
+          ((8, 0), "Metal1", "#1e88e5"), ((19, 0), "Via1", "#6d4c41"), ((10, 0), "Metal2", "#8e24aa"),
+          ((29, 0), "Via2", "#3e2723"), ((30, 0), "Metal3", "#fb8c00")]
 
 
 def main(argv=None):
