@@ -189,40 +189,99 @@ def pack(risers, base, width=0.2):
 
 
 def draw_cell(pcells):
-    """One delay cell with its two tap buffers, channel on top, the taps carried to the top edge."""
+    """One delay cell: four gate columns of p over n, the starve devices below, taps carried to the top edge.
+
+    The cell is kept narrow because the wire on xb and out adds straight to the starved edges' load."""
     cell = gdstk.Cell("rs_dline_cell")
-    risers, right = place_row(cell, pcells, CELL, 0.0)
-    width = right + 1.2
+    width = 6.2
+    columns = [1.8 + 1.05 * index for index in range(4)]
+    n_top, p_bottom, gate_y = 5.9, 6.7, 6.3
+    starve_bottom, starve_pad_y = 1.3, 0.85
+    vdda_rail = (8.4, 9.0)
+    top = 9.6
 
-    # Tracks, supplies wider
-    base = row_top(risers)
-    order = [("vss", 0.6), ("nstarve", 0.2), ("vdda", 0.6), ("s1", 0.2), ("s2", 0.2), ("xb", 0.2),
-             ("out", 0.2), ("in", 0.2), ("tapa", 0.2), ("tapb", 0.2)]
-    tracks = {}
-    y = base
-    for net, track_width in order:
-        y += track_width / 2
-        tracks[net] = (y, track_width)
-        y += track_width / 2 + PITCH
-    top = y + 0.4
+    # Rails with their ties, and the starve line in Metal2
+    tap(cell, 0, 0.1, width, 0.4, PSD)
+    rect(cell, METAL1, 0, 0, width, 0.5)
+    tap(cell, 0.3, 8.55, width - 0.3, 8.85, NSD)
+    rect(cell, METAL1, 0, vdda_rail[0], width, vdda_rail[1])
+    rect(cell, NWELL, 0, p_bottom - 0.31, width, 9.3)
+    rect(cell, METAL2, 0, starve_pad_y - 0.15, width, starve_pad_y + 0.15)
 
-    # Carry each tap from its n-type buffer drain to the top edge
-    for net in ("tapa", "tapb"):
-        x = max(x for name, x, _ in risers if name == net)
-        risers.append((net, x, top - VIA_HALF))
+    # Gate columns: (n device, p device, drain side); the other strips go to the rails or the starve devices
+    names = [device[0] for device, _, _ in CELL]
+    pairs = [(names[4], names[0], "right"), (names[6], names[1], "right"),
+             (names[8], names[2], "left"), (names[9], names[3], "left")]
+    drains = []
+    for x, (n_name, p_name, side) in zip(columns, pairs):
+        n_device, p_device = pcells[n_name], pcells[p_name]
+        n_height = finger_strips(n_device)[0][2]
+        cell.add(gdstk.Reference(n_device, (x, n_top - n_height)))
+        cell.add(gdstk.Reference(p_device, (x, p_bottom)))
+        p_height = finger_strips(p_device)[0][2]
+        left, right = x + 0.15, x + 0.66
+        drain, source = (right, left) if side == "right" else (left, right)
+        drains.append(drain)
 
-    # Step the output down to the input's track at the right edge, where the next cell takes it
-    jog = width - 0.75
-    risers.append(("out", jog, tracks["in"][0]))
-    square(cell, VIA2, jog, tracks["in"][0], VIA1_SIZE)
-    in_y = tracks["in"][0]
-    rect(cell, METAL3, jog - VIA_HALF, in_y - 0.1, width, in_y + 0.1)
+        # Source of the p device up to vdda
+        rect(cell, METAL1, source - 0.08, p_bottom + p_height - 0.01, source + 0.08, vdda_rail[0] + 0.01)
 
-    reach = {net: (0.0, width) for net in ("vss", "nstarve", "vdda")}
-    reach["in"] = (0.0, max(x for name, x, _ in risers if name == "in") + VIA_HALF)
-    wire(cell, risers, tracks, reach)
-    taps = {net: (max(x for name, x, _ in risers if name == net), top) for net in ("tapa", "tapb")}
-    return cell, width, top, tracks, taps
+        # Join the gates across the gap and contact them left of the gate
+        rect(cell, GATPOLY, x + 0.34, n_top + 0.17, x + 0.47, p_bottom - 0.17)
+        rect(cell, GATPOLY, x, gate_y - 0.15, x + 0.47, gate_y + 0.15)
+        poly_contact(cell, left, gate_y)
+
+        # Drains meet in Metal2 over the gap, except the first column's, which is xb itself
+        if x != columns[0]:
+            for y in (n_top - VIA_HALF, p_bottom + VIA_HALF):
+                rect(cell, METAL1, drain - 0.105, y - VIA_HALF, drain + 0.105, y + VIA_HALF)
+                square(cell, VIA1, drain, y, VIA1_SIZE)
+            riser_top = top if side == "left" else p_bottom + 2 * VIA_HALF
+            rect(cell, METAL2, drain - 0.1, n_top - 2 * VIA_HALF, drain + 0.1, riser_top)
+
+    # xb: the first column's drains, then along the gap to the other gates
+    rect(cell, METAL1, drains[0] - 0.08, n_top - 0.01, drains[0] + 0.08, p_bottom + 0.01)
+    rect(cell, METAL1, drains[0] - 0.08, gate_y - 0.105, columns[3] + 0.15, gate_y + 0.105)
+
+    # Input: from the left edge in Metal3 down to the first gate; output: from the second column to the right edge
+    in_x = columns[0] + 0.15
+    square(cell, VIA1, in_x, gate_y, VIA1_SIZE)
+    square(cell, METAL2, in_x, gate_y, 0.4)
+    square(cell, VIA2, in_x, gate_y, VIA1_SIZE)
+    rect(cell, METAL3, 0, gate_y - 0.1, in_x + VIA_HALF, gate_y + 0.1)
+    square(cell, VIA2, drains[1], gate_y, VIA1_SIZE)
+    rect(cell, METAL3, drains[1] - VIA_HALF, gate_y - 0.1, width, gate_y + 0.1)
+
+    # Starve devices below the first two columns, drains under the n sources above them
+    starve = [(pcells[names[5]], columns[0] - 1.38, "right"), (pcells[names[7]], columns[1], "left")]
+    for device, x, side in starve:
+        cell.add(gdstk.Reference(device, (x, starve_bottom)))
+        height = finger_strips(device)[0][2]
+        left, right = x + 0.15, x + 1.53
+        drain, source = (right, left) if side == "right" else (left, right)
+        rect(cell, METAL1, source - 0.08, 0.49, source + 0.08, starve_bottom + 0.01)
+        above = columns[0] + 0.15 if side == "right" else columns[1] + 0.15
+        bottom = n_top - (1.0 if side == "right" else 0.5)
+        rect(cell, METAL1, above - 0.08, starve_bottom + height - 0.01, above + 0.08, bottom + 0.01)
+
+        # Gate pad below the device, on the starve line
+        gate_x = x + 0.84
+        rect(cell, GATPOLY, gate_x - 0.15, starve_pad_y, gate_x + 0.15, starve_bottom - 0.17)
+        poly_contact(cell, gate_x, starve_pad_y)
+        square(cell, VIA1, gate_x, starve_pad_y, VIA1_SIZE)
+
+    # The tap buffers' n sources down to vss, the first one through the second starve device's source
+    bridge = columns[1] + 1.53
+    vss_strips = [columns[2] + 0.66, columns[3] + 0.66]
+    n_bottom = n_top - 0.6
+    rect(cell, METAL1, bridge - 0.08, starve_bottom + 1.9, vss_strips[0] + 0.08, 4.5)
+    rect(cell, METAL1, vss_strips[0] - 0.08, 4.4, vss_strips[0] + 0.08, n_bottom + 0.01)
+    rect(cell, METAL1, vss_strips[1] - 0.08, 0.49, vss_strips[1] + 0.08, n_bottom + 0.01)
+
+    rails = {"vss": (0.25, 0.5, METAL1), "nstarve": (starve_pad_y, 0.3, METAL2),
+             "vdda": (sum(vdda_rail) / 2, vdda_rail[1] - vdda_rail[0], METAL1), "in": (gate_y, 0.2, METAL3)}
+    taps = {"tapa": (drains[2], top), "tapb": (drains[3], top)}
+    return cell, width, top, rails, taps
 
 
 def draw(pcells):
@@ -296,9 +355,10 @@ def draw(pcells):
 
     # Rails and the last cell's output to the ends of the line, then down to the channel
     for net in ("nstarve", "vdda", "vss"):
-        y, width = unit_tracks[net]
-        rect(top_cell, METAL3, left_x[net] - VIA_HALF, line_y + y - width / 2, 0.0, line_y + y + width / 2)
-        square(top_cell, VIA2, left_x[net], line_y + y, VIA1_SIZE)
+        y, width, layer = unit_tracks[net]
+        rect(top_cell, layer, left_x[net] - 0.2, line_y + y - width / 2, 0.0, line_y + y + width / 2)
+        if layer == METAL1:
+            square(top_cell, VIA1, left_x[net], line_y + y, VIA1_SIZE)
         risers.append((net, left_x[net], line_y + y))
     in_y = line_y + unit_tracks["in"][0]
     rect(top_cell, METAL3, line_width, in_y - 0.1, right_x["dum_out_x"] + VIA_HALF, in_y + 0.1)
