@@ -41,14 +41,17 @@ Xvt vx vy vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68
 Xvt_fol pvt vx vy vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 Xvt_res vy vss vss rppd w=0.5u l=26u $ about 13.6 kohm
 Xvt_bleed vdda vy vss rppd w=0.5u l=172u $ about 90 kohm
-Xpvt pvt pvt vdda vdda sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* The drawn cells run about a third faster than their schematic, as the post-layout models leave out the
+* gate and overlap allowances that the schematic models carry. Xpvt is widened by 1.675 to cut every mirrored
+* current by that ratio, which brings the calibrated code back to the middle of the trim range.
+Xpvt pvt pvt vdda vdda sg13_lv_pmos w=13.4u l=1u ng=2 ad=2.546p as=4.556p pd=14.16u ps=28.16u
 Xpvt_dec vdda pvt vdda vdda sg13_lv_pmos w=40u l=5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ holds the trim mirror's gate to vdda against switch kicks
 
 * base current and binary trim
 * Each trim current is steered between the starve line and vss, so its mirror device never turns off. The
 * switch gates fall fast and rise slowly, so both switches of a pair conduct through a change.
 Xbase nstarve pvt vdda vdda sg13_lv_pmos w=114.4u l=1u ng=22 ad=21.74p as=23.3p pd=122.8u ps=133.8u $ 143 units
-Xdac0 dac0 pvt vdda vdda sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 1 unit, about 1.6 uA
+Xdac0 dac0 pvt vdda vdda sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 1 unit, about 1 uA
 Xdac_on0 nstarve trim_b0 dac0 vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdac_off0 vss trim_on0 dac0 vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdac1 dac1 pvt vdda vdda sg13_lv_pmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 2 units

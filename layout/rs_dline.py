@@ -19,19 +19,13 @@ def mos(kind, w, l, ng=1):
     return (name, kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
 
 
-# Delay cell: (device, gate, nets of the source and drain strips left to right)
-CELL = [
-    (mos("pmos", 1, 0.13), "in", ["vdda", "xb"]),
-    (mos("pmos", 1, 0.13), "xb", ["vdda", "out"]),
-    (mos("pmos", 1.2, 0.13), "xb", ["vdda", "tapa"]),
-    (mos("pmos", 1.2, 0.13), "xb", ["vdda", "tapb"]),
-    (mos("nmos", 1, 0.13), "in", ["s1", "xb"]),
-    (mos("nmos", 3, 1), "nstarve", ["vss", "s1"]),
-    (mos("nmos", 0.5, 0.13), "xb", ["s2", "out"]),
-    (mos("nmos", 2, 1), "nstarve", ["vss", "s2"]),
-    (mos("nmos", 0.6, 0.13), "xb", ["vss", "tapa"]),
-    (mos("nmos", 0.6, 0.13), "xb", ["vss", "tapb"]),
-]
+# Delay cell: one column each for the input inverter, the output inverter and the two tap buffers
+CELL = {
+    "p1": mos("pmos", 1, 0.13), "n1": mos("nmos", 1, 0.13), "st1": mos("nmos", 3, 1),
+    "p2": mos("pmos", 1, 0.13), "n2": mos("nmos", 0.5, 0.13), "st2": mos("nmos", 2, 1),
+    "tapa_p": mos("pmos", 1.2, 0.13), "tapa_n": mos("nmos", 0.6, 0.13),
+    "tapb_p": mos("pmos", 1.2, 0.13), "tapb_n": mos("nmos", 0.6, 0.13),
+}
 
 
 def fingers(source, drain, count):
@@ -50,7 +44,7 @@ def periphery():
                   (mos("pmos", 0.3, 0.5), f"trim_b{bit}", ["vdda", f"trim_on{bit}"])]
     parts += [(mos("pmos", 4, 1), "vref_g", ["vdda", "vref_g"]),
               (mos("pmos", 4, 1), "vref_g", ["vdda", "vx"]),
-              (mos("pmos", 8, 1, 2), "pvt", fingers("vdda", "pvt", 2)),
+              (mos("pmos", 13.4, 1, 2), "pvt", fingers("vdda", "pvt", 2)),
               (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
               (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
               (mos("pmos", 114.4, 1, 22), "pvt", fingers("vdda", "nstarve", 22))]
@@ -77,7 +71,7 @@ RESISTORS = [(("dline_rppd_26", "rppd", {"w": "0.5u", "l": "26u"}), 26, ["vy", "
              (("dline_rppd_172", "rppd", {"w": "0.5u", "l": "172u"}), 172, ["vy", "vdda"])]
 
 # Kit devices drawn through KLayout
-DEVICES = list({device[0]: device for device, _, _ in CELL + periphery() + RESISTORS}.values())
+DEVICES = list({device[0]: device for device in list(CELL.values()) + [part[0] for part in periphery() + RESISTORS]}.values())
 KINDS = {name: kind for name, kind, _ in DEVICES}
 
 
@@ -149,9 +143,9 @@ def row_top(risers):
     return max(y for _, _, y in risers) + 0.155 + 0.45
 
 
-def wire(cell, risers, tracks, reach=None):
-    """Run each riser in Metal2 to its net's Metal3 track, given as {net: (y, width)}; reach widens a track."""
-    spans = {net: list(span) for net, span in (reach or {}).items()}
+def wire(cell, risers, tracks):
+    """Run each riser in Metal2 to its net's Metal3 track, given as {net: (y, width)}, and draw the tracks."""
+    spans = {}
     for net, x, y in risers:
         track_y = tracks[net][0]
         rect(cell, METAL2, x - 0.1, min(y, track_y) - VIA_HALF, x + 0.1, max(y, track_y) + VIA_HALF)
@@ -200,7 +194,7 @@ def draw_cell(pcells):
     vdda_rail = (8.4, 9.0)
     top = 9.6
 
-    # Rails with their ties, and the starve line in Metal2
+    # Draw the rails with their ties, and the starve line in Metal2
     tap(cell, 0, 0.1, width, 0.4, PSD)
     rect(cell, METAL1, 0, 0, width, 0.5)
     tap(cell, 0.3, 8.55, width - 0.3, 8.85, NSD)
@@ -208,10 +202,10 @@ def draw_cell(pcells):
     rect(cell, NWELL, 0, p_bottom - 0.31, width, 9.3)
     rect(cell, METAL2, 0, starve_pad_y - 0.15, width, starve_pad_y + 0.15)
 
-    # Gate columns: (n device, p device, drain side); the other strips go to the rails or the starve devices
-    names = [device[0] for device, _, _ in CELL]
-    pairs = [(names[4], names[0], "right"), (names[6], names[1], "right"),
-             (names[8], names[2], "left"), (names[9], names[3], "left")]
+    # Place the gate columns as (n device, p device, side of the drains)
+    names = {role: device[0] for role, device in CELL.items()}
+    pairs = [(names["n1"], names["p1"], "right"), (names["n2"], names["p2"], "right"),
+             (names["tapa_n"], names["tapa_p"], "left"), (names["tapb_n"], names["tapb_p"], "left")]
     drains = []
     for x, (n_name, p_name, side) in zip(columns, pairs):
         n_device, p_device = pcells[n_name], pcells[p_name]
@@ -223,7 +217,7 @@ def draw_cell(pcells):
         drain, source = (right, left) if side == "right" else (left, right)
         drains.append(drain)
 
-        # Source of the p device up to vdda
+        # Take the p source up to vdda
         rect(cell, METAL1, source - 0.08, p_bottom + p_height - 0.01, source + 0.08, vdda_rail[0] + 0.01)
 
         # Join the gates across the gap and contact them left of the gate
@@ -231,7 +225,7 @@ def draw_cell(pcells):
         rect(cell, GATPOLY, x, gate_y - 0.15, x + 0.47, gate_y + 0.15)
         poly_contact(cell, left, gate_y)
 
-        # Drains meet in Metal2 over the gap, except the first column's, which is xb itself
+        # Join the drains in Metal2 over the gap, except in the first column, whose drains are xb
         if x != columns[0]:
             for y in (n_top - VIA_HALF, p_bottom + VIA_HALF):
                 rect(cell, METAL1, drain - 0.105, y - VIA_HALF, drain + 0.105, y + VIA_HALF)
@@ -239,11 +233,12 @@ def draw_cell(pcells):
             riser_top = top if side == "left" else p_bottom + 2 * VIA_HALF
             rect(cell, METAL2, drain - 0.1, n_top - 2 * VIA_HALF, drain + 0.1, riser_top)
 
-    # xb: the first column's drains, then along the gap to the other gates
+    # Run xb from the first column's drains along the gap to the other gates
     rect(cell, METAL1, drains[0] - 0.08, n_top - 0.01, drains[0] + 0.08, p_bottom + 0.01)
     rect(cell, METAL1, drains[0] - 0.08, gate_y - 0.105, columns[3] + 0.15, gate_y + 0.105)
 
-    # Input: from the left edge in Metal3 down to the first gate; output: from the second column to the right edge
+    # Bring the input in Metal3 from the left edge to the first gate, and the output from the second column
+    # to the right edge, where the next cell takes it
     in_x = columns[0] + 0.15
     square(cell, VIA1, in_x, gate_y, VIA1_SIZE)
     square(cell, METAL2, in_x, gate_y, 0.4)
@@ -252,8 +247,8 @@ def draw_cell(pcells):
     square(cell, VIA2, drains[1], gate_y, VIA1_SIZE)
     rect(cell, METAL3, drains[1] - VIA_HALF, gate_y - 0.1, width, gate_y + 0.1)
 
-    # Starve devices below the first two columns, drains under the n sources above them
-    starve = [(pcells[names[5]], columns[0] - 1.38, "right"), (pcells[names[7]], columns[1], "left")]
+    # Place the starve devices below the first two columns, each drain under the n source it feeds
+    starve = [(pcells[names["st1"]], columns[0] - 1.38, "right"), (pcells[names["st2"]], columns[1], "left")]
     for device, x, side in starve:
         cell.add(gdstk.Reference(device, (x, starve_bottom)))
         height = finger_strips(device)[0][2]
@@ -264,13 +259,13 @@ def draw_cell(pcells):
         bottom = n_top - (1.0 if side == "right" else 0.5)
         rect(cell, METAL1, above - 0.08, starve_bottom + height - 0.01, above + 0.08, bottom + 0.01)
 
-        # Gate pad below the device, on the starve line
+        # Contact the gate below the device, on the starve line
         gate_x = x + 0.84
         rect(cell, GATPOLY, gate_x - 0.15, starve_pad_y, gate_x + 0.15, starve_bottom - 0.17)
         poly_contact(cell, gate_x, starve_pad_y)
         square(cell, VIA1, gate_x, starve_pad_y, VIA1_SIZE)
 
-    # The tap buffers' n sources down to vss, the first one through the second starve device's source
+    # Take the tap buffers' n sources down to vss, the first one through the second starve device's source
     bridge = columns[1] + 1.53
     vss_strips = [columns[2] + 0.66, columns[3] + 0.66]
     n_bottom = n_top - 0.6
@@ -287,13 +282,13 @@ def draw_cell(pcells):
 def draw(pcells):
     """The line of nineteen cells above its bias, reference, trim mirrors and buffers."""
     top_cell = gdstk.Cell("rs_dline")
-    unit, unit_width, unit_top, unit_tracks, unit_taps = draw_cell(pcells)
+    unit, unit_width, unit_top, unit_rails, unit_taps = draw_cell(pcells)
 
-    # Periphery row and its packed channel
-    risers, right = place_row(top_cell, pcells, periphery(), 0.0)
+    # Place the periphery row
+    risers, _ = place_row(top_cell, pcells, periphery(), 0.0)
     base = row_top(risers)
 
-    # Resistors lie above the channel, and the line above them; their heights follow the channel's
+    # Set where the nets from the line come down, left and right of it
     left_nets = ["nstarve", "vdda", "vss", "dum_in_a", "dum_in_b", "tapb0"]
     right_nets = ["dum_out_x", "dum_out_a", "dum_out_b"]
     count = 19
@@ -301,8 +296,7 @@ def draw(pcells):
     left_x = {net: -1.0 - 0.6 * index for index, net in enumerate(left_nets)}
     right_x = {net: line_width + 1.0 + 0.6 * index for index, net in enumerate(right_nets)}
 
-    # Pack a first time with placeholders for the resistor and line risers, which only set the spans
-    # Keep the resistors' risers clear of the row's risers, which share the channel
+    # Set the resistors along the channel with their risers clear of the row's, which share the channel
     taken = [x for _, x, _ in risers]
     resistor_x = []
     x = 1.0
@@ -317,12 +311,13 @@ def draw(pcells):
         origin = x + length + 0.61
         resistor_x.append((device[0], origin, length, nets))
         x = origin + 0.61 + 1.5
+    # Pack the channel, with the risers still to come standing in at y = 0 for their spans
     extra = [(net, x, 0.0) for net, x in left_x.items()] + [(net, x, 0.0) for net, x in right_x.items()]
     for name, origin, length, nets in resistor_x:
         extra += [(nets[0], origin + 0.28, 0.0), (nets[1], origin - length - 0.28, 0.0)]
     tracks, channel_top = pack(risers + extra, base)
 
-    # Resistors
+    # Lay the resistors above the channel
     resistor_y = channel_top + 1.0
     for name, origin, length, nets in resistor_x:
         top_cell.add(gdstk.Reference(pcells[name], (origin, resistor_y), rotation=math.pi / 2))
@@ -330,7 +325,7 @@ def draw(pcells):
             square(top_cell, VIA1, x, resistor_y + 0.25, VIA1_SIZE)
             risers.append((net, x, resistor_y + 0.25))
 
-    # The line: dummy, seventeen tapped cells, dummy
+    # Place the line, a dummy cell, seventeen tapped cells and a dummy cell, and label its taps
     line_y = resistor_y + 2.0
     for index in range(count):
         top_cell.add(gdstk.Reference(unit, (index * unit_width, line_y)))
@@ -347,20 +342,20 @@ def draw(pcells):
                 rect(top_cell, METAL2, x - 0.1, pin_y - 0.4, x + 0.1, pin_y)
                 pin(top_cell, (METAL2, METAL2_PIN, METAL2_TEXT), name, x - 0.1, pin_y - 0.4, x + 0.1, pin_y)
 
-    # Load tracks above the line for the dummies' taps and tapb0
+    # Run the dummies' taps and tapb0 above the line to the ends
     load_tracks = {"dum_in_a": 0, "dum_in_b": 1, "tapb0": 2, "dum_out_a": 0, "dum_out_b": 1}
     for net, index in load_tracks.items():
         load_risers.append((net, left_x.get(net, right_x.get(net)), pin_y + 0.6 + 0.5 * index))
     wire(top_cell, load_risers, {net: (pin_y + 0.6 + 0.5 * index, 0.2) for net, index in load_tracks.items()})
 
-    # Rails and the last cell's output to the ends of the line, then down to the channel
+    # Take the rails and the last cell's output to the ends of the line, then everything down to the channel
     for net in ("nstarve", "vdda", "vss"):
-        y, width, layer = unit_tracks[net]
+        y, width, layer = unit_rails[net]
         rect(top_cell, layer, left_x[net] - 0.2, line_y + y - width / 2, 0.0, line_y + y + width / 2)
         if layer == METAL1:
             square(top_cell, VIA1, left_x[net], line_y + y, VIA1_SIZE)
         risers.append((net, left_x[net], line_y + y))
-    in_y = line_y + unit_tracks["in"][0]
+    in_y = line_y + unit_rails["in"][0]
     rect(top_cell, METAL3, line_width, in_y - 0.1, right_x["dum_out_x"] + VIA_HALF, in_y + 0.1)
     square(top_cell, VIA2, right_x["dum_out_x"], in_y, VIA1_SIZE)
     risers.append(("dum_out_x", right_x["dum_out_x"], in_y))
@@ -369,7 +364,7 @@ def draw(pcells):
         risers.append((net, x, pin_y + 0.6 + 0.5 * load_tracks[net]))
     spans = wire(top_cell, risers, tracks)
 
-    # Clock input on the first cell's input track
+    # Label the clock on the first cell's input
     rect(top_cell, METAL3, -0.8, in_y - 0.1, 0.0, in_y + 0.1)
     pin(top_cell, (METAL3, METAL3_PIN, METAL3_TEXT), "clkr", -0.8, in_y - 0.1, -0.2, in_y + 0.1)
 
