@@ -33,37 +33,41 @@ def fingers(source, drain, count):
 
 
 def periphery():
-    loads = [("tapb0", "tapb0_l"), ("dum_in_a", "dum_in_a_l"), ("dum_in_b", "dum_in_b_l"),
-             ("dum_out_a", "dum_out_a_l"), ("dum_out_b", "dum_out_b_l")]
-    parts = [(mos("pmos", 1, 0.13), tap_net, ["vdda", out]) for tap_net, out in loads]
-    parts.append((mos("pmos", 1, 0.13), "dum_out_x", ["vdda", "dum_out_xb2"]))
+    """Devices of the periphery in row order, each trim bit's buffers beside its mirror unit and switches."""
+    def loads(pairs):
+        return ([(mos("pmos", 1, 0.13), tap_net, ["vdda", out]) for tap_net, out in pairs]
+                + [(mos("nmos", 0.5, 0.13), tap_net, ["vss", out]) for tap_net, out in pairs])
 
-    # Trim buffers and their mirror units
-    for bit in range(6):
+    # Loads of the first dummy's taps and of tapb0
+    parts = loads([("tapb0", "tapb0_l"), ("dum_in_a", "dum_in_a_l"), ("dum_in_b", "dum_in_b_l")])
+
+    # Trim bits: buffers, mirror unit and its two switches
+    units = [(0.8, 1, 1), (1.6, 1, 1), (3.2, 1, 1), (6.4, 2, 1), (12.8, 4, 2), (25.6, 8, 4)]
+    for bit, (width, count, switch) in enumerate(units):
         parts += [(mos("pmos", 0.3, 0.5), f"trim{bit}", ["vdda", f"trim_b{bit}"]),
-                  (mos("pmos", 0.3, 0.5), f"trim_b{bit}", ["vdda", f"trim_on{bit}"])]
+                  (mos("pmos", 0.3, 0.5), f"trim_b{bit}", ["vdda", f"trim_on{bit}"]),
+                  (mos("pmos", width, 1, count), "pvt", fingers("vdda", f"dac{bit}", count)),
+                  (mos("pmos", switch, 0.13), f"trim_b{bit}", [f"dac{bit}", "nstarve"]),
+                  (mos("pmos", switch, 0.13), f"trim_on{bit}", [f"dac{bit}", "vss"]),
+                  (mos("nmos", 1, 0.13), f"trim{bit}", ["vss", f"trim_b{bit}"]),
+                  (mos("nmos", 1, 0.13), f"trim_b{bit}", ["vss", f"trim_on{bit}"])]
+
+    # Bench mirror, threshold reference, trim mirror reference, base current and starve mirror
     parts += [(mos("pmos", 4, 1), "vref_g", ["vdda", "vref_g"]),
               (mos("pmos", 4, 1), "vref_g", ["vdda", "vx"]),
               (mos("pmos", 13.4, 1, 2), "pvt", fingers("vdda", "pvt", 2)),
               (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
               (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
-              (mos("pmos", 114.4, 1, 22), "pvt", fingers("vdda", "nstarve", 22))]
-    units = [(0.8, 1, 1), (1.6, 1, 1), (3.2, 1, 1), (6.4, 2, 1), (12.8, 4, 2), (25.6, 8, 4)]
-    for bit, (width, count, switch) in enumerate(units):
-        parts += [(mos("pmos", width, 1, count), "pvt", fingers("vdda", f"dac{bit}", count)),
-                  (mos("pmos", switch, 0.13), f"trim_b{bit}", [f"dac{bit}", "nstarve"]),
-                  (mos("pmos", switch, 0.13), f"trim_on{bit}", [f"dac{bit}", "vss"])]
-
-    # Starve mirror, threshold reference and bench mirror
-    parts += [(mos("nmos", 36, 1, 12), "nstarve", fingers("vss", "nstarve", 12)),
+              (mos("pmos", 114.4, 1, 22), "pvt", fingers("vdda", "nstarve", 22)),
+              (mos("nmos", 36, 1, 12), "nstarve", fingers("vss", "nstarve", 12)),
               (mos("nmos", 16, 0.5, 4), "vx", fingers("vy", "pvt", 4)),
               (mos("nmos", 4, 1), "vy", ["vss", "vx"]),
               (mos("nmos", 2, 1), "nbias", ["vss", "vref_g"])]
-    for bit in range(6):
-        parts += [(mos("nmos", 1, 0.13), f"trim{bit}", ["vss", f"trim_b{bit}"]),
-                  (mos("nmos", 1, 0.13), f"trim_b{bit}", ["vss", f"trim_on{bit}"])]
-    parts += [(mos("nmos", 0.5, 0.13), tap_net, ["vss", out]) for tap_net, out in loads]
-    parts.append((mos("nmos", 1, 0.13), "dum_out_x", ["vss", "dum_out_xb2"]))
+
+    # Loads of the last dummy
+    parts += loads([("dum_out_a", "dum_out_a_l"), ("dum_out_b", "dum_out_b_l")])
+    parts += [(mos("pmos", 1, 0.13), "dum_out_x", ["vdda", "dum_out_xb2"]),
+              (mos("nmos", 1, 0.13), "dum_out_x", ["vss", "dum_out_xb2"])]
     return parts
 
 
@@ -83,20 +87,24 @@ def place_row(cell, pcells, parts, x):
     risers = []
     runs = []
     last_tie = {}
+
+    def add_tie(x, pmos):
+        tap(cell, x, 0, x + 0.36, 0.6, NSD if pmos else PSD)
+        square(cell, VIA1, x + 0.18, 0.3, VIA1_SIZE)
+        risers.append(("vdda" if pmos else "vss", x + 0.18, 0.3))
+        last_tie[pmos] = x
+        if not runs or runs[-1][0] != pmos:
+            runs.append([pmos, x, x + 0.36, 0.6])
+        runs[-1][2] = x + 0.36
+        return x + 0.36
+
     for device, gate, nets in parts:
         name = device[0]
         pmos = KINDS[name] == "pmos"
 
         # Tie the well or substrate where needed
         if not runs or runs[-1][0] != pmos or x - last_tie.get(pmos, -1e9) > TIE_SPACING:
-            x += GAP
-            tap(cell, x, 0, x + 0.36, 0.6, NSD if pmos else PSD)
-            square(cell, VIA1, x + 0.18, 0.3, VIA1_SIZE)
-            risers.append(("vdda" if pmos else "vss", x + 0.18, 0.3))
-            last_tie[pmos] = x
-            if not runs or runs[-1][0] != pmos:
-                runs.append([pmos, x, x + 0.36, 0.6])
-            x += 0.36
+            x = add_tie(x + GAP, pmos)
 
         # Place the device and bring up its strips
         x += GAP
@@ -127,9 +135,9 @@ def place_row(cell, pcells, parts, x):
         runs[-1][2] = x
         runs[-1][3] = max(runs[-1][3], top)
 
-        # Tie again right after a wide device, so that no part of it lies far from a tie
+        # Tie a wide device on its right too, so that no part of it lies far from a tie
         if width > TIE_SPACING:
-            last_tie[pmos] = -1e9
+            x = add_tie(x + GAP, pmos)
 
     # Draw one well over each run of p-type parts
     for pmos, x0, x1, top in runs:
@@ -294,10 +302,21 @@ def draw(pcells):
     count = 19
     line_width = count * unit_width
     left_x = {net: -1.0 - 0.6 * index for index, net in enumerate(left_nets)}
-    right_x = {net: line_width + 1.0 + 0.6 * index for index, net in enumerate(right_nets)}
+    taken = [x for _, x, _ in risers]
+    right_x = {}
+    x = line_width + 1.0
+    for net in right_nets:
+        for _ in range(2000):
+            if all(abs(x - other) > 0.6 for other in taken):
+                break
+            x += 0.1
+        else:
+            raise RuntimeError(f"no room in the channel for the riser of {net}")
+        right_x[net] = x
+        taken.append(x)
+        x += 0.6
 
     # Set the resistors along the channel with their risers clear of the row's, which share the channel
-    taken = [x for _, x, _ in risers]
     resistor_x = []
     x = 1.0
     for device, length, nets in RESISTORS:
