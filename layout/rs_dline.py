@@ -293,7 +293,7 @@ def draw(pcells):
     unit, unit_width, unit_top, unit_rails, unit_taps = draw_cell(pcells)
 
     # Place the periphery row
-    risers, _ = place_row(top_cell, pcells, periphery(), 0.0)
+    risers, right = place_row(top_cell, pcells, periphery(), 0.0)
     base = row_top(risers)
 
     # Set where the nets from the line come down, left and right of it
@@ -302,9 +302,11 @@ def draw(pcells):
     count = 19
     line_width = count * unit_width
     left_x = {net: -1.0 - 0.6 * index for index, net in enumerate(left_nets)}
+    # The last dummy's nets come down beyond the periphery, whose last parts are their loads, so that these
+    # toggling wires stay clear of the reference's high-impedance nodes in the channel.
     taken = [x for _, x, _ in risers]
     right_x = {}
-    x = line_width + 1.0
+    x = max(line_width, right) + 1.0
     for net in right_nets:
         for _ in range(2000):
             if all(abs(x - other) > 0.6 for other in taken):
