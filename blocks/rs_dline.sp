@@ -43,7 +43,7 @@ Xvt_res vy vss vss rppd w=0.5u l=26u $ about 13.6 kohm
 Xvt_bleed vdda vy vss rppd w=0.5u l=172u $ about 90 kohm
 * The drawn cells run about a third faster than their schematic, as the post-layout models leave out the
 * gate and overlap allowances that the schematic models carry. Xpvt is widened by 1.675 to cut every mirrored
-* current by that ratio, which brings the calibrated code back to the middle of the trim range.
+* current by that ratio, which brings the calibrated code back near the middle of the trim range.
 Xpvt pvt pvt vdda vdda sg13_lv_pmos w=13.4u l=1u ng=2 ad=2.546p as=4.556p pd=14.16u ps=28.16u
 Xpvt_dec vdda pvt vdda vdda sg13_lv_pmos w=40u l=5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ holds the trim mirror's gate to vdda against switch kicks
 
