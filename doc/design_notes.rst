@@ -558,6 +558,34 @@ the p edges leave their tap windows. The behavioural loop's code rms lies within
 at slow_hot and fast_cold, but not at typical, where it reads 0.81 against 0.53 tap at zero input and 0.51 against
 0.78 tap at +0.35 FS, so it does not yet carry every dynamic of the circuit.
 
+Drawn delay line
+----------------
+
+``layout/rs_dline.py`` draws the delay cell once, 6.2 um wide with four gate columns of p over n and the starve
+devices below, and places it nineteen times (a dummy at each end). The rails and the starve line run straight
+through the row, every tapa and tapb rises straight to a pin at the same height, and the bias, the threshold
+reference with its rppd resistors, the starve mirror and the six binary trim units with their buffers lie in a row
+below, wired through a Metal3 channel. The block is 313 x 27 um and passes DRC and LVS (``signoff/rs_dline.toml``);
+its own row is the span at code 32 (``dline_span`` bench).
+
+Four failures were met on the way.
+
+- The first cell was routed through a channel, and its xb and out nets carried 16.7 and 13.1 fF against the 2 fF
+  estimated, so the span at code 32 read 14.6 ns at typical (``dline_span`` bench). The column cell brought both
+  nets down to about 1.5 fF.
+- The extracted line then ran a third faster than its schematic and calibrated at code 0 with a 22% span error,
+  because the extracted devices leave out the gate and overlap allowances of the schematic's device models
+  (checked by forcing them back in, which gave 5833 against 4226 ps at code 32). Xpvt was widened from 8 to 13.4 um,
+  which scales every mirrored current by 1/1.675 and brings the calibrated code to 24 at typical, 44 at slow_hot,
+  16 at fast_cold and 48 at slow_cold (``dline`` bench).
+- The last dummy's toggling tap wires ran beside the reference's high-impedance nodes vx and vy (about 16 fF each),
+  and the span climbed from 6063 to 6821 ps over six edges while nstarve sagged 14 mV. Those wires now come down
+  beyond the periphery.
+- pvt ran on the Metal3 track next to nstarve over 210 um and picked up 35 fF. Each trim step on nstarve then
+  kicked the mirror gate, and the largest steps took 14.2 ns to settle to a quarter step (``dline`` bench,
+  typical and slow_hot) against 3.8 ns on the schematic. pvt now has a track of its own at the top of the channel,
+  and its coupling to nstarve is 8 fF.
+
 End codes at -0.7 FS
 --------------------
 

@@ -338,6 +338,11 @@ def draw(pcells):
         extra += [(nets[0], origin + 0.28, 0.0), (nets[1], origin - length - 0.28, 0.0)]
     tracks, channel_top = pack(risers + extra, base)
 
+    # Give pvt a track of its own at the top of the channel. Beside nstarve it picked up 35 fF, and each trim
+    # step on nstarve then kicked every mirror gate, which stretched the settling from 4 to 14 ns.
+    tracks["pvt"] = (channel_top, 0.2)
+    channel_top += 0.2 + PITCH
+
     # Lay the resistors above the channel
     resistor_y = channel_top + 1.0
     for name, origin, length, nets in resistor_x:

@@ -64,6 +64,7 @@ def test_known_span_and_cycles(tmp_path):
     assert values["span_ps"] == pytest.approx(PERIOD * 1.02e12, abs=0.5)
     assert values["trim_code"] == 0b001001
     assert values["early_disagreements"] == 0
+    assert 5e-9 < values["settle_ns"] * 1e-9 < 13e-9
 
 
 def test_span_comes_from_the_held_code_run(tmp_path):

@@ -11,6 +11,7 @@ RELEASE = 10e-9              # reset release in the cal bench
 BITS = 6
 FIRST_DECISION = 5           # clock edges after release: two for the reset synchroniser, three for a bit
 BIT_CYCLES = 3
+SETTLE_BAND = 0.0015         # of the period, a quarter of a 0.6% trim step
 TRIMS = [f"v(trim{bit})" for bit in range(BITS - 1, -1, -1)]
 COLUMNS = ["time", "v(clkr)", "v(tapa0)", "v(tapa16)", "v(early)", "v(cal_done)", *TRIMS, "v(vdda)", "v(vddd)"]
 SPAN_RECORD = "cal_span.txt"
@@ -82,6 +83,17 @@ def figures(waves, span_record):
         reads = [np.interp(edges[decision - lag] - 0.3e-9, time, waves["v(early)"]) > vddd / 2 for lag in (1, 0)]
         disagreements += reads[0] != reads[1]
 
+    # Time the settling of the first, largest trim step against the last span before the next decision
+    # That span ends as the next trial trim arrives, which reaches at most its last cell.
+    span = spans(time, waves["v(tapa0)"], waves["v(tapa16)"], vdd / 2)
+    step = edges[FIRST_DECISION - 1]
+    window = span[(span[:, 0] > step) & (span[:, 0] < edges[FIRST_DECISION + BIT_CYCLES - 1])]
+    if window.shape[0] < 3:
+        raise WaveError("too few spans after the first trim step")
+    final = window[-1, 1]
+    outside = np.nonzero(np.abs(window[:, 1] - final) > SETTLE_BAND * PERIOD)[0]
+    settle = 0.0 if outside.size == 0 else window[outside[-1], 0] + window[outside[-1], 1] - step
+
     # Take the span from the held-code run at full accuracy
     searched = code(waves)
     mean = held_span(span_record, searched)
@@ -91,6 +103,7 @@ def figures(waves, span_record):
         "span_ps": mean * 1e12,
         "trim_code": searched,
         "early_disagreements": disagreements,
+        "settle_ns": settle * 1e9,
     }
 
 
