@@ -60,7 +60,7 @@ set wr_vecnames
 * from every node, the size of the junctions' own gmin, keeps the relaxed step from collapsing on some samples.
 option reltol=1e-3 chgtol=1e-12 rshunt=1e12
 save v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
-tran 50p 140n
+tran 50p 180n
 wrdata cal.txt v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
 
 * read back the final trim bits

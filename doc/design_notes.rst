@@ -313,6 +313,10 @@ the 100 mV that the amplifiers were sized for, because the summing nodes sit hig
 work there, and both loops keep their margins. The capture flops' regeneration time constant reaches 437 ps at slow
 and cold, as at the locked slow_cold corner, and stays listed in ``signoff/pending``.
 
+The schematic line calibrated at code 62 at fast_cold_long_rc, outside the 4 to 60 window. The drawn line, with
+Xpvt widened, calibrates at code 49 there (``dline`` bench, ``make crossed``), and its span at code 32 reads 5809 to
+6729 ps over the five crossings (``dline_span`` bench), inside the 5460 to 7520 ps of its row.
+
 Comparator with the proportional path
 -------------------------------------
 
@@ -356,11 +360,14 @@ and a 40 x 5 um PMOS capacitor on the gate brought settling to 2.4 to 4.0 ns at 
 first counted the span that ends on the next trial trim as unsettled (19.9 ns on sample 1); that span is now left
 out.
 
-The SAR first spent four clocks a bit, one of them in a flop that retimed EARLY, and finished in 25.4 cycles.
-EARLY changes a fixed delay after tap 0, so the trim flops now take it directly, and a bit takes three clocks: the
-trial trim settles within 4 ns of the edge that sets it, the next edge launches a span on it, and EARLY gives that
-span's result a fixed delay after the edge after that. Calibration ends in about 19.4 cycles, and every whole-circuit
-run is eight cycles shorter.
+The SAR spends four clocks a bit. A retiming flop for EARLY was dropped, since EARLY changes a fixed delay after
+tap 0 and the trim flops can take it directly, and a bit then took three clocks, with the decision on the first span
+launched after the trial trim. On the schematic that span had settled (3.8 ns to a quarter step, ``dline`` bench).
+On the drawn line it had not: the cal bench's settle_ns of the first trim step, the end of the last span more than
+a quarter step from the settled one, read 7.2 ns at typical and 13.1 ns at slow_hot, so the first span after the
+step was still out at slow_hot. The decision is now taken on the second span after the trial trim, which starts
+12.5 ns after it, so settle_ns must stay below about 15.6 ns (the end of the first span). Calibration ends in 25.4
+cycles, and the whole-circuit runs last 73 cycles.
 
 The calibrated span comes out 0.6 to 1.3% long (``cal`` bench), because the early-late flop decides about 45 ps past
 T: at typical code 33 gave 6297 ps in the ``dline`` bench, yet calibration kept code 32. It meets the specification's
@@ -581,10 +588,12 @@ Four failures were met on the way.
 - The last dummy's toggling tap wires ran beside the reference's high-impedance nodes vx and vy (about 16 fF each),
   and the span climbed from 6063 to 6821 ps over six edges while nstarve sagged 14 mV. Those wires now come down
   beyond the periphery.
-- pvt ran on the Metal3 track next to nstarve over 210 um and picked up 35 fF. Each trim step on nstarve then
-  kicked the mirror gate, and the largest steps took 14.2 ns to settle to a quarter step (``dline`` bench,
-  typical and slow_hot) against 3.8 ns on the schematic. pvt now has a track of its own at the top of the channel,
-  and its coupling to nstarve is 8 fF.
+- pvt ran on the Metal3 track next to nstarve over 210 um and picked up 35 fF, and the step from code 32 to 16 took
+  8.0 ns to settle to a quarter step with the clock stopped (``dline`` bench, typical). With a track of its own at
+  the top of the channel the coupling is 8 fF and that step settles in 4.9 ns. The step from 32 to 48 still takes
+  14.2 ns at typical and slow_hot, against 3.4 ns on the schematic: the step kicks pvt by about 0.3 mV, and the
+  large gate capacitance on pvt brings it back with a time constant of about 12 ns (scratch run of the same step).
+  The SAR therefore judges the second span after each trial trim (see "Delay line and calibration").
 
 End codes at -0.7 FS
 --------------------

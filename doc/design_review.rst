@@ -35,8 +35,8 @@ First review
      - A 46 pF bias line behind a 0.32 mS diode settles in 150 ns, longer than the 37.5 ns wait.
      - blocker
      - The starving gate is driven by a 5.7 mS diode fed from the trim DAC.
-     - ``dline`` bench (settle_ns of the largest trim steps, against the 6 ns that a three-clock bit leaves);
-       ``cal`` bench (EARLY read at every decision and one period later)
+     - ``cal`` bench (settle_ns of the first trim step on the drawn line, EARLY read at every decision and one
+       period later); ``dline`` bench (settle_ns of the largest steps with the clock stopped)
    * - 4
      - At slow_cold no input pair fits at VCM = VDDA/2.
      - blocker
@@ -192,6 +192,6 @@ Review of the first whole circuit
    * - 20
      - CI took 35 to 37 minutes on 8 cores and could not grow.
      - major
-     - Calibration in 20 cycles (three a bit), whole-circuit runs of 67 cycles, loop health judged on the
-       existing runs and the other inputs and corners left to ``make loop-health``.
+     - Calibration in 26 cycles, whole-circuit runs of 73 cycles, loop health judged on the existing runs and
+       the other inputs and corners left to ``make loop-health``.
      - CI log: wall time and each whole-circuit run's CPU seconds

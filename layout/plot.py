@@ -19,7 +19,12 @@ LAYERS = [((31, 0), "NWell", "#d9d9d9"), ((1, 0), "Activ", "#4caf50"), ((14, 0),
 def main(argv=None):
     source, target = (argv or sys.argv[1:])[:2]
     top = gdstk.read_gds(source).top_level()[0]
-    figure, axes = plt.subplots(figsize=(6, 5))
+    (x0, y0), (x1, y1) = top.bounding_box()
+
+    # Size the figure to the block, so that a long strip stays readable
+    width = 10.0 if x1 - x0 > 3 * (y1 - y0) else 6.0
+    height = min(8.0, max(2.5, width * (y1 - y0) / (x1 - x0) + 1.2))
+    figure, axes = plt.subplots(figsize=(width, height))
     polygons = top.get_polygons()
     for (layer, datatype), name, colour in LAYERS:
         if colour == "none":
@@ -27,9 +32,8 @@ def main(argv=None):
         for polygon in polygons:
             if (polygon.layer, polygon.datatype) == (layer, datatype):
                 axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=0.45))
-    for label in top.get_labels():
-        axes.annotate(label.text, label.origin, fontsize=7)
-    (x0, y0), (x1, y1) = top.bounding_box()
+    for label in top.get_labels(depth=0):
+        axes.annotate(label.text, label.origin, fontsize=6)
     axes.set_xlim(x0 - 0.5, x1 + 0.5)
     axes.set_ylim(y0 - 0.5, y1 + 0.5)
     axes.set_aspect("equal")

@@ -10,10 +10,10 @@ module rs_digital (
   output logic       cal_done
 );
 
-  // A trial trim reaches the line just after the edge that sets it and settles within 4 ns. The next edge
-  // launches the first span on the new trim, EARLY gives its result a fixed delay after the edge after that,
-  // and the third edge decides on it.
-  localparam int BIT_CYCLES = 3;
+  // A trial trim reaches the line just after the edge that sets it. The drawn line's first span on it is not
+  // yet within a quarter step at slow corners, so the span launched at the second edge is judged: EARLY gives
+  // its result a fixed delay after the third edge, and the fourth edge decides on it.
+  localparam int BIT_CYCLES = 4;
 
   logic [1:0] reset_sync;
   logic       reset_n;

@@ -50,7 +50,7 @@ def span_record(path, span, code=0b001001, first_span=None, stop=4 * PERIOD):
     return path
 
 
-def measure(folder, span, done_at=10e-9 + 19.4 * PERIOD, flip_early_at=None, search_span=PERIOD, **held):
+def measure(folder, span, done_at=10e-9 + 25.4 * PERIOD, flip_early_at=None, search_span=PERIOD, **held):
     print(f"measuring a span of {span * 1e12:.1f} ps, CAL_DONE at {done_at * 1e9:.2f} ns")
     record(folder / "cal.txt", search_span, done_at, flip_early_at=flip_early_at)
     span_record(folder / calibration.SPAN_RECORD, span, **held)
@@ -59,7 +59,7 @@ def measure(folder, span, done_at=10e-9 + 19.4 * PERIOD, flip_early_at=None, sea
 
 def test_known_span_and_cycles(tmp_path):
     values = measure(tmp_path, PERIOD * 1.02)
-    assert values["cycles"] == pytest.approx(19.4, abs=0.01)
+    assert values["cycles"] == pytest.approx(25.4, abs=0.01)
     assert values["span_err_pct"] == pytest.approx(2.0, abs=0.1)
     assert values["span_ps"] == pytest.approx(PERIOD * 1.02e12, abs=0.5)
     assert values["trim_code"] == 0b001001
@@ -94,7 +94,7 @@ def test_no_cal_done_fails(tmp_path):
 
 
 def test_missing_span_record_fails(tmp_path):
-    record(tmp_path / "cal.txt", PERIOD, 10e-9 + 19.4 * PERIOD)
+    record(tmp_path / "cal.txt", PERIOD, 10e-9 + 25.4 * PERIOD)
     with pytest.raises(calibration.WaveError, match="missing"):
         calibration.measure(tmp_path / "cal.txt")
 
@@ -106,7 +106,7 @@ def test_missing_search_record_fails(tmp_path):
 
 
 def test_garbled_span_record_fails(tmp_path):
-    record(tmp_path / "cal.txt", PERIOD, 10e-9 + 19.4 * PERIOD)
+    record(tmp_path / "cal.txt", PERIOD, 10e-9 + 25.4 * PERIOD)
     (tmp_path / calibration.SPAN_RECORD).write_text(" ".join(calibration.SPAN_COLUMNS) + "\n0 0 0\n")
     with pytest.raises(calibration.WaveError):
         calibration.measure(tmp_path / "cal.txt")

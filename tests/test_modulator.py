@@ -18,7 +18,7 @@ def record(path, first_high, first_low, vdda_ma=2.0, vddd_ma=0.5):
     """A steady code of first_low - first_high: p high from before tap first_high to before tap first_low."""
     time = np.arange(0, modulator.RELEASE + modulator.CYCLES * PERIOD, 10e-12)
     tap0_start = 0.3e-9
-    done_at = modulator.RELEASE + 20 * PERIOD + 1e-9
+    done_at = modulator.RELEASE + 26 * PERIOD + 1e-9
     columns = {"time": time}
     for k in range(1, codes.TAPS + 1):
         level = first_high <= k < first_low
@@ -49,7 +49,7 @@ def test_known_code_error_and_power(tmp_path):
     assert figures["mean_code"] == pytest.approx(11.0, abs=1e-6)
     assert figures["err_pct"] == pytest.approx(2.5, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(2.4 + 0.6 + 0.005, rel=1e-3)
-    assert figures["cal_cycles"] == pytest.approx(20.16, abs=0.01)
+    assert figures["cal_cycles"] == pytest.approx(26.16, abs=0.01)
     assert abs(figures["pq_code_diff"]) < 0.05
 
 

@@ -9,8 +9,8 @@ from . import waves
 PERIOD = 6.25e-9
 RELEASE = 10e-9              # reset release in the cal bench
 BITS = 6
-FIRST_DECISION = 5           # clock edges after release: two for the reset synchroniser, three for a bit
-BIT_CYCLES = 3
+FIRST_DECISION = 6           # clock edges after release: two for the reset synchroniser, four for a bit
+BIT_CYCLES = 4
 SETTLE_BAND = 0.0015         # of the period, a quarter of a 0.6% trim step
 TRIMS = [f"v(trim{bit})" for bit in range(BITS - 1, -1, -1)]
 COLUMNS = ["time", "v(clkr)", "v(tapa0)", "v(tapa16)", "v(early)", "v(cal_done)", *TRIMS, "v(vdda)", "v(vddd)"]

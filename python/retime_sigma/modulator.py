@@ -13,7 +13,7 @@ from . import codes, health, study, waves
 
 PERIOD = 6.25e-9
 RELEASE = 10e-9              # reset release after start
-CYCLES = 67                  # from reset release: 20 to calibrate, 8 to settle, 36 measured, and margin
+CYCLES = 73                  # from reset release: 26 to calibrate, 8 to settle, 36 measured, and margin
 SETTLE_CYCLES = 8            # after CAL_DONE
 WINDOW_CYCLES = 36
 IBIAS = 10e-6

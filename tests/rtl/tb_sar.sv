@@ -5,7 +5,7 @@ module tb_sar;
 
   localparam real PERIOD_NS       = 6.25;
   localparam real EARLY_DELAY_NS  = 1.5;
-  localparam int  CYCLES_EXPECTED = 20;
+  localparam int  CYCLES_EXPECTED = 26;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;

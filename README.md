@@ -12,7 +12,7 @@ Linearity therefore rests on timing and on one matched edge path, not on matched
                [rs_dac] <- [rs_dacsw] <- pq/pqb -- [rs_pulse: one-tap pulses, terms, NOR latch, make-before-break drivers]
                                                         ^ taps 16, 1..15         ^ q[1:16]
  CLK -> rs_cmp replica -> clkr -> [rs_dline: 19 starved cells, threshold-over-rppd bias, trim[5:0]] -taps-> [rs_tdc: capture flops, VDDD]
-                          tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR, 3 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
+                          tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR, 4 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
 ```
 
 Each period gives one code from 0 to 16, the feedback pulse's high time in taps. The ideal transfer is
