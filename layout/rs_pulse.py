@@ -172,158 +172,169 @@ def draw_row(pcells, name, items, channel, outer, base, left=(), right=()):
         for a, b in zip(xs, xs[1:]):
             if b - a < 0.9:
                 rect(cell, METAL1, a, y - 0.155, b, y + 0.155)
-        x0 = 0.0 if net in left else min(xs) - 0.3
-        x1 = width if net in right else max(xs) + 0.3
+        port = way == "d" or net not in outer
+        x0 = 0.0 if port and net in left else min(xs) - 0.3
+        x1 = width if port and net in right else max(xs) + 0.3
         rect(cell, METAL2, x0, y - 0.15, x1, y + 0.15)
     return cell
 
 
-def rows(pcells):
-    """Each unit once, with the channel tracks of gate and term units at the same heights."""
-    base = 2.0 + 1.1
-    gate = draw_row(pcells, "rs_pulse_gate", GATE, ["pl", "tn", "tap", "tapn", "vdda"], OUTER + ["pm"], base,
-                    left=("tap", "tapn", "vss", "vdda"), right=("pl", "vss", "vdda"))
-    term = {
-        "set": draw_row(pcells, "rs_pulse_set", SET, ["pl", "qn", "en", "sa", "q"], OUTER + ["node"], base,
-                        left=("pl", "vss", "vdda"), right=("q", "node", "vss", "vdda")),
-        "reset": draw_row(pcells, "rs_pulse_reset", RESET, ["pl", "qn", "held", "sa", "q", "vss"], OUTER + ["node"],
-                          base, left=("pl", "vss", "vdda"), right=("q", "node", "vss", "vdda")),
-    }
-    latch = draw_row(pcells, "rs_pulse_latch", LATCH, ["vss", "lqb", "lq", "rn", "sn"], OUTER + ["la", "lb"], base,
-                     left=("vss", "vdda"), right=("lq", "rn", "sn", "vss", "vdda"))
-    driver = draw_row(pcells, "rs_pulse_driver", DRIVER, ["lqn", "lqd", "vdda", "pq", "pqb", "lq"],
-                      OUTER + ["pa", "pb"], 3.0 + 1.1, left=("vss", "vdda"), right=("lq", "pq", "pqb", "vss", "vdda"))
-    return gate, term, latch, driver
-
-
-def track_y(net, channel, outer, base):
+def track(net, channel, outer, base):
     if net in channel:
         return base + TRACK * channel.index(net)
     return -0.7 - TRACK * outer.index(net)
 
 
-def draw(pcells):
-    """Set slices above the latch and drivers, reset slices mirrored below, taps on Metal1 lines at the left."""
-    top = gdstk.Cell("rs_pulse")
-    gate, term, latch, driver = rows(pcells)
-    base = 3.1
-    gate_width = gate.bounding_box()[1][0]
-    term_width = {variant: cell.bounding_box()[1][0] for variant, cell in term.items()}
-    row_width = max(gate_width + max(term_width.values()), latch.bounding_box()[1][0], driver.bounding_box()[1][0])
-    slice_low, slice_high = -0.7 - TRACK * 2 - 0.15, base + TRACK * 5 + 0.15
-    pitch = slice_high - slice_low + 0.6
-
-    # Slices from the top: a dummy, set terms 1 to 8, a dummy; then the mirror image with reset terms
-    # Each entry is (term variant, k or None for a dummy, mirrored).
-    order = [("set", None, False)] + [("set", k, False) for k in range(1, 9)] + [("set", None, False)]
-    reset = [("reset", None, True)] + [("reset", k, True) for k in range(9, 17)] + [("reset", None, True)]
-
-    # Lines at the left: vss, vdda, then taps 1 to 16; at the right: sn and rn, lq, vdda, vss
-    tap_x = {j: -0.6 - TRACK * (16 - j) for j in range(1, 17)}
-    left_x = {"vdda": tap_x[1] - TRACK * 2, "vss": tap_x[1] - TRACK * 3}
-    right_x = {"node": row_width + 0.6, "lq": row_width + 1.2, "vdda": row_width + 1.8, "vss": row_width + 2.4}
-    edge = row_width + 3.0
-
-    placed = []
-    y = 0.0
-
-    def place_slice(variant, k, mirrored, y_origin):
-        sign = -1 if mirrored else 1
-        top.add(gdstk.Reference(gate, (0, y_origin), x_reflection=mirrored))
-        top.add(gdstk.Reference(term[variant], (gate_width, y_origin), x_reflection=mirrored))
-        channel = {"set": ["pl", "qn", "en", "sa", "q"], "reset": ["pl", "qn", "held", "sa", "q", "vss"]}[variant]
-        ys = {net: y_origin + sign * track_y(net, channel, OUTER + ["node"], base)
-              for net in ("q", "node")}
-        ys["tap"] = y_origin + sign * (base + TRACK * 2)
-        ys["tapn"] = y_origin + sign * (base + TRACK * 3)
-        ys["vss"] = y_origin - sign * 0.7
-        ys["vdda"] = y_origin - sign * 1.3
-        placed.append((variant, k, ys, gate_width + term_width[variant]))
-
-    for variant, k, mirrored in order:
-        place_slice(variant, k, mirrored, y - slice_high)
-        y -= pitch
-
-    # Latch and drivers in the middle
-    latch_channel = ["vss", "lqb", "lq", "rn", "sn"]
-    latch_origin = y - (base + TRACK * 4 + 0.15)
-    top.add(gdstk.Reference(latch, (0, latch_origin)))
-    y = latch_origin - 0.7 - TRACK * 3 - 0.15 - 0.6
-    driver_base = 4.1
-    driver_channel = ["lqn", "lqd", "vdda", "pq", "pqb", "lq"]
-    driver_origin = y - (driver_base + TRACK * 5 + 0.15)
-    top.add(gdstk.Reference(driver, (0, driver_origin)))
-    y = driver_origin - 0.7 - TRACK * 3 - 0.15 - 0.6
-
-    for variant, k, mirrored in reset:
-        place_slice(variant, k, mirrored, y + slice_low)
-        y -= pitch
-    bottom = y + 0.6
-
-    def to_line(y_track, x_from, x_line, reach=None):
-        """A Metal2 track from a cell edge to a Metal1 line, with the via on the line."""
-        x_end = reach if reach is not None else x_line
-        rect(top, METAL2, min(x_from, x_end - 0.15), y_track - 0.15, max(x_from, x_end + 0.15), y_track + 0.15)
-        via1(top, x_line, y_track)
-
-    # Taps, supplies and sn or rn of every slice
-    far_tap = tap_x[1]
-    for variant, k, ys, slice_width in placed:
-        if k is None:
-            to_line(ys["tap"], 0, left_x["vss"])
-            to_line(ys["tapn"], 0, left_x["vss"])
-        else:
-            j = k + 2 if k <= 14 else k - 14
-            to_line(ys["tap"], 0, tap_x[j], far_tap)
-            to_line(ys["tapn"], 0, tap_x[j % 16 + 1], far_tap)
-        for net in ("vss", "vdda"):
-            to_line(ys[net], 0, left_x[net])
-            to_line(ys[net], slice_width, right_x[net])
-        if k is None:
-            to_line(ys["node"], slice_width, right_x["vss"])
-            to_line(ys["q"], slice_width, right_x["vss"])
-        else:
-            to_line(ys["node"], slice_width, right_x["node"])
-            rect(top, METAL2, slice_width, ys["q"] - 0.15, edge, ys["q"] + 0.15)
-            pin(top, (METAL2, METAL2_PIN, METAL2_TEXT), f"q{k}", edge - 0.6, ys["q"] - 0.15, edge, ys["q"] + 0.15)
-
-    # Middle rows: supplies, sn, rn, lq and the switch gates
-    middle_y = {}
-    for cell, origin, row_base, channel, nets in (
-            (latch, latch_origin, base, latch_channel, ("sn", "rn", "lq")),
-            (driver, driver_origin, driver_base, driver_channel, ("lq", "pq", "pqb"))):
-        cell_width = cell.bounding_box()[1][0]
-        for net in ("vss", "vdda"):
-            y_track = origin - 0.7 - TRACK * OUTER.index(net)
-            to_line(y_track, 0, left_x[net])
-            to_line(y_track, cell_width, right_x[net])
-        for net in nets:
-            y_track = origin + row_base + TRACK * channel.index(net)
-            middle_y.setdefault(net, []).append(y_track)
-            if net in ("sn", "rn"):
-                to_line(y_track, cell_width, right_x["node"])
-            elif net == "lq":
-                to_line(y_track, cell_width, right_x["lq"])
-            else:
-                rect(top, METAL2, cell_width, y_track - 0.15, edge, y_track + 0.15)
-                pin(top, (METAL2, METAL2_PIN, METAL2_TEXT), net, edge - 0.6, y_track - 0.15, edge, y_track + 0.15)
-
-    # Metal1 lines
-    top_y = 0.6
-    node_set = [ys["node"] for variant, k, ys, _ in placed if variant == "set" and k is not None]
-    node_reset = [ys["node"] for variant, k, ys, _ in placed if variant == "reset" and k is not None]
-    line(top, right_x["node"], max(node_set), middle_y["sn"][0])
-    line(top, right_x["node"], middle_y["rn"][0], min(node_reset))
-    line(top, right_x["lq"], middle_y["lq"][0], middle_y["lq"][1])
-    for j, x_line in tap_x.items():
-        line(top, x_line, top_y, bottom)
-        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), f"tapb{j}", x_line - 0.15, top_y - 0.6, x_line + 0.15, top_y)
-    for net in ("vss", "vdda"):
-        line(top, left_x[net], top_y, bottom)
-        line(top, right_x[net], top_y, bottom)
-        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), net, left_x[net] - 0.15, top_y - 0.6, left_x[net] + 0.15, top_y)
-    return top
-
-
 def line(cell, x, y0, y1):
     rect(cell, METAL1, x - 0.15, min(y0, y1) - 0.15, x + 0.15, max(y0, y1) + 0.15)
+
+
+def wire(cell, y, x0, x1):
+    rect(cell, METAL2, min(x0, x1), y - 0.15, max(x0, x1), y + 0.15)
+
+
+def draw(pcells):
+    """Set slices on the left, reset slices mirrored on the right, taps between them, latch and drivers below."""
+    top = gdstk.Cell("rs_pulse")
+    base, driver_base = 3.1, 4.1
+    slice_channel = {"set": ["pl", "qn", "en", "sa", "q"], "reset": ["pl", "qn", "held", "sa", "q", "vss"]}
+    slice_outer = OUTER + ["node"]
+    latch_channel, latch_outer = ["vss", "lqb", "lq", "rn", "sn"], OUTER + ["la", "lb"]
+    driver_channel, driver_outer = ["lqn", "lqd", "vdda", "pq", "pqb", "lq"], OUTER + ["pa", "pb"]
+
+    # Each unit once
+    gate = draw_row(pcells, "rs_pulse_gate", GATE, ["pl", "tn", "tap", "tapn", "vdda"], OUTER + ["pm"], base,
+                    left=("tap", "tapn", "vss", "vdda"), right=("pl", "vss", "vdda"))
+    term = {variant: draw_row(pcells, f"rs_pulse_{variant}", items, slice_channel[variant], slice_outer, base,
+                              left=("pl", "vss", "vdda"), right=("q", "node", "vss", "vdda"))
+            for variant, items in (("set", SET), ("reset", RESET))}
+    latch = draw_row(pcells, "rs_pulse_latch", LATCH, latch_channel, latch_outer, base,
+                     left=("sn", "vss", "vdda"), right=("rn", "lq", "vss", "vdda"))
+    driver = draw_row(pcells, "rs_pulse_driver", DRIVER, driver_channel, driver_outer, driver_base,
+                      left=("vss", "vdda"), right=("lq", "pq", "pqb", "vss", "vdda"))
+    gate_width = gate.bounding_box()[1][0]
+    term_width = {variant: cell.bounding_box()[1][0] for variant, cell in term.items()}
+    slice_high = base + TRACK * 5 + 0.15
+    slice_low = -0.7 - TRACK * 2 - 0.15
+    pitch = slice_high - slice_low + 0.6
+
+    # Tap lines in the middle with a vss line at each side; slices start past them
+    tap_pitch = 0.9
+    tap_x = {j: (j - 8.5) * tap_pitch for j in range(1, 17)}
+    tap_end = tap_x[16] + 0.15
+    shield_x = tap_x[16] + tap_pitch
+    inner = shield_x + 0.75
+
+    # Outer lines: sn or rn, vdda and vss, then the q pins at the edge
+    outer_x = {}
+    for side, variant in ((-1, "set"), (1, "reset")):
+        edge = inner + gate_width + term_width[variant]
+        outer_x[side] = {"node": side * (edge + 0.6), "vdda": side * (edge + 1.2), "vss": side * (edge + 1.8),
+                         "edge": side * (edge + 2.4)}
+
+    # Slices: a dummy, eight live terms and a dummy on each side. Reset slices sit two tracks higher, so that
+    # their tap tracks pass those of the set slices across the whole width between the halves.
+    live = {}
+    array_top = slice_high + 2 * TRACK
+    for row in range(10):
+        for side, variant in ((-1, "set"), (1, "reset")):
+            k = None if row in (0, 9) else (row if variant == "set" else row + 8)
+            origin_y = -row * pitch + (2 * TRACK if variant == "reset" else 0)
+            channel = slice_channel[variant]
+            if side < 0:
+                top.add(gdstk.Reference(gate, (-inner, origin_y), rotation=3.141592653589793, x_reflection=True))
+                top.add(gdstk.Reference(term[variant], (-inner - gate_width, origin_y),
+                                        rotation=3.141592653589793, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(gate, (inner, origin_y)))
+                top.add(gdstk.Reference(term[variant], (inner + gate_width, origin_y)))
+            y = {net: origin_y + track(net, [], slice_outer, base) for net in ("node", "vss", "vdda")}
+            y["q"] = origin_y + track("q", channel, [], base)
+            y["tap"] = origin_y + track("tap", ["pl", "tn", "tap"], [], base)
+            y["tapn"] = origin_y + track("tapn", ["pl", "tn", "tap", "tapn"], [], base)
+            outer_edge = side * (inner + gate_width + term_width[variant])
+            lines = outer_x[side]
+
+            # Taps: every live track spans the whole middle, a dummy's goes to its own side's vss line
+            if k is None:
+                for net in ("tap", "tapn"):
+                    wire(top, y[net], side * inner, side * shield_x)
+                    via1(top, side * shield_x, y[net])
+            else:
+                j = k + 2 if k <= 14 else k - 14
+                for net, tap_index in (("tap", j), ("tapn", j % 16 + 1)):
+                    wire(top, y[net], side * inner, -side * tap_end)
+                    via1(top, tap_x[tap_index], y[net])
+
+            # Supplies at both ends, sn or rn, and q to the edge
+            wire(top, y["vss"], side * inner, side * shield_x)
+            via1(top, side * shield_x, y["vss"])
+            for net in ("vss", "vdda"):
+                wire(top, y[net], outer_edge, lines[net])
+                via1(top, lines[net], y[net])
+            if k is None:
+                for net in ("q", "node"):
+                    wire(top, y[net], outer_edge, lines["vss"])
+                    via1(top, lines["vss"], y[net])
+            else:
+                wire(top, y["node"], outer_edge, lines["node"])
+                via1(top, lines["node"], y["node"])
+                live.setdefault(variant, []).append(y["node"])
+                wire(top, y["q"], outer_edge, lines["edge"])
+                pin(top, (METAL2, METAL2_PIN, METAL2_TEXT), f"q{k}", min(lines["edge"], lines["edge"] - side * 0.6),
+                    y["q"] - 0.15, max(lines["edge"], lines["edge"] - side * 0.6), y["q"] + 0.15)
+    array_bottom = -9 * pitch + slice_low
+
+    # Latch and drivers below, centred
+    latch_width, driver_width = latch.bounding_box()[1][0], driver.bounding_box()[1][0]
+    latch_y = array_bottom - 0.6 - (base + TRACK * 4 + 0.15)
+    driver_y = latch_y - 0.7 - TRACK * 3 - 0.15 - 0.6 - (driver_base + TRACK * 5 + 0.15)
+    bottom = driver_y - 0.7 - TRACK * 3 - 0.15
+    top.add(gdstk.Reference(latch, (-latch_width / 2, latch_y)))
+    top.add(gdstk.Reference(driver, (-driver_width / 2, driver_y)))
+    lq_x = max(latch_width, driver_width) / 2 + 0.6
+    for cell, origin_y, width, channel, outer, row_base in (
+            (latch, latch_y, latch_width, latch_channel, latch_outer, base),
+            (driver, driver_y, driver_width, driver_channel, driver_outer, driver_base)):
+        for net in ("vss", "vdda"):
+            y = origin_y + track(net, [], outer, row_base)
+            wire(top, y, -width / 2, outer_x[-1][net])
+            wire(top, y, width / 2, outer_x[1][net])
+            via1(top, outer_x[-1][net], y)
+            via1(top, outer_x[1][net], y)
+        y = origin_y + track("lq", channel, outer, row_base)
+        wire(top, y, width / 2, lq_x)
+        via1(top, lq_x, y)
+    lq_y = [origin_y + track("lq", channel, [], row_base)
+            for origin_y, channel, row_base in ((latch_y, latch_channel, base), (driver_y, driver_channel, driver_base))]
+    line(top, lq_x, *lq_y)
+
+    # sn and rn from the outer lines into the latch
+    for side, net, variant in ((-1, "sn", "set"), (1, "rn", "reset")):
+        y = latch_y + track(net, latch_channel, [], base)
+        wire(top, y, side * latch_width / 2, outer_x[side]["node"])
+        via1(top, outer_x[side]["node"], y)
+        line(top, outer_x[side]["node"], max(live[variant]), y)
+
+    # Switch gates down to the bottom edge
+    for index, net in enumerate(("pq", "pqb")):
+        x = lq_x + 0.9 * (index + 1)
+        y = driver_y + track(net, driver_channel, [], driver_base)
+        wire(top, y, driver_width / 2, x + 0.15)
+        via1(top, x, y)
+        line(top, x, y, bottom)
+        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), net, x - 0.15, bottom - 0.15, x + 0.15, bottom + 0.45)
+
+    # Metal1 lines: taps and their shields over the arrays, supplies down the sides
+    line_top = array_top + 0.6
+    for j, x in tap_x.items():
+        line(top, x, line_top, array_bottom)
+        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), f"tapb{j}", x - 0.15, line_top - 0.45, x + 0.15, line_top + 0.15)
+    for side in (-1, 1):
+        line(top, side * shield_x, line_top, array_bottom)
+        for net in ("vss", "vdda"):
+            line(top, outer_x[side][net], line_top, bottom)
+    for net in ("vss", "vdda"):
+        x = outer_x[-1][net]
+        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), net, x - 0.15, line_top - 0.45, x + 0.15, line_top + 0.15)
+    return top
