@@ -1,5 +1,7 @@
 """The retimed pulse generator."""
 
+import math
+
 import gdstk
 
 from kit import (GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, NSD, NWELL, PSD,
@@ -27,7 +29,7 @@ DEVICES = [
 TRACK = 0.6                 # Metal2 track pitch
 OUTER = ["vss", "vdda"]     # first tracks below every row
 
-# Rows of devices, left to right: (device, gate, strips as (net, "u" or "d")), taps, gaps and jumpers.
+# Units as rows of devices, left to right: (device, gate, strips as (net, "u" or "d")), taps, gaps and jumpers.
 # A strip marked "u" runs up to the channel tracks, one marked "d" down to the tracks below the row.
 GATE = [
     ("ptap",),
@@ -140,20 +142,20 @@ def draw_row(pcells, name, items, channel, outer, base, left=(), right=()):
             fingers = gate_fingers(device)
             for (strip_x, bottom, top), (net, way) in zip(strips, nets):
                 drops.append((x + strip_x, top - 0.01 if way == "u" else bottom + 0.01, net, way))
-            width = strips[0][2]
+            height = strips[0][2]
             pad_x = x + strips[-1][0] + 0.45
-            pad_y = width + 0.5
+            pad_y = height + 0.5
             rect(cell, GATPOLY, x + fingers[0][0], fingers[0][2] - 0.01, x + fingers[-1][1], pad_y + 0.075)
             rect(cell, GATPOLY, x + fingers[0][0], pad_y - 0.075, pad_x, pad_y + 0.075)
             poly_contact(cell, pad_x, pad_y)
             drops.append((pad_x, pad_y, gate, "u"))
             if nwell:
-                nwell[1] = max(nwell[1], width)
+                nwell[1] = max(nwell[1], height)
                 right_edge = x + strips[-1][0] + 0.15
             x = pad_x + 0.65
     width = x + 0.3
 
-    # One well over the PMOS devices
+    # Cover the PMOS devices with one well
     if nwell:
         rect(cell, NWELL, nwell[0], -0.4, right_edge + 0.4, nwell[1] + 0.4)
 
@@ -202,7 +204,7 @@ def draw(pcells):
     latch_channel, latch_outer = ["vss", "lqb", "lq", "rn", "sn"], OUTER + ["la", "lb"]
     driver_channel, driver_outer = ["lqn", "lqd", "vdda", "pq", "pqb", "lq"], OUTER + ["pa", "pb"]
 
-    # Each unit once
+    # Draw each unit once
     gate = draw_row(pcells, "rs_pulse_gate", GATE, ["pl", "tn", "tap", "tapn", "vdda"], OUTER + ["pm"], base,
                     left=("tap", "tapn", "vss", "vdda"), right=("pl", "vss", "vdda"))
     term = {variant: draw_row(pcells, f"rs_pulse_{variant}", items, slice_channel[variant], slice_outer, base,
@@ -218,21 +220,21 @@ def draw(pcells):
     slice_low = -0.7 - TRACK * 2 - 0.15
     pitch = slice_high - slice_low + 0.6
 
-    # Tap lines in the middle with a vss line at each side; slices start past them
+    # Place the tap lines in the middle between two vss lines, and the slices past them
     tap_pitch = 0.9
     tap_x = {j: (j - 8.5) * tap_pitch for j in range(1, 17)}
     tap_end = tap_x[16] + 0.15
     shield_x = tap_x[16] + tap_pitch
     inner = shield_x + 0.75
 
-    # Outer lines: sn or rn, vdda and vss, then the q pins at the edge
+    # Place sn or rn, vdda and vss outside the slices, and the q pins at the edge
     outer_x = {}
     for side, variant in ((-1, "set"), (1, "reset")):
         edge = inner + gate_width + term_width[variant]
         outer_x[side] = {"node": side * (edge + 0.6), "vdda": side * (edge + 1.2), "vss": side * (edge + 1.8),
                          "edge": side * (edge + 2.4)}
 
-    # Slices: a dummy, eight live terms and a dummy on each side. Reset slices sit two tracks higher, so that
+    # Stack a dummy, eight live slices and a dummy on each side. Reset slices sit two tracks higher, so that
     # their tap tracks pass those of the set slices across the whole width between the halves.
     live = {}
     array_top = slice_high + 2 * TRACK
@@ -242,9 +244,9 @@ def draw(pcells):
             origin_y = -row * pitch + (2 * TRACK if variant == "reset" else 0)
             channel = slice_channel[variant]
             if side < 0:
-                top.add(gdstk.Reference(gate, (-inner, origin_y), rotation=3.141592653589793, x_reflection=True))
+                top.add(gdstk.Reference(gate, (-inner, origin_y), rotation=math.pi, x_reflection=True))
                 top.add(gdstk.Reference(term[variant], (-inner - gate_width, origin_y),
-                                        rotation=3.141592653589793, x_reflection=True))
+                                        rotation=math.pi, x_reflection=True))
             else:
                 top.add(gdstk.Reference(gate, (inner, origin_y)))
                 top.add(gdstk.Reference(term[variant], (inner + gate_width, origin_y)))
@@ -255,7 +257,7 @@ def draw(pcells):
             outer_edge = side * (inner + gate_width + term_width[variant])
             lines = outer_x[side]
 
-            # Taps: every live track spans the whole middle, a dummy's goes to its own side's vss line
+            # Run every live tap track across the whole middle, and a dummy's to the vss line beside it
             if k is None:
                 for net in ("tap", "tapn"):
                     wire(top, y[net], side * inner, side * shield_x)
@@ -266,7 +268,7 @@ def draw(pcells):
                     wire(top, y[net], side * inner, -side * tap_end)
                     via1(top, tap_x[tap_index], y[net])
 
-            # Supplies at both ends, sn or rn, and q to the edge
+            # Connect the supplies at both ends, sn or rn, and q to the edge
             wire(top, y["vss"], side * inner, side * shield_x)
             via1(top, side * shield_x, y["vss"])
             for net in ("vss", "vdda"):
@@ -285,7 +287,7 @@ def draw(pcells):
                     y["q"] - 0.15, max(lines["edge"], lines["edge"] - side * 0.6), y["q"] + 0.15)
     array_bottom = -9 * pitch + slice_low
 
-    # Latch and drivers below, centred
+    # Centre the latch and the drivers below the slices
     latch_width, driver_width = latch.bounding_box()[1][0], driver.bounding_box()[1][0]
     latch_y = array_bottom - 0.6 - (base + TRACK * 4 + 0.15)
     driver_y = latch_y - 0.7 - TRACK * 3 - 0.15 - 0.6 - (driver_base + TRACK * 5 + 0.15)
@@ -309,14 +311,14 @@ def draw(pcells):
             for origin_y, channel, row_base in ((latch_y, latch_channel, base), (driver_y, driver_channel, driver_base))]
     line(top, lq_x, *lq_y)
 
-    # sn and rn from the outer lines into the latch
+    # Bring sn and rn from the outer lines into the latch
     for side, net, variant in ((-1, "sn", "set"), (1, "rn", "reset")):
         y = latch_y + track(net, latch_channel, [], base)
         wire(top, y, side * latch_width / 2, outer_x[side]["node"])
         via1(top, outer_x[side]["node"], y)
         line(top, outer_x[side]["node"], max(live[variant]), y)
 
-    # Switch gates down to the bottom edge
+    # Run the switch gates down to the bottom edge
     for index, net in enumerate(("pq", "pqb")):
         x = lq_x + 0.9 * (index + 1)
         y = driver_y + track(net, driver_channel, [], driver_base)
@@ -325,7 +327,7 @@ def draw(pcells):
         line(top, x, y, bottom)
         pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), net, x - 0.15, bottom - 0.15, x + 0.15, bottom + 0.45)
 
-    # Metal1 lines: taps and their shields over the arrays, supplies down the sides
+    # Draw the tap and shield lines over the slices and the supplies down the sides
     line_top = array_top + 0.6
     for j, x in tap_x.items():
         line(top, x, line_top, array_bottom)
