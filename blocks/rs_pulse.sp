@@ -75,15 +75,16 @@ Xreset14 q14 qn14 pl16 rn vdda vss rs_pulse_reset
 Xreset15 q15 qn15 pl1 rn vdda vss rs_pulse_reset
 Xreset16 q16 qn16 pl2 rn vdda vss rs_pulse_reset
 
-* end dummies of both arrays, inputs on vss and outputs on their own nets
+* end dummies of both arrays, inputs on vss
+* Their stacks load sn and rn as every live term does. Their other outputs are their own nets.
 Xgated1 vss vss pld1 vdda vss rs_pulse_gate
-Xsetd1 vss qnd1 end1 pld1 vss vdda vss rs_pulse_set
+Xsetd1 vss qnd1 end1 pld1 sn vdda vss rs_pulse_set
 Xgated2 vss vss pld2 vdda vss rs_pulse_gate
-Xsetd2 vss qnd2 end2 pld2 vss vdda vss rs_pulse_set
+Xsetd2 vss qnd2 end2 pld2 sn vdda vss rs_pulse_set
 Xgated3 vss vss pld3 vdda vss rs_pulse_gate
-Xresetd3 vss qnd3 pld3 vss vdda vss rs_pulse_reset
+Xresetd3 vss qnd3 pld3 rn vdda vss rs_pulse_reset
 Xgated4 vss vss pld4 vdda vss rs_pulse_gate
-Xresetd4 vss qnd4 pld4 vss vdda vss rs_pulse_reset
+Xresetd4 vss qnd4 pld4 rn vdda vss rs_pulse_reset
 
 * node restore
 * Each node is pulled up once the latch has taken its edge, so the rest of a train only fights this
@@ -118,10 +119,4 @@ XMob2n pqb lqd vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=0.77p pd=3.68u
 XMob3n pqb pq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMob2p pb lqd vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=1.53p pd=6.68u ps=9.36u
 XMob3p pqb pq pb vdda sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=1.53p pd=6.68u ps=9.36u
-
-* wire loads, estimated
-cwsn sn vss 4f
-cwrn rn vss 4f
-cwpq pq vss 8f
-cwpqb pqb vss 8f
 .ends rs_pulse

@@ -30,7 +30,8 @@ TRACK = 0.6                 # Metal2 track pitch
 OUTER = ["vss", "vdda"]     # first tracks below every row
 
 # Units as rows of devices, left to right: (device, gate, strips as (net, "u" or "d")), taps, gaps and jumpers.
-# A strip marked "u" runs up to the channel tracks, one marked "d" down to the tracks below the row.
+# A strip marked "u" runs up to the channel tracks, one marked "d" down to the tracks below the row, and one
+# marked "v" meets a Metal1 line that the block runs through every slice.
 GATE = [
     ("ptap",),
     ("pulse_n0p5", "tap", [("vss", "d"), ("tn", "u")]),
@@ -47,7 +48,7 @@ SET = [
     ("ptap",),
     ("pulse_n0p3", "q", [("vss", "d"), ("qn", "u")]),
     ("pulse_n0p3", "qn", [("vss", "d"), ("en", "u")]),
-    ("pulse_n2", "pl", [("node", "d"), ("sa", "u")]),
+    ("pulse_n2", "pl", [("node", "v"), ("sa", "u")]),
     ("pulse_n2", "en", [("vss", "d"), ("sa", "u")]),
     ("gap",),
     ("ntap",),
@@ -59,7 +60,7 @@ RESET = [
     ("jumper", "vss"),
     ("pulse_n0p3", "q", [("vss", "d"), ("qn", "u")]),
     ("pulse_n0p3", "vss", [("vss", "d"), ("held", "u")]),
-    ("pulse_n2", "pl", [("node", "d"), ("sa", "u")]),
+    ("pulse_n2", "pl", [("node", "v"), ("sa", "u")]),
     ("pulse_n2", "qn", [("vss", "d"), ("sa", "u")]),
     ("gap",),
     ("ntap",),
@@ -111,11 +112,13 @@ def stub(cell, x, y0, y1):
 def draw_row(pcells, name, items, channel, outer, base, left=(), right=()):
     """One row of devices with its channel tracks above and its supply and local tracks below.
 
-    Ports in left and right run to that edge of the cell on their tracks."""
+    Ports in left and right run to that edge of the cell on their tracks. Returns the cell and the x of every
+    strip that a line of the block passes through."""
     cell = gdstk.Cell(name)
     channel_y = {net: base + TRACK * index for index, net in enumerate(channel)}
     outer_y = {net: -0.7 - TRACK * index for index, net in enumerate(outer)}
     drops = []
+    through = {}
     nwell = None
     x = 0.6
 
@@ -141,6 +144,9 @@ def draw_row(pcells, name, items, channel, outer, base, left=(), right=()):
             strips = finger_strips(device)
             fingers = gate_fingers(device)
             for (strip_x, bottom, top), (net, way) in zip(strips, nets):
+                if way == "v":
+                    through[net] = x + strip_x
+                    continue
                 drops.append((x + strip_x, top - 0.01 if way == "u" else bottom + 0.01, net, way))
             height = strips[0][2]
             pad_x = x + strips[-1][0] + 0.45
@@ -178,7 +184,7 @@ def draw_row(pcells, name, items, channel, outer, base, left=(), right=()):
         x0 = 0.0 if port and net in left else min(xs) - 0.3
         x1 = width if port and net in right else max(xs) + 0.3
         rect(cell, METAL2, x0, y - 0.15, x1, y + 0.15)
-    return cell
+    return cell, through
 
 
 def track(net, channel, outer, base):
@@ -199,20 +205,23 @@ def draw(pcells):
     """Set slices on the left, reset slices mirrored on the right, taps between them, latch and drivers below."""
     top = gdstk.Cell("rs_pulse")
     base, driver_base = 3.1, 4.1
-    slice_channel = {"set": ["pl", "qn", "en", "sa", "q"], "reset": ["pl", "qn", "held", "sa", "q", "vss"]}
-    slice_outer = OUTER + ["node"]
+    slice_channel = {"set": ["qn", "pl", "en", "sa", "q"], "reset": ["qn", "pl", "held", "sa", "q", "vss"]}
+    gate_channel = ["tap", "pl", "tapn", "tn", "vdda"]
+    slice_outer = OUTER
     latch_channel, latch_outer = ["vss", "lqb", "lq", "rn", "sn"], OUTER + ["la", "lb"]
     driver_channel, driver_outer = ["lqn", "lqd", "vdda", "pq", "pqb", "lq"], OUTER + ["pa", "pb"]
 
     # Draw each unit once
-    gate = draw_row(pcells, "rs_pulse_gate", GATE, ["pl", "tn", "tap", "tapn", "vdda"], OUTER + ["pm"], base,
+    gate, _ = draw_row(pcells, "rs_pulse_gate", GATE, gate_channel, OUTER + ["pm"], base,
                     left=("tap", "tapn", "vss", "vdda"), right=("pl", "vss", "vdda"))
     term = {variant: draw_row(pcells, f"rs_pulse_{variant}", items, slice_channel[variant], slice_outer, base,
-                              left=("pl", "vss", "vdda"), right=("q", "node", "vss", "vdda"))
+                              left=("pl", "vss", "vdda"), right=("q", "vss", "vdda"))
             for variant, items in (("set", SET), ("reset", RESET))}
-    latch = draw_row(pcells, "rs_pulse_latch", LATCH, latch_channel, latch_outer, base,
+    node_x = {variant: unit[1]["node"] for variant, unit in term.items()}
+    term = {variant: unit[0] for variant, unit in term.items()}
+    latch, _ = draw_row(pcells, "rs_pulse_latch", LATCH, latch_channel, latch_outer, base,
                      left=("sn", "vss", "vdda"), right=("rn", "lq", "vss", "vdda"))
-    driver = draw_row(pcells, "rs_pulse_driver", DRIVER, driver_channel, driver_outer, driver_base,
+    driver, _ = draw_row(pcells, "rs_pulse_driver", DRIVER, driver_channel, driver_outer, driver_base,
                       left=("vss", "vdda"), right=("lq", "pq", "pqb", "vss", "vdda"))
     gate_width = gate.bounding_box()[1][0]
     term_width = {variant: cell.bounding_box()[1][0] for variant, cell in term.items()}
@@ -221,27 +230,29 @@ def draw(pcells):
     pitch = slice_high - slice_low + 0.6
 
     # Place the tap lines in the middle between two vss lines, and the slices past them
-    tap_pitch = 0.9
+    tap_pitch = 1.2
     tap_x = {j: (j - 8.5) * tap_pitch for j in range(1, 17)}
     tap_end = tap_x[16] + 0.15
     shield_x = tap_x[16] + tap_pitch
     inner = shield_x + 0.75
 
-    # Place sn or rn, vdda and vss outside the slices, and the q pins at the edge
+    # Place vdda and vss outside the slices, the q pins at the edge, and sn or rn through the stacks
     outer_x = {}
     for side, variant in ((-1, "set"), (1, "reset")):
         edge = inner + gate_width + term_width[variant]
-        outer_x[side] = {"node": side * (edge + 0.6), "vdda": side * (edge + 1.2), "vss": side * (edge + 1.8),
-                         "edge": side * (edge + 2.4)}
+        outer_x[side] = {"vdda": side * (edge + 0.6), "vss": side * (edge + 1.2), "edge": side * (edge + 1.8),
+                         "node": side * (inner + gate_width + node_x[variant])}
 
-    # Stack a dummy, eight live slices and a dummy on each side. Reset slices sit two tracks higher, so that
-    # their tap tracks pass those of the set slices across the whole width between the halves.
-    live = {}
-    array_top = slice_high + 2 * TRACK
+    # Stack a dummy, eight live slices and a dummy on each side. Reset slices sit four tracks higher, so that
+    # every tap track crosses the middle with a free track on either side. Adjacent taps coupled 8 fF each
+    # way when their tracks were neighbours.
+    node_top = {}
+    stagger = 4 * TRACK
+    array_top = slice_high + stagger
     for row in range(10):
         for side, variant in ((-1, "set"), (1, "reset")):
             k = None if row in (0, 9) else (row if variant == "set" else row + 8)
-            origin_y = -row * pitch + (2 * TRACK if variant == "reset" else 0)
+            origin_y = -row * pitch + (stagger if variant == "reset" else 0)
             channel = slice_channel[variant]
             if side < 0:
                 top.add(gdstk.Reference(gate, (-inner, origin_y), rotation=math.pi, x_reflection=True))
@@ -250,10 +261,10 @@ def draw(pcells):
             else:
                 top.add(gdstk.Reference(gate, (inner, origin_y)))
                 top.add(gdstk.Reference(term[variant], (inner + gate_width, origin_y)))
-            y = {net: origin_y + track(net, [], slice_outer, base) for net in ("node", "vss", "vdda")}
+            y = {net: origin_y + track(net, [], slice_outer, base) for net in ("vss", "vdda")}
             y["q"] = origin_y + track("q", channel, [], base)
-            y["tap"] = origin_y + track("tap", ["pl", "tn", "tap"], [], base)
-            y["tapn"] = origin_y + track("tapn", ["pl", "tn", "tap", "tapn"], [], base)
+            y["tap"] = origin_y + track("tap", gate_channel, [], base)
+            y["tapn"] = origin_y + track("tapn", gate_channel, [], base)
             outer_edge = side * (inner + gate_width + term_width[variant])
             lines = outer_x[side]
 
@@ -268,20 +279,18 @@ def draw(pcells):
                     wire(top, y[net], side * inner, -side * tap_end)
                     via1(top, tap_x[tap_index], y[net])
 
-            # Connect the supplies at both ends, sn or rn, and q to the edge
+            # Connect the supplies at both ends, and q to the edge or a dummy's to vss
             wire(top, y["vss"], side * inner, side * shield_x)
             via1(top, side * shield_x, y["vss"])
             for net in ("vss", "vdda"):
                 wire(top, y[net], outer_edge, lines[net])
                 via1(top, lines[net], y[net])
+            if row == 0:
+                node_top[variant] = origin_y + 2.0
             if k is None:
-                for net in ("q", "node"):
-                    wire(top, y[net], outer_edge, lines["vss"])
-                    via1(top, lines["vss"], y[net])
+                wire(top, y["q"], outer_edge, lines["vss"])
+                via1(top, lines["vss"], y["q"])
             else:
-                wire(top, y["node"], outer_edge, lines["node"])
-                via1(top, lines["node"], y["node"])
-                live.setdefault(variant, []).append(y["node"])
                 wire(top, y["q"], outer_edge, lines["edge"])
                 pin(top, (METAL2, METAL2_PIN, METAL2_TEXT), f"q{k}", min(lines["edge"], lines["edge"] - side * 0.6),
                     y["q"] - 0.15, max(lines["edge"], lines["edge"] - side * 0.6), y["q"] + 0.15)
@@ -311,12 +320,13 @@ def draw(pcells):
             for origin_y, channel, row_base in ((latch_y, latch_channel, base), (driver_y, driver_channel, driver_base))]
     line(top, lq_x, *lq_y)
 
-    # Bring sn and rn from the outer lines into the latch
+    # Run sn and rn through the stack drains of every slice, dummies too, and into the latch
     for side, net, variant in ((-1, "sn", "set"), (1, "rn", "reset")):
+        x = outer_x[side]["node"]
         y = latch_y + track(net, latch_channel, [], base)
-        wire(top, y, side * latch_width / 2, outer_x[side]["node"])
-        via1(top, outer_x[side]["node"], y)
-        line(top, outer_x[side]["node"], max(live[variant]), y)
+        wire(top, y, side * latch_width / 2, x)
+        via1(top, x, y)
+        rect(top, METAL1, x - 0.08, y, x + 0.08, node_top[variant])
 
     # Run the switch gates down to the bottom edge
     for index, net in enumerate(("pq", "pqb")):
@@ -330,8 +340,8 @@ def draw(pcells):
     # Draw the tap and shield lines over the slices and the supplies down the sides
     line_top = array_top + 0.6
     for j, x in tap_x.items():
-        line(top, x, line_top, array_bottom)
-        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), f"tapb{j}", x - 0.15, line_top - 0.45, x + 0.15, line_top + 0.15)
+        rect(top, METAL1, x - 0.1, array_bottom - 0.15, x + 0.1, line_top + 0.15)
+        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), f"tapb{j}", x - 0.1, line_top - 0.45, x + 0.1, line_top + 0.15)
     for side in (-1, 1):
         line(top, side * shield_x, line_top, array_bottom)
         for net in ("vss", "vdda"):
