@@ -26,7 +26,7 @@ def main(argv=None):
         for polygon in polygons:
             if (polygon.layer, polygon.datatype) == (layer, datatype):
                 axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=0.45))
-    for label in top.get_labels():
+    for label in top.get_labels(depth=0):
         axes.annotate(label.text, label.origin, fontsize=7)
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 0.5, x1 + 0.5)

@@ -207,14 +207,13 @@ def draw(pcells):
     base, driver_base = 3.1, 4.1
     slice_channel = {"set": ["qn", "pl", "en", "sa", "q"], "reset": ["qn", "pl", "held", "sa", "q", "vss"]}
     gate_channel = ["tap", "pl", "tapn", "tn", "vdda"]
-    slice_outer = OUTER
     latch_channel, latch_outer = ["vss", "lqb", "lq", "rn", "sn"], OUTER + ["la", "lb"]
     driver_channel, driver_outer = ["lqn", "lqd", "vdda", "pq", "pqb", "lq"], OUTER + ["pa", "pb"]
 
     # Draw each unit once
     gate, _ = draw_row(pcells, "rs_pulse_gate", GATE, gate_channel, OUTER + ["pm"], base,
                     left=("tap", "tapn", "vss", "vdda"), right=("pl", "vss", "vdda"))
-    term = {variant: draw_row(pcells, f"rs_pulse_{variant}", items, slice_channel[variant], slice_outer, base,
+    term = {variant: draw_row(pcells, f"rs_pulse_{variant}", items, slice_channel[variant], OUTER, base,
                               left=("pl", "vss", "vdda"), right=("q", "vss", "vdda"))
             for variant, items in (("set", SET), ("reset", RESET))}
     node_x = {variant: unit[1]["node"] for variant, unit in term.items()}
@@ -244,8 +243,8 @@ def draw(pcells):
                          "node": side * (inner + gate_width + node_x[variant])}
 
     # Stack a dummy, eight live slices and a dummy on each side. Reset slices sit four tracks higher, so that
-    # every tap track crosses the middle with a free track on either side. Adjacent taps coupled 8 fF each
-    # way when their tracks were neighbours.
+    # every tap track crosses the middle with a free track on either side. Tracks of adjacent taps side by
+    # side would couple them by about 8 fF.
     node_top = {}
     stagger = 4 * TRACK
     array_top = slice_high + stagger
@@ -261,7 +260,7 @@ def draw(pcells):
             else:
                 top.add(gdstk.Reference(gate, (inner, origin_y)))
                 top.add(gdstk.Reference(term[variant], (inner + gate_width, origin_y)))
-            y = {net: origin_y + track(net, [], slice_outer, base) for net in ("vss", "vdda")}
+            y = {net: origin_y + track(net, [], OUTER, base) for net in ("vss", "vdda")}
             y["q"] = origin_y + track("q", channel, [], base)
             y["tap"] = origin_y + track("tap", gate_channel, [], base)
             y["tapn"] = origin_y + track("tapn", gate_channel, [], base)
