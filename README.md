@@ -12,7 +12,7 @@ Linearity therefore rests on timing and on one matched edge path, not on matched
                [rs_dac] <- [rs_dacsw] <- pq/pqb -- [rs_pulse: one-tap pulses, terms, NOR latch, make-before-break drivers]
                                                         ^ taps 16, 1..15         ^ q[1:16]
  CLK -> rs_cmp replica -> clkr -> [rs_dline: 19 starved cells, threshold-over-rppd bias, trim[5:0]] -taps-> [rs_tdc: capture flops, VDDD]
-                          tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR, 4 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
+                          tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR, 3 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
 ```
 
 Each period gives one code from 0 to 16, the feedback pulse's high time in taps. The ideal transfer is
@@ -61,8 +61,8 @@ through d_cosim.
 The whole circuit counts 792 MOS. Its eight runs took 599 to 767 s of CPU each (modulator bench, `cpu_s`), with
 fast_cold the slowest. In the measured window the codes at typical hold 7 to 9 at zero input (0.53 tap rms), 12 to 15 at +0.7 FS and 0 to
 4 at -0.7 FS (2 to 4 once settled), and in every CI run the code equals the latch's fed-back high time within 0.14
-tap (`pq_code_diff`); at +-0.7 FS at slow_hot it does not (0.36 to 0.46 tap, `make loop-health`). At -0.7 FS the loop takes about 30 clocks to settle after INT_RST falls, and three periods in the
-window still read code 0.
+tap (`pq_code_diff`); at +-0.7 FS at slow_hot it does not (0.36 to 0.46 tap, `make loop-health`). At -0.7 FS three single periods in the
+window read code 0, which the behavioural loop at the same delays does as well (design notes, "End codes at -0.7 FS").
 
 ![Codes and integrator outputs, typical, +0.35 FS](doc/modulator_typical.png)
 
