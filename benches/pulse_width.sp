@@ -204,9 +204,9 @@ tran 10p 28n uic
 let half = 0.5*v(vdda)[0]
 let tap = 6.25e-9/16
 meas tran r1 when v(pq1)=$&half rise=1 from=15n
-meas tran f1 when v(pq1)=$&half fall=1 from=15n
+meas tran f1 when v(pq1)=$&half fall=1 from=$&r1
 meas tran r8 when v(pq8)=$&half rise=1 from=15n
-meas tran f8 when v(pq8)=$&half fall=1 from=15n
+meas tran f8 when v(pq8)=$&half fall=1 from=$&r8
 meas tran f15 when v(pq15)=$&half fall=1 from=15n
 meas tran r15 when v(pq15)=$&half rise=1 from=$&f15
 let width_1 = (f1 - r1)/tap
