@@ -5,12 +5,12 @@
 * NOR rise after tap j and ends a NOR fall after tap j+1. The NOR pulls down hard and up weakly, which
 * parts neighbouring pulses by about 60 ps even with slow tap edges.
 .subckt rs_pulse_gate tap tapn pl vdda vss
-Xmtnn tn tap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ equal load on every tap
-Xmtnp tn tap vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmpan pl tn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmpbn pl tapn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmpap pm tapn vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-Xmpbp pl tn pm vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xmtnn tn tap vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u   $ tn falls early on a slow tap despite its 6 fF of wiring
+Xmtnp tn tap vdda vdda sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=0.77p pd=3.68u ps=5.36u
+Xmpan pl tn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ stronger than the series pull-up, so pulses stay parted at fast_cold
+Xmpbn pl tapn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmpap pm tapn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u   $ raises pl and its 7 fF of wiring within the tap at slow_hot
+Xmpbp pl tn pm vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u
 .ends rs_pulse_gate
 
 * set term, q through two VDDA inverters
@@ -21,8 +21,8 @@ Xmenn qn q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 Xmenp qn q vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xmesn en qn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xmesp en qn vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xmsa node pl sa vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ pulse device on top, so the node sees one stack whatever the code
-Xmsb sa en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmsa node pl sa vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=0.77p pd=3.68u ps=5.36u   $ pulse device on top, so the node sees one stack whatever the code
+Xmsb sa en vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.77p as=0.51p pd=5.36u ps=3.68u   $ one pulse takes sn and its 24 fF of wiring down at slow_hot
 .ends rs_pulse_set
 
 * reset term, the inverse of q through one inverter
@@ -32,8 +32,8 @@ Xmenn qn q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 Xmenp qn q vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xmesn held vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xmesp held vss vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xmsa node pl sa vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmsb sa qn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmsa node pl sa vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=0.77p pd=3.68u ps=5.36u
+Xmsb sa qn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.77p as=0.51p pd=5.36u ps=3.68u
 .ends rs_pulse_reset
 
 .subckt rs_pulse q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq pqb vdda vss
@@ -89,20 +89,20 @@ Xresetd4 vss qnd4 pld4 rn vdda vss rs_pulse_reset
 * node restore
 * Each node is pulled up once the latch has taken its edge, so the rest of a train only fights this
 * device and the node is high again before the other node moves.
-Xmrsn sn lqb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmrrn rn lq vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xmrsn sn lqb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u   $ sn back up before the first reset pulse at slow_hot
+Xmrrn rn lq vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u
 Xmksn sn vss vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ keeper
 Xmkrn rn vss vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * output latch
-XMla1 lq sn vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMla2 lq lqb vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMla3 lq sn la vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMla4 la lqb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMlb1 lqb rn vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMlb2 lqb lq vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMlb3 lqb rn lb vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMlb4 lb lq vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMla1 lq sn vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ flips on a slow sn or rn
+XMla2 lq lqb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMla3 lq sn la vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMla4 la lqb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMlb1 lqb rn vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMlb2 lqb lq vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMlb3 lqb rn lb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMlb4 lb lq vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * switch drivers
 * Both gates follow lq alone. A gate may rise only once the other gate is low, so one switch is on at
