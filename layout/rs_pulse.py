@@ -13,6 +13,7 @@ DEVICES = [
     ("pulse_n0p8", "nmos", {"w": "0.8u", "l": "0.13u", "ng": "1"}),
     ("pulse_n1", "nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     ("pulse_n1p5", "nmos", {"w": "1.5u", "l": "0.13u", "ng": "1"}),
+    ("pulse_n1p6", "nmos", {"w": "1.6u", "l": "0.13u", "ng": "1"}),
     ("pulse_n2", "nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     ("pulse_n3x2", "nmos", {"w": "3u", "l": "0.13u", "ng": "2"}),
     ("pulse_p0p6", "pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
@@ -74,9 +75,9 @@ LATCH = [
     ("pulse_n2", "lq", [("lb", "d"), ("vss", "u")]),
     ("gap",),
     ("ntap",),
-    ("pulse_p2", "sn", [("vdda", "d"), ("lq", "u")]),
+    ("pulse_p4x2", "sn", [("vdda", "d"), ("lq", "u"), ("vdda", "d")]),
     ("pulse_p2", "lqb", [("vdda", "d"), ("lq", "u")]),
-    ("pulse_p2", "rn", [("vdda", "d"), ("lqb", "u")]),
+    ("pulse_p4x2", "rn", [("vdda", "d"), ("lqb", "u"), ("vdda", "d")]),
     ("pulse_p2", "lq", [("vdda", "d"), ("lqb", "u")]),
     ("pulse_p4x2", "lqb", [("vdda", "d"), ("sn", "u"), ("vdda", "d")]),
     ("pulse_p4x2", "lq", [("vdda", "d"), ("rn", "u"), ("vdda", "d")]),
@@ -85,7 +86,7 @@ LATCH = [
 ]
 DRIVER = [
     ("ptap",),
-    ("pulse_n0p8", "lq", [("vss", "d"), ("lqn", "u")]),
+    ("pulse_n1p6", "lq", [("vss", "d"), ("lqn", "u")]),
     ("pulse_n0p8", "lqn", [("vss", "d"), ("lqd", "u")]),
     ("pulse_n3x2", "lqn", [("vss", "d"), ("pq", "u"), ("vss", "d")]),
     ("pulse_n1", "pqb", [("vss", "d"), ("pq", "u")]),
