@@ -2,8 +2,8 @@
 
 * one-tap pulse
 * Pulse j is tap j AND NOT tap j+1, so exactly one pulse is high at a time. It starts an inverter and a
-* NOR rise after tap j and ends a NOR fall after tap j+1. The NOR pulls down hard and up weakly, which
-* parts neighbouring pulses by about 60 ps even with slow tap edges.
+* NOR rise after tap j and ends a NOR fall after tap j+1. The NOR pulls down harder than it pulls up,
+* which parts neighbouring pulses by about 40 ps at typical.
 .subckt rs_pulse_gate tap tapn pl vdda vss
 Xmtnn tn tap vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u   $ tn falls early on a slow tap despite its 6 fF of wiring
 Xmtnp tn tap vdda vdda sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=0.77p pd=3.68u ps=5.36u
