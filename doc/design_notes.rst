@@ -595,6 +595,31 @@ Four failures were met on the way.
   large gate capacitance on pvt brings it back with a time constant of about 12 ns (scratch run of the same step).
   The SAR therefore judges the second span after each trial trim (see "Delay line and calibration").
 
+Drawn pulse generator
+---------------------
+
+``blocks/rs_pulse.sp`` is built from three units: the one-tap pulse gate (``rs_pulse_gate``, sixteen), the set term
+(``rs_pulse_set``, eight) and the reset term (``rs_pulse_reset``, eight), with a dummy slice at each end of both
+arrays. The reset term keeps a second enable inverter with its input held on vss, so both terms carry the same
+devices. ``layout/rs_pulse.py`` places the set slices on the left and their mirror image on the right, runs the
+sixteen tap tracks down the middle so that every tap crosses the whole block, and sets the latch and the switch
+drivers below, with pq and pqb at the bottom edge toward the switch pair. The block is 84 x 111 um and passes DRC
+and LVS (``signoff/rs_pulse.toml``); its own row is the error of pq's high time at codes 1, 8 and 15
+(``pulse_width`` bench).
+
+- The first drawing took sn and rn from each slice over a track to an outer line, which put 44 fF on sn, and pq
+  never switched (``pulse_width`` bench, typical). One Metal1 line straight through all the stack drains brought
+  sn to 21 fF.
+- The tap tracks of a slice ran side by side, and neighbouring taps coupled by 8.7 fF each way. Reordering the
+  gate tracks and shifting the reset slices left a free track on each side, and each tap now carries 22 fF.
+- The right-hand dummies' taps floated in LVS, because their supplies used the reset unit's local vss track, which
+  met the others only through the substrate. They now take the outer track.
+- With the schematic's sizes the drawn block lost its pulses at slow_hot and slow_cold and read 9.4 taps of
+  linearity error in the charge bench at typical. The pulse gate tolerated only about 2 fF on its pulse node and
+  inverted tap (temporary capacitors on the schematic at slow_hot), and the drawing puts 6 to 7 fF there. The tap
+  inverter, the NOR, the stacks, the node restore devices and the latch were widened for the drawn wiring, with
+  the pull-down still stronger than the pull-up so that neighbouring pulses stay parted.
+
 End codes at -0.7 FS
 --------------------
 
