@@ -618,7 +618,20 @@ and LVS (``signoff/rs_pulse.toml``); its own row is the error of pq's high time 
   linearity error in the charge bench at typical. The pulse gate tolerated only about 2 fF on its pulse node and
   inverted tap (temporary capacitors on the schematic at slow_hot), and the drawing puts 6 to 7 fF there. The tap
   inverter, the NOR, the stacks, the node restore devices and the latch were widened for the drawn wiring, with
-  the pull-down still stronger than the pull-up so that neighbouring pulses stay parted.
+  the pull-down still stronger than the pull-up so that neighbouring pulses stay parted (about 40 ps at typical,
+  ``pulse`` bench).
+- The widened block still read 0.56 tap at slow_hot and slow_cold (``pulse_width`` bench): with 18.6 fF of wiring
+  on lq the latch took longer than a tap to set and restore, and pq's rising edge passes two more driver stages
+  than its falling edge, so codes 1 and 8 came out about half a tap short. The latch's input pull-ups went to 4 um
+  and the first driver's pull-down to 1.6 um, and the worst error is now 0.18 tap.
+- Once the latency had grown by about 0.75 tap, the ``pulse_width`` deck took a fall from the period before as a
+  pulse's end. Each fall is now measured after its own rise.
+
+On the drawn block the charge bench meets its linearity at typical (0.095 tap, every code 1 to 15 against the
+line through codes 3 and 13) and fb_charge_vddd at typical and slow_hot (0.064 and 0.30%), but not the linearity at
+slow_hot: code 1 gives 1.77 taps and the error reads 0.79 tap, with 106 ps between the set and reset pulses, while
+the ``pulse_width`` bench reads 0.85 tap at code 1 there. The difference between the two benches, the real line's
+tap buffers against the bench's own, has not been traced yet, and the miss is listed.
 
 End codes at -0.7 FS
 --------------------
