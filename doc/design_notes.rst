@@ -598,14 +598,13 @@ Four failures were met on the way.
 Drawn pulse generator
 ---------------------
 
-``blocks/rs_pulse.sp`` is built from three units: the one-tap pulse gate (``rs_pulse_gate``, sixteen), the set term
-(``rs_pulse_set``, eight) and the reset term (``rs_pulse_reset``, eight), with a dummy slice at each end of both
-arrays. The reset term keeps a second enable inverter with its input held on vss, so both terms carry the same
-devices. ``layout/rs_pulse.py`` places the set slices on the left and their mirror image on the right, runs the
-sixteen tap tracks down the middle so that every tap crosses the whole block, and sets the latch and the switch
-drivers below, with pq and pqb at the bottom edge toward the switch pair. The block is 84 x 111 um and passes DRC
-and LVS (``signoff/rs_pulse.toml``); its own row is the error of pq's high time at codes 1, 8 and 15
-(``pulse_width`` bench).
+The pulse generator was drawn but is not yet part of the design, and its drawing is kept on the branch
+``pulse-layout``. There the netlist is built from three units, the one-tap pulse gate (sixteen), the set term
+(eight) and the reset term (eight), with a dummy slice at each end of both arrays, and the reset term keeps a
+second enable inverter with its input held on vss, so both terms carry the same devices. The drawing places the set
+slices on the left and their mirror image on the right, runs the sixteen tap tracks down the middle so that every
+tap crosses the whole block, and sets the latch and the switch drivers below. It is 84 x 111 um, passes DRC and
+LVS, and its own row (the error of pq's high time at codes 1, 8 and 15) is met at the four corners.
 
 - The first drawing took sn and rn from each slice over a track to an outer line, which put 44 fF on sn, and pq
   never switched (``pulse_width`` bench, typical). One Metal1 line straight through all the stack drains brought
@@ -627,11 +626,17 @@ and LVS (``signoff/rs_pulse.toml``); its own row is the error of pq's high time 
 - Once the latency had grown by about 0.75 tap, the ``pulse_width`` deck took a fall from the period before as a
   pulse's end. Each fall is now measured after its own rise.
 
+In the whole circuit the drawn block did not hold (CI run of commit 3534c9a, stopped once these were in): the
+fed-back high time exceeded the code by 0.16 to 0.40 tap, the mean-code error rose to 2.0 to 2.9% FS at typical
+(+0.35 and +0.7 FS) and 5.5% at slow_hot, every run took 800 to 911 s of CPU with 1020 MOS, and the operating
+point at slow_cold failed with "timestep too small". The design therefore keeps the schematic pulse generator
+until the drawn one matches it in the whole circuit.
+
 On the drawn block the charge bench meets its linearity at typical (0.095 tap, every code 1 to 15 against the
 line through codes 3 and 13) and fb_charge_vddd at typical and slow_hot (0.064 and 0.30%), but not the linearity at
 slow_hot: code 1 gives 1.77 taps and the error reads 0.79 tap, with 106 ps between the set and reset pulses, while
 the ``pulse_width`` bench reads 0.85 tap at code 1 there. The difference between the two benches, the real line's
-tap buffers against the bench's own, has not been traced yet, and the miss is listed.
+tap buffers against the bench's own, has not been traced yet; it stays with the layout item in ``signoff/pending``.
 
 End codes at -0.7 FS
 --------------------

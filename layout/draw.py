@@ -8,7 +8,7 @@ import gdstk
 from kit import BUILD, make_pcells
 
 # Drawn blocks, one module each
-BLOCKS = ["rs_dacsw", "rs_dline", "rs_pulse"]
+BLOCKS = ["rs_dacsw", "rs_dline"]
 
 
 def main(argv=None):
