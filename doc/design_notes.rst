@@ -598,8 +598,8 @@ Four failures were met on the way.
 Drawn pulse generator
 ---------------------
 
-The pulse generator was drawn but is not yet part of the design, and its drawing is kept on the branch
-``pulse-layout``. There the netlist is built from three units, the one-tap pulse gate (sixteen), the set term
+The pulse generator was drawn but is not yet part of the design. Its drawing, ``layout/rs_pulse.py`` with its
+configuration and bench, stays in the repository's history at commit 8e2082a. There the netlist is built from three units, the one-tap pulse gate (sixteen), the set term
 (eight) and the reset term (eight), with a dummy slice at each end of both arrays, and the reset term keeps a
 second enable inverter with its input held on vss, so both terms carry the same devices. The drawing places the set
 slices on the left and their mirror image on the right, runs the sixteen tap tracks down the middle so that every
