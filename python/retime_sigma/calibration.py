@@ -84,7 +84,7 @@ def figures(waves, span_record):
         disagreements += reads[0] != reads[1]
 
     # Time the settling of the first, largest trim step against the last span before the next decision
-    # That span ends as the next trial trim arrives, which reaches at most its last cell.
+    # That span ends as the next trial trim arrives, which can still move its last cells.
     span = spans(time, waves["v(tapa0)"], waves["v(tapa16)"], vdd / 2)
     step = edges[FIRST_DECISION - 1]
     window = span[(span[:, 0] > step) & (span[:, 0] < edges[FIRST_DECISION + BIT_CYCLES - 1])]

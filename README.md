@@ -23,51 +23,47 @@ pulse terms take the line's taps one place earlier than its own numbering (tap 1
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of this design (commit 4e9e10a, 8 cores, with an empty
-HOME and the shared documents beside the clone). Its `signoff run signoff/retime_sigma.toml` took 27 minutes and
-ended SIGNOFF FAIL for one reason: mismatch sample 7 of the cal bench stopped with "timestep too small" in its
-relaxed calibration search, so span_error_mismatch had no figure there; the other seven samples ran. Every other
-miss was on the pending list. The cal deck's search then gained a 1 pS node shunt (see the design notes), and
-`signoff sim signoff/retime_sigma.toml cal --samples 8` on the result gave all eight samples and the same corner
-figures as the CI run. `signoff run signoff/rs_dacsw.toml` ended SIGNOFF
-PASS. Every circuit figure is from the SPICE netlists of the blocks with estimated wire loads, except rs_dacsw, which
-is simulated from its extracted layout; the whole-circuit rows are transistors with the calibration RTL in Icarus
-through d_cosim.
+The last `.ci/run` on a clean clone (commit 382fe14, 8 cores, empty HOME, the shared documents beside the clone)
+ended with `signoff run signoff/retime_sigma.toml` at SIGNOFF FAIL after 1525 s of checks: fb_charge_vddd, met on
+the schematic line before, read 46.6% at fast_cold and 0.81% at slow_cold with the drawn line, and was not on the
+pending list. It is listed now, with every other miss of that run, so that run's figures stand below; no CI run was
+made after the listing. `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS in the
+same run. rs_dline and rs_dacsw are simulated from their extracted layouts in every bench, the other blocks from
+their schematics, and the whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim.
+The whole-circuit runs took 574 to 868 s of CPU (slow_cold the slowest, against 720 s).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical: mean-code error, five DC inputs | at most 3 % FS | 0.80 % FS | typical, +0.7 FS | modulator bench, transistors with RTL | met |
-| function_corners: mean-code error at +0.35 FS | at most 10 % FS | 2.43 % FS | slow_hot | modulator bench, transistors with RTL | met |
-| power_typical: VDDA, VDDD and references | at most 10.5 mW | 6.67 mW | typical, +0.35 FS | modulator bench, transistors with RTL | met |
-| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 0.12 % | slow_hot | charge bench, schematic with rs_dacsw extracted | met |
-| span_error: span after calibration | at most 3 % | 1.95 % | slow_hot | cal bench, schematic with RTL | met |
-| span_error_mismatch: 8 mismatch samples | at most 3 % | 1.43 % | typical, sample 2 (after the shunt) | cal bench, schematic with RTL | met |
-| cal_cycles: calibration after reset release | at most 64 | 25.4 | every corner | cal bench, schematic with RTL | met |
-| ota1_ugf: first amplifier with its integrator load | at least 150 MHz | 188 MHz | slow_hot | ota1 bench, schematic | met |
-| ota1_pm, ota1_cm_pm | 60 deg, 45 deg | 74.3 deg, 51.7 deg | slow_hot, fast_cold | ota1 bench, schematic | met |
-| ota2_pm, ota2_cm_pm | 60 deg, 45 deg | 69.5 deg, 60.0 deg | fast_cold | ota2 bench, schematic | met |
-| startup_settle: from supplies ramping in 100 ns | at most 500 ns | 175 ns | slow_hot | startup bench, schematic | met |
-| ota1_cm_pm_fast_hot_low, ota2_pm_fast_hot_low (own rows) | 45 deg, 60 deg | 46.3 deg, 61.8 deg | ff, 85 C, VDDA 1.08 V | ota1, ota2 benches, schematic | met |
-| loop_code_rms (own rows): code rms about its mean | at most 1.2 taps | 0.98 taps | typical, -0.7 FS | modulator bench | met |
-| loop_end_codes (own rows): periods at code 0 or 16 | 0 | 3 | typical, -0.7 FS | modulator bench | missed, listed |
-| loop_ring (own rows): clocks to settle after INT_RST | at most 10 | 31 | typical, -0.7 FS | modulator bench | missed, listed |
-| loop_code_charge (own rows): fed-back high time less code | within 0.25 tap | 0.14 tap | slow_cold, +0.35 FS | modulator bench | met |
+| function_typical: mean-code error, five DC inputs | at most 3 % FS | 1.20 % FS | typical, +0.7 FS | modulator bench | met |
+| function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.78 % FS | slow_cold | modulator bench | met |
+| power_typical | at most 10.5 mW | 6.77 mW | typical, -0.7 FS | modulator bench | met |
+| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 46.6 % | fast_cold | charge bench, drawn line | missed, listed after the run |
+| span_error: span after calibration | at most 3 % | 1.99 % | slow_hot | cal bench, drawn line | met |
+| span_error_mismatch: 8 mismatch samples | at most 3 % | 1.34 % | typical, sample 1 | cal bench, drawn line | met |
+| cal_cycles | at most 64 | 25.4 | every corner | cal bench | met |
+| cal_settle (own row): first trim step settled | at most 15.6 ns | 13.4 ns | fast_cold | cal bench, drawn line | met |
+| startup_settle | at most 500 ns | 175 ns | slow_hot | startup bench | met |
+| loop_code_rms (own rows) | at most 1.2 taps | 1.05 taps | fast_cold, +0.35 FS | modulator bench | met |
+| loop_end_codes (own rows) | 0 | 1 | typical, -0.7 FS | modulator bench | missed, listed |
+| loop_ring (own rows) | at most 10 clocks | 9 / 21 | typical -0.7 FS / fast_cold +0.35 FS | modulator bench | typical met, corners listed |
+| loop_code_charge (own rows) | within 0.25 tap | 0.034 / 0.30 tap | typical / slow_cold +0.35 FS | modulator bench | typical met, corners listed |
 | loop_sqndr, loop_distortion (own rows) | 68 dB, -72 dBc | 63.5 dB, -66.2 dBc | worst tracking point | loop bench, behavioural model | missed, listed |
-| loop_codes, loop_stability (own rows) | 0, 0 | 0, 0 | every corner's delays | loop bench, behavioural model | met |
-| dacsw_split (rs_dacsw.toml): on-switch share of I_D | at least 99.9 % | 100.0 % | every corner | dacsw bench, extracted | met |
-| sndr_peak, sndr_peak_mismatch, ripple_spur, model_agreement* | see the specification | | | model, not built | listed |
-| logic_*, flow_* | see the specification | | | logic bench and flow, not built | listed |
+| loop_codes, loop_stability (own rows) | 0, 0 | 0, 0 | every corner's delays | loop bench | met |
+| dline_span (rs_dline.toml) | 5460 to 7520 ps | in band | every corner | dline_span bench, drawn line | met |
+| dacsw_split (rs_dacsw.toml) | at least 99.9 % | 100.0 % | every corner | dacsw bench, drawn pair | met |
+| sndr_peak*, ripple_spur*, model_agreement*, logic_*, flow_* | see the specification | | | not built | listed |
 
-The whole circuit counts 792 MOS. Its eight runs took 599 to 767 s of CPU each (modulator bench, `cpu_s`), with
-fast_cold the slowest. In the measured window the codes at typical hold 7 to 9 at zero input (0.53 tap rms), 12 to 15 at +0.7 FS and 0 to
-4 at -0.7 FS (2 to 4 once settled), and in every CI run the code equals the latch's fed-back high time within 0.14
-tap (`pq_code_diff`); at +-0.7 FS at slow_hot it does not (0.36 to 0.46 tap, `make loop-health`). At -0.7 FS three single periods in the
-window read code 0, which the behavioural loop at the same delays does as well (design notes, "End codes at -0.7 FS").
+The amplifier rows (ota1_ugf, the ota1 and ota2 phase margins and the two crossed rows) were met in the same run.
+
+
+In that run the code at typical stays within 2 taps of its mean from 9 clocks after INT_RST falls at every input,
+its rms is 0.62 to 0.86 taps, and the fed-back high time equals the code within 0.034 tap. One period at -0.7 FS
+reads code 0, which the behavioural loop at the same delays does as well (design notes, "End codes at -0.7 FS").
 
 ![Codes and integrator outputs, typical, +0.35 FS](doc/modulator_typical.png)
 
-The plot was made by `python -m retime_sigma.plot` from the modulator bench's run at typical and +0.35 FS in the same
-CI run; `make main` makes it again.
+The plot was made by `python -m retime_sigma.plot` from the modulator bench's run at typical and +0.35 FS in the CI
+run of commit 4e9e10a, before the line was drawn; `make main` makes it again.
 
 The behavioural loop study (`make loop`) chose the loop, and its attempts and misses are in `doc/design_notes.rst`
 with the crossed-corner table. The items not met or not built yet are all in `signoff/pending`, with their figures.
