@@ -677,3 +677,15 @@ Three changes were tried in the loop study, each with one coefficient changed (s
 Each removes the end codes only by losing SQNDR and distortion, both already short of their targets, and the last
 would need a half-tap shift of the retiming. The chosen loop stays, and loop_end_codes and loop_ring stay listed.
 
+Whole circuit with the drawn line
+---------------------------------
+
+With the drawn line and four clocks a calibration bit, the CI run of commit 382fe14 gave mean-code errors of 0.07
+to 1.20% FS at typical and 0.97 to 1.78% FS at the other corners (+0.35 FS), code rms 0.62 to 1.05 taps and no end
+code outside -0.7 FS. Three rows of the project's own configuration and one locked row missed. At fast_cold the
+codes swing between 9 and 13 for about 20 clocks after INT_RST falls (ring_cycles 21); at slow_cold the fed-back
+high time exceeds the code by 0.30 tap. The charge bench's fb_charge_vddd read 46.6% at fast_cold and 0.81% at
+slow_cold, against 0.12% at worst on the schematic line, while its linearity stayed within 0.16 tap. The drawn
+line puts the tap grid about 66 ps later at fast_cold than the schematic did (whole-circuit runs), and the tap
+wiring is the first suspect for all three, but none has been traced yet.
+
