@@ -144,6 +144,79 @@ repeat 7
 end
 let final = max($low, 0)
 set code = "$&final"
+
+* confirm the code at full accuracy
+* The relaxed search reads the span about 1% long (6.26 against 6.18 ns at fast_cold, code 18), and p edges placed
+* from it fall about 125 ps instead of half a tap ahead of tap 16, inside the capture flop's setup time at VDDD
+* 1.08 V. So the edges are placed from a full-accuracy run at the chosen code, on its third wave. The code moves to
+* the largest one whose span the 1/(k + code) law puts above a period, with k = 193 after the first run and from
+* the last two runs after that, for at most three runs.
+set runs = 0
+set confirmed = 0
+set kloc = 193
+set prev_code = -1
+repeat 3
+  if $confirmed < 1
+    let b5 = floor($code/32)
+    let b4 = floor($code/16) - 2*floor($code/32)
+    let b3 = floor($code/8) - 2*floor($code/16)
+    let b2 = floor($code/4) - 2*floor($code/8)
+    let b1 = floor($code/2) - 2*floor($code/4)
+    let b0 = $code - 2*floor($code/2)
+    alterparam t5 = $&b5
+    alterparam t4 = $&b4
+    alterparam t3 = $&b3
+    alterparam t2 = $&b2
+    alterparam t1 = $&b1
+    alterparam t0 = $&b0
+    reset
+    option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
+    save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd)
+    tran 50p 21.5n
+    let half = 0.5*v(vdda)[0]
+    meas tran tc when v(clkr)=$&half rise=3
+    meas tran ta when v(tapa0)=$&half rise=3
+    let tfrom = ta + 3.125e-9
+    meas tran tb when v(tapa16)=$&half rise=1 from=$&tfrom
+    let span = tb - ta
+    let offset = ta - tc + 50e-12
+    let spacing = span/16
+    let span_ps = span*1e12
+    set offset = "$&offset"
+    set spacing = "$&spacing"
+    set span_ps = "$&span_ps"
+    let vcorner = v(vddd)[0]
+    set vcorner = "$&vcorner"
+    let runs = $runs + 1
+    set runs = "$&runs"
+
+    * fit k to the last two runs
+    let kloc = $kloc
+    if $prev_code > -0.5
+      let dspan = abs(span - $prev_span)
+      if dspan > 1e-13
+        let kloc = (span*$code - $prev_span*$prev_code)/($prev_span - span)
+        let kloc = max(50, min(1000, kloc))
+      end
+    end
+    set kloc = "$&kloc"
+    set prev_code = $code
+    let last_span = span
+    set prev_span = "$&last_span"
+    let aim = max(0, min(63, floor(span*(kloc + $code)/6.25e-9 - kloc)))
+    if span < 6.25e-9
+      let aim = max(0, min($code - 1, aim))
+    end
+    set confirmed = 1
+    if aim <> $code
+      if $runs < 3
+        set confirmed = 0
+        set code = "$&aim"
+      end
+    end
+  end
+end
+let final = $code
 echo "trim_code = $code"
 echo "span_ps = $span_ps"
 let b5 = floor(final/32)

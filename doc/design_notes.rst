@@ -686,6 +686,24 @@ code outside -0.7 FS. Three rows of the project's own configuration and one lock
 codes swing between 9 and 13 for about 20 clocks after INT_RST falls (ring_cycles 21); at slow_cold the fed-back
 high time exceeds the code by 0.30 tap. The charge bench's fb_charge_vddd read 46.6% at fast_cold and 0.81% at
 slow_cold, against 0.12% at worst on the schematic line, while its linearity stayed within 0.16 tap. The drawn
-line puts the tap grid about 66 ps later at fast_cold than the schematic did (whole-circuit runs), and the tap
-wiring is the first suspect for all three, but none has been traced yet.
+line puts the tap grid about 66 ps later at fast_cold than the schematic did (whole-circuit runs).
+
+The 46.6% at fast_cold came from the charge bench, not from the circuit. The bench placed p's edges from the span
+and tap 0 of its relaxed trim search, which reads the span 1.2% long at fast_cold (6.26 ns against 6.18 ns at full
+accuracy, code 18, scratch runs of that corner's deck). With VDDD at 1.08 V, p then fell only 125 ps ahead of tap
+16 instead of half a tap, inside the capture flop's setup time there. Flop 16 took code 15's p as high, the latch
+missed that period's reset, and codes 2, 3, 14 and 15 read 3 to 5 taps long. The bench now places the edges from a
+full-accuracy run at the chosen code, reading its third wave, and moves the code to the largest one whose span
+stays above a period (at most three such runs). fb_charge_vddd then read 0.097% at fast_cold with VDDD at 1.08 V
+and 0.035% at fast_cold, with the linearity within 0.063 tap (``charge`` bench, scratch runs).
+
+With the edges placed correctly, code 1 moves with VDDD at the slow corners: 0.61% at slow_hot and 1.23% at
+slow_cold, where the relaxed placement read 0.30% and 0.81%. Codes 8 and 15 move by 0.12 to 0.15% only. In a
+scratch run at slow_cold (code 47), code 1's latch output lq was high for 473 ps with VDDD at 1.08 V and 464 ps
+at 1.32 V, and pq for 346 and 323 ps. The line's trim buffers sit on VDDA, yet holding the trim sources at 1.08 V
+for both runs only brought the change from 1.05% to 0.81%, so most of it comes from the capture flops on VDDD,
+whose outputs change 80 to 100 ps apart at the two supplies while the set and reset pulses of code 1 are under way.
+The switch drivers then narrow a one-tap pulse by about 130 ps at slow_cold (lq to pq rising 390 ps, falling
+260 ps), so a 9 ps change in the latch's high time comes out as 23 ps at pq. The row stays listed until the pulse
+generator passes a one-tap pulse without that narrowing.
 
