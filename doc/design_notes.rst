@@ -260,7 +260,10 @@ Each block's shortest bench was run once, outside CI, at five crossings of the s
 (``sweeps/crossed.toml``, ``make crossed``): slow and cold with VDDA at 1.08 V and VDDD at 1.32 V
 (slow_cold_vdda_low) and the reverse (slow_cold_vddd_low), fast and hot with both supplies at 1.08 V
 (fast_hot_low), slow devices with short RC (slow_cold_short_rc) and fast devices with long RC (fast_cold_long_rc).
-The amplifier, triangle and start-up runs used the comparator with the third input pair.
+The amplifier, triangle and start-up runs used the comparator with the third input pair. The comparator and pulse
+generator columns come from a later run of the ``cmp`` and ``pulse`` benches with the drawn line (``make crossed``);
+the pulse gap is the smaller of the two gaps between a set and a reset pulse. The charge bench, the shortest one that
+carries rs_dac and rs_dacsw, was not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -271,36 +274,48 @@ The amplifier, triangle and start-up runs used the comparator with the third inp
      - Triangle amplitude
      - Start-up
      - tdc tau
+     - Comparator delay, rise and fall
+     - Code 1 width, pulse gap
    * - slow_cold_vdda_low
      - 295 MHz, 82 deg, 54 deg
      - 76 deg, 63 deg
      - 304 mV
      - 176 ns
      - 141 ps
+     - 301, 336 ps
+     - 0.864 tap, 104 ps
    * - slow_cold_vddd_low
      - 334 MHz, 83 deg, 55 deg
      - 75 deg, 65 deg
      - 346 mV
      - 174 ns
      - 381 ps
+     - 244, 249 ps
+     - 0.930 tap, 61 ps
    * - fast_hot_low
      - 258 MHz, 70 deg, **43.7 deg**
      - **59.4 deg**, 52 deg
      - 406 mV
      - 156 ns
      - 105 ps
+     - 256, 244 ps
+     - 0.941 tap, 61 ps
    * - slow_cold_short_rc
      - 319 MHz, 76 deg, 45.2 deg
      - 68 deg, 54 deg
      - 346 mV
      - 161 ns
      - 437 ps
+     - 296, 342 ps
+     - 0.864 tap, 104 ps
    * - fast_cold_long_rc
      - 368 MHz, 85 deg, 56 deg
      - 71 deg, 66 deg
      - 384 mV
      - 164 ns
      - 57 ps
+     - 241, 230 ps
+     - 0.960 tap, 41 ps
 
 Two rows failed at fast_hot_low. The first amplifier's common-mode loop had 43.7 deg against 45, and the second
 amplifier's differential loop 59.4 deg against 60. The Miller capacitors were raised from 1.3 to 1.54 pF in rs_ota1
