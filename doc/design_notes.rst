@@ -262,8 +262,10 @@ Each block's shortest bench was run once, outside CI, at five crossings of the s
 (fast_hot_low), slow devices with short RC (slow_cold_short_rc) and fast devices with long RC (fast_cold_long_rc).
 The amplifier, triangle and start-up runs used the comparator with the third input pair. The comparator and pulse
 generator columns come from a later run of the ``cmp`` and ``pulse`` benches with the drawn line (``make crossed``);
-the pulse gap is the smaller of the two gaps between a set and a reset pulse. The charge bench, the shortest one that
-carries rs_dac and rs_dacsw, was not run at the crossings.
+the pulse gap is the smaller of the two gaps between a set and a reset pulse. The drawn switch pair's own
+bench (``dacsw``, extracted, a scratch configuration with these corners) steers at least 99.9999% of the current to
+the selected side at every crossing. The charge bench, which carries rs_dac with the switch pair into rs_int1, was
+not run at the crossings.
 
 .. list-table::
    :header-rows: 1
