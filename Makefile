@@ -53,8 +53,8 @@ loop:
 # Sign off every configuration in signoff/, then run the project's own tests
 test: build
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  $(SIGNOFF) run $$config || status=1; done; exit $$status
-	$(PYTHON) -m pytest -q tests
+	  $(SIGNOFF) run $$config || status=1; done; \
+	$(PYTHON) -m pytest -q tests || status=1; exit $$status
 
 clean:
 	rm -rf build
