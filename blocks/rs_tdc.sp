@@ -229,15 +229,9 @@ Xf16_keep f16_y q16 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051
 * early-late flop
 * Its data tap has a port of its own, so the capture clocks can be taken a tap earlier than the line's
 * tap 0 to 16 span that this flop compares.
-* Two inverters delay the data by 50 to 90 ps. The flop takes a data edge up to about 60 ps after its clock,
-* because x1 can still fall while x2 discharges, and without the delay the search ended that far past T.
-Xfe_d1p fe_db tapd vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xfe_d1n fe_db tapd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xfe_d2p fe_d fe_db vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xfe_d2n fe_d fe_db vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xfe_pd fe_a fe_d vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xfe_pd fe_a tapd vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xfe_pc fe_x1 tapa0 fe_a vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xfe_nd fe_x1 fe_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xfe_nd fe_x1 tapd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xfe_pre fe_x2 tapa0 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xfe_ev fe_x2 fe_x1 fe_b vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 Xfe_evc fe_b tapa0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
