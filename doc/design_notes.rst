@@ -724,3 +724,20 @@ The switch drivers then narrow a one-tap pulse by about 130 ps at slow_cold (lq 
 260 ps), so a 9 ps change in the latch's high time comes out as 23 ps at pq. The row stays listed until the pulse
 generator passes a one-tap pulse without that narrowing.
 
+The ringing at fast_cold and the excess charge at slow_cold both trace to the calibrated span, which sits 1.55% and
+1.42% past T in the running circuit there (trim 16 and 44, scratch copies of the CI decks with more nodes saved; the
+codes match the CI runs). The early-late flop reads tapa16 as early up to 55 to 60 ps after tapa0 at every corner
+(a scratch deck of the flop alone at full accuracy), and narrower or longer data devices did not shrink that window.
+
+- With the span 1.42% long, the pulse between the line's tapb16 and the next wave's tapb1, 1 - 15 x span error taps
+  wide, stayed above VDDA/2 for only 0.39 tap and no longer reset the latch. Every period with q15 low was reset
+  by the next pulse, 0.68 tap late, and pq_code_diff read 0.30 tap at slow_cold. The same late reset shows at
+  slow_hot (0.72 tap) and on the schematic line at slow_cold.
+- Two minimum inverters on the early-late flop's data (commit c3a8c8c) brought the span to within 0.16 to 1.18% of T
+  in the cal bench and cleared both misses (fast_cold ring 21 to 1 clock, slow_cold pq_code_diff 0.30 to -0.21 tap).
+  With the span at T, however, the schematic pulse generator's high time fell about 0.1 tap short of the code at
+  typical, code 15 lost 0.7 tap, the typical error at +0.7 FS rose to 3.43% FS, and slow_hot rang for 36 clocks.
+  pq's rising edge passes two more stages than its falling edge there. The change was taken out again (commit
+  9b58e78); the span excess had been hiding that shortfall. The behavioural loop rings with neither a span error
+  of -0.4 to +1.55%, a grid shift of up to half a tap nor 0.5 tap of extra comparator delay.
+
