@@ -738,6 +738,6 @@ codes match the CI runs). The early-late flop reads tapa16 as early up to 55 to 
   With the span at T, however, the schematic pulse generator's high time fell about 0.1 tap short of the code at
   typical, code 15 lost 0.7 tap, the typical error at +0.7 FS rose to 3.43% FS, and slow_hot rang for 36 clocks.
   pq's rising edge passes two more stages than its falling edge there. The change was taken out again (commit
-  9b58e78); the span excess had been hiding that shortfall. The behavioural loop rings with neither a span error
-  of -0.4 to +1.55%, a grid shift of up to half a tap nor 0.5 tap of extra comparator delay.
+  9b58e78); the span excess had been hiding that shortfall. The behavioural loop does not ring with a span error of
+  -0.4 to +1.55%, a grid shift of up to half a tap or 0.5 tap of extra comparator delay.
 
