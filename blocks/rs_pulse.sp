@@ -4,7 +4,14 @@
 * Pulse j is tap j AND NOT tap j+1, so exactly one pulse is high at a time. It starts an inverter and a
 * NOR rise after tap j and ends a NOR fall after tap j+1. The NOR pulls down harder than it pulls up,
 * which parts neighbouring pulses by about 40 ps at typical.
-.subckt rs_pulse_gate tap tapn pl vdda vss
+* Each unit buffers its own tap onto the tap line that crosses the block. The line's 23 fF of wiring and
+* two gates on the line's own tap buffer gave 300 to 600 ps edges at slow_hot, which shrank the pulses
+* until a single reset pulse could no longer turn the latch over.
+.subckt rs_pulse_gate tapin tap tapn pl vdda vss
+Xmbin tm tapin vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ light load on the line's tap buffer
+Xmbip tm tapin vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xmbon tap tm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives the tap line and its two gates, about 36 fF
+Xmbop tap tm vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u
 Xmtnn tn tap vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u   $ tn falls early on a slow tap despite its 6 fF of wiring
 Xmtnp tn tap vdda vdda sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=0.77p pd=3.68u ps=5.36u
 Xmpan pl tn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ stronger than the series pull-up, so pulses stay parted at fast_cold
@@ -38,23 +45,23 @@ Xmsb sa qn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.77p as=0.51p pd=5.36u ps=
 
 .subckt rs_pulse q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 pq pqb vdda vss
 
-* one pulse per tap
-Xgate1 tapb1 tapb2 pl1 vdda vss rs_pulse_gate
-Xgate2 tapb2 tapb3 pl2 vdda vss rs_pulse_gate
-Xgate3 tapb3 tapb4 pl3 vdda vss rs_pulse_gate
-Xgate4 tapb4 tapb5 pl4 vdda vss rs_pulse_gate
-Xgate5 tapb5 tapb6 pl5 vdda vss rs_pulse_gate
-Xgate6 tapb6 tapb7 pl6 vdda vss rs_pulse_gate
-Xgate7 tapb7 tapb8 pl7 vdda vss rs_pulse_gate
-Xgate8 tapb8 tapb9 pl8 vdda vss rs_pulse_gate
-Xgate9 tapb9 tapb10 pl9 vdda vss rs_pulse_gate
-Xgate10 tapb10 tapb11 pl10 vdda vss rs_pulse_gate
-Xgate11 tapb11 tapb12 pl11 vdda vss rs_pulse_gate
-Xgate12 tapb12 tapb13 pl12 vdda vss rs_pulse_gate
-Xgate13 tapb13 tapb14 pl13 vdda vss rs_pulse_gate
-Xgate14 tapb14 tapb15 pl14 vdda vss rs_pulse_gate
-Xgate15 tapb15 tapb16 pl15 vdda vss rs_pulse_gate
-Xgate16 tapb16 tapb1 pl16 vdda vss rs_pulse_gate
+* one pulse per tap, on buffered tap lines
+Xgate1 tapb1 tl1 tl2 pl1 vdda vss rs_pulse_gate
+Xgate2 tapb2 tl2 tl3 pl2 vdda vss rs_pulse_gate
+Xgate3 tapb3 tl3 tl4 pl3 vdda vss rs_pulse_gate
+Xgate4 tapb4 tl4 tl5 pl4 vdda vss rs_pulse_gate
+Xgate5 tapb5 tl5 tl6 pl5 vdda vss rs_pulse_gate
+Xgate6 tapb6 tl6 tl7 pl6 vdda vss rs_pulse_gate
+Xgate7 tapb7 tl7 tl8 pl7 vdda vss rs_pulse_gate
+Xgate8 tapb8 tl8 tl9 pl8 vdda vss rs_pulse_gate
+Xgate9 tapb9 tl9 tl10 pl9 vdda vss rs_pulse_gate
+Xgate10 tapb10 tl10 tl11 pl10 vdda vss rs_pulse_gate
+Xgate11 tapb11 tl11 tl12 pl11 vdda vss rs_pulse_gate
+Xgate12 tapb12 tl12 tl13 pl12 vdda vss rs_pulse_gate
+Xgate13 tapb13 tl13 tl14 pl13 vdda vss rs_pulse_gate
+Xgate14 tapb14 tl14 tl15 pl14 vdda vss rs_pulse_gate
+Xgate15 tapb15 tl15 tl16 pl15 vdda vss rs_pulse_gate
+Xgate16 tapb16 tl16 tl1 pl16 vdda vss rs_pulse_gate
 
 * set stacks on sn, reset stacks on rn
 * Term k pulls its node down during pulse k+2 when enabled. Pulses past 16 are the next period's 1 and 2.
@@ -77,13 +84,13 @@ Xreset16 q16 qn16 pl2 rn vdda vss rs_pulse_reset
 
 * end dummies of both arrays, inputs on vss
 * Their stacks load sn and rn as every live term does. Their other outputs are their own nets.
-Xgated1 vss vss pld1 vdda vss rs_pulse_gate
+Xgated1 vss tld1 vss pld1 vdda vss rs_pulse_gate
 Xsetd1 vss qnd1 end1 pld1 sn vdda vss rs_pulse_set
-Xgated2 vss vss pld2 vdda vss rs_pulse_gate
+Xgated2 vss tld2 vss pld2 vdda vss rs_pulse_gate
 Xsetd2 vss qnd2 end2 pld2 sn vdda vss rs_pulse_set
-Xgated3 vss vss pld3 vdda vss rs_pulse_gate
+Xgated3 vss tld3 vss pld3 vdda vss rs_pulse_gate
 Xresetd3 vss qnd3 pld3 rn vdda vss rs_pulse_reset
-Xgated4 vss vss pld4 vdda vss rs_pulse_gate
+Xgated4 vss tld4 vss pld4 vdda vss rs_pulse_gate
 Xresetd4 vss qnd4 pld4 rn vdda vss rs_pulse_reset
 
 * node restore

@@ -10,6 +10,7 @@ from kit import (GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, M
 # Kit devices drawn through KLayout
 DEVICES = [
     ("pulse_n0p3", "nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    ("pulse_n0p6", "nmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
     ("pulse_n0p8", "nmos", {"w": "0.8u", "l": "0.13u", "ng": "1"}),
     ("pulse_n1", "nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     ("pulse_n1p5", "nmos", {"w": "1.5u", "l": "0.13u", "ng": "1"}),
@@ -17,6 +18,7 @@ DEVICES = [
     ("pulse_n2", "nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     ("pulse_n3x2", "nmos", {"w": "3u", "l": "0.13u", "ng": "2"}),
     ("pulse_p0p6", "pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+    ("pulse_p1p2", "pmos", {"w": "1.2u", "l": "0.13u", "ng": "1"}),
     ("pulse_p2", "pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     ("pulse_p3", "pmos", {"w": "3u", "l": "0.13u", "ng": "1"}),
     ("pulse_p3x2", "pmos", {"w": "3u", "l": "0.13u", "ng": "2"}),
@@ -33,11 +35,15 @@ OUTER = ["vss", "vdda"]     # first tracks below every row
 # marked "v" meets a Metal1 line that the block runs through every slice.
 GATE = [
     ("ptap",),
+    ("pulse_n0p6", "tapin", [("vss", "d"), ("tm", "u")]),
+    ("pulse_n2", "tm", [("vss", "d"), ("tap", "u")]),
     ("pulse_n1p5", "tap", [("vss", "d"), ("tn", "u")]),
     ("pulse_n2", "tn", [("vss", "d"), ("pl", "u")]),
     ("pulse_n2", "tapn", [("vss", "d"), ("pl", "u")]),
     ("gap",),
     ("ntap",),
+    ("pulse_p1p2", "tapin", [("vdda", "d"), ("tm", "u")]),
+    ("pulse_p4x2", "tm", [("vdda", "d"), ("tap", "u"), ("vdda", "d")]),
     ("pulse_p3x2", "tap", [("vdda", "d"), ("tn", "u"), ("vdda", "d")]),
     ("jumper", "vdda"),
     ("pulse_p4x2", "tapn", [("pm", "d"), ("vdda", "u"), ("pm", "d")]),
@@ -205,13 +211,13 @@ def draw(pcells):
     top = gdstk.Cell("rs_pulse")
     base, driver_base = 3.1, 4.1
     slice_channel = {"set": ["qn", "pl", "en", "sa", "q"], "reset": ["qn", "pl", "held", "sa", "q", "vss"]}
-    gate_channel = ["tap", "pl", "tapn", "tn", "vdda"]
+    gate_channel = ["tap", "pl", "tapn", "tn", "vdda", "tapin", "tm"]
     latch_channel, latch_outer = ["vss", "lqb", "lq", "rn", "sn"], OUTER + ["la", "lb"]
     driver_channel, driver_outer = ["lqn", "lqd", "vdda", "pq", "pqb", "lq"], OUTER + ["pa", "pb"]
 
     # Draw each unit once
     gate, _ = draw_row(pcells, "rs_pulse_gate", GATE, gate_channel, OUTER + ["pm"], base,
-                    left=("tap", "tapn", "vss", "vdda"), right=("pl", "vss", "vdda"))
+                    left=("tapin", "tap", "tapn", "vss", "vdda"), right=("pl", "vss", "vdda"))
     term = {variant: draw_row(pcells, f"rs_pulse_{variant}", items, slice_channel[variant], OUTER, base,
                               left=("pl", "vss", "vdda"), right=("q", "vss", "vdda"))
             for variant, items in (("set", SET), ("reset", RESET))}
@@ -223,7 +229,7 @@ def draw(pcells):
                       left=("vss", "vdda"), right=("lq", "pq", "pqb", "vss", "vdda"))
     gate_width = gate.bounding_box()[1][0]
     term_width = {variant: cell.bounding_box()[1][0] for variant, cell in term.items()}
-    slice_high = base + TRACK * 5 + 0.15
+    slice_high = base + TRACK * (len(gate_channel) - 1) + 0.15
     slice_low = -0.7 - TRACK * 2 - 0.15
     pitch = slice_high - slice_low + 0.6
 
@@ -263,12 +269,14 @@ def draw(pcells):
             y["q"] = origin_y + track("q", channel, [], base)
             y["tap"] = origin_y + track("tap", gate_channel, [], base)
             y["tapn"] = origin_y + track("tapn", gate_channel, [], base)
+            y["tapin"] = origin_y + track("tapin", gate_channel, [], base)
             outer_edge = side * (inner + gate_width + term_width[variant])
             lines = outer_x[side]
 
-            # Run every live tap track across the whole middle, and a dummy's to the vss line beside it
+            # Run every live tap track across the whole middle and pin the tap at the buffer's input. A
+            # dummy's inputs go to the vss line beside it and its buffered tap stays in the unit.
             if k is None:
-                for net in ("tap", "tapn"):
+                for net in ("tapin", "tapn"):
                     wire(top, y[net], side * inner, side * shield_x)
                     via1(top, side * shield_x, y[net])
             else:
@@ -276,6 +284,8 @@ def draw(pcells):
                 for net, tap_index in (("tap", j), ("tapn", j % 16 + 1)):
                     wire(top, y[net], side * inner, -side * tap_end)
                     via1(top, tap_x[tap_index], y[net])
+                pin(top, (METAL2, METAL2_PIN, METAL2_TEXT), f"tapb{j}", min(side * inner, side * (inner + 0.6)),
+                    y["tapin"] - 0.15, max(side * inner, side * (inner + 0.6)), y["tapin"] + 0.15)
 
             # Connect the supplies at both ends, and q to the edge or a dummy's to vss
             wire(top, y["vss"], side * inner, side * shield_x)
@@ -339,7 +349,6 @@ def draw(pcells):
     line_top = array_top + 0.6
     for j, x in tap_x.items():
         rect(top, METAL1, x - 0.1, array_bottom - 0.15, x + 0.1, line_top + 0.15)
-        pin(top, (METAL1, METAL1_PIN, METAL1_TEXT), f"tapb{j}", x - 0.1, line_top - 0.45, x + 0.1, line_top + 0.15)
     for side in (-1, 1):
         line(top, side * shield_x, line_top, array_bottom)
         for net in ("vss", "vdda"):
