@@ -104,8 +104,8 @@ Xmkrn rn vss vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68
 * output latch
 XMla1 lq sn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u   $ raises lq and its 18 fF of wiring before the other node moves
 XMla2 lq lqb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ latch devices sized for the wired sn, rn and lq
-XMla3 lq sn la vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMla4 la lqb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMla3 lq sn la vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u   $ lq falls two stages after rn but rises one after sn, so its pull-down is wider
+XMla4 la lqb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.02p as=0.68p pd=6.36u ps=4.68u
 XMlb1 lqb rn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u
 XMlb2 lqb lq vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMlb3 lqb rn lb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -17,6 +17,7 @@ DEVICES = [
     ("pulse_n1p6", "nmos", {"w": "1.6u", "l": "0.13u", "ng": "1"}),
     ("pulse_n2", "nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     ("pulse_n3x2", "nmos", {"w": "3u", "l": "0.13u", "ng": "2"}),
+    ("pulse_n4x2", "nmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
     ("pulse_p0p6", "pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
     ("pulse_p1p2", "pmos", {"w": "1.2u", "l": "0.13u", "ng": "1"}),
     ("pulse_p2", "pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
@@ -75,8 +76,8 @@ RESET = [
 LATCH = [
     ("ptap",),
     ("jumper", "vss"),
-    ("pulse_n2", "sn", [("la", "d"), ("lq", "u")]),
-    ("pulse_n2", "lqb", [("la", "d"), ("vss", "u")]),
+    ("pulse_n4x2", "sn", [("la", "d"), ("lq", "u"), ("la", "d")]),
+    ("pulse_n4x2", "lqb", [("la", "d"), ("vss", "u"), ("la", "d")]),
     ("pulse_n2", "rn", [("lb", "d"), ("lqb", "u")]),
     ("pulse_n2", "lq", [("lb", "d"), ("vss", "u")]),
     ("gap",),
