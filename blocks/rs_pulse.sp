@@ -98,8 +98,8 @@ Xresetd4 vss qnd4 pld4 rn vdda vss rs_pulse_reset
 * device and the node is high again before the other node moves.
 Xmrsn sn lqb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u   $ sn back up before the first reset pulse at slow_hot
 Xmrrn rn lq vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u
-Xmksn sn vss vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ keeper
-Xmkrn rn vss vdda vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xmksn sn vss vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ keeper, refills within a tap the charge that a disabled term's stack takes
+Xmkrn rn vss vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * output latch
 XMla1 lq sn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.02p pd=4.68u ps=6.36u   $ raises lq and its 18 fF of wiring before the other node moves

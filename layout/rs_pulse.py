@@ -25,7 +25,7 @@ DEVICES = [
     ("pulse_p3x2", "pmos", {"w": "3u", "l": "0.13u", "ng": "2"}),
     ("pulse_p4x2", "pmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
     ("pulse_p6x2", "pmos", {"w": "6u", "l": "0.13u", "ng": "2"}),
-    ("pulse_keeper", "pmos", {"w": "0.5u", "l": "0.5u", "ng": "1"}),
+    ("pulse_keeper", "pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
 ]
 
 TRACK = 0.6                 # Metal2 track pitch
