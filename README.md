@@ -73,18 +73,20 @@ with the crossed-corner table. The items not met or not built yet are all in `si
 The feedback core is drawn by a short gdstk script, `layout/draw.py`, with one module per block and the kit's
 devices taken from its PCells through KLayout. `make layout` writes the GDS into `build/layout/`, and `make
 layout-plots` draws the pictures below again. Each drawn block has its own configuration of kind analog
-(`signoff/rs_dline.toml`, `signoff/rs_dacsw.toml`) with DRC, LVS and one row on the block
-alone, and its extracted netlist replaces the schematic in every bench of `signoff/retime_sigma.toml`. rs_pulse
-is not drawn into the design yet; the design notes give the reason.
+(`signoff/rs_dline.toml`, `signoff/rs_dacsw.toml`, `signoff/rs_pulse.toml`) with DRC, LVS and one row on the
+block alone, and its extracted netlist replaces the schematic in every bench of `signoff/retime_sigma.toml`.
 
 | Block | Drawn as | Size | Own row |
 |---|---|---|---|
 | rs_dline | One delay cell with its two tap buffers, placed 19 times (a dummy at each end), taps rising straight to pins at one height, bias, reference and trim row below | 313 x 27 um | span at code 32 (`dline_span`) |
 | rs_dacsw | A B B A halves of two fingers each, a dummy at each end, in one well tied to dsrc | 111 um2 | current split (`dacsw`) |
+| rs_pulse | Set slices on the left and mirrored reset slices on the right, each with its pulse gate and tap buffer, tap lines down the middle, latch and switch drivers below | 104 x 117 um | pq high time at codes 1, 8 and 15 (`pulse_width`) |
 
 ![The delay line as drawn](doc/rs_dline.png)
 
 ![The DAC switch pair as drawn](doc/rs_dacsw.png)
+
+![The pulse generator as drawn](doc/rs_pulse.png)
 
 ## Sign-off
 
