@@ -652,8 +652,41 @@ until the drawn one matches it in the whole circuit.
 On the drawn block the charge bench meets its linearity at typical (0.095 tap, every code 1 to 15 against the
 line through codes 3 and 13) and fb_charge_vddd at typical and slow_hot (0.064 and 0.30%), but not the linearity at
 slow_hot: code 1 gives 1.77 taps and the error reads 0.79 tap, with 106 ps between the set and reset pulses, while
-the ``pulse_width`` bench reads 0.85 tap at code 1 there. The difference between the two benches, the real line's
-tap buffers against the bench's own, has not been traced yet; it stays with the layout item in ``signoff/pending``.
+the ``pulse_width`` bench reads 0.85 tap at code 1 there. The difference between the two benches lies in the tap
+edges, as the second pass below found.
+
+A second pass on the drawn block (branch pulse3, merged into the history without its changes) buffered each tap
+inside its pulse gate, so the tap tracks across the block no longer load the line's tap buffers, widened the latch's
+lq pull-down, so the reset edge no longer trails the set edge by a fifth of a tap, and shortened the sn and rn
+keepers. On the charge bench with the edges placed from a full-accuracy run (scratch runs of main with that block),
+every code from 1 to 15 then sits within 0.15 tap of its value at typical, slow_hot and slow_cold, the linearity
+error is at most 0.058 tap, and fb_charge_vddd reads 0.046% at typical, 0.085% at slow_hot and 0.036% at slow_cold,
+where the schematic block reads 0.072, 0.61 and 1.23%.
+
+Its failures on the way:
+
+- The tap lines of the first drawing carried 22.6 fF of wiring and about 10 um of gates on the line's own 1.2/0.6 um
+  tap buffer. At slow_hot the tapb edges took 300 to 600 ps, the one-tap pulses shrank to about 300 ps at 0.85 to
+  0.9 V, a single reset pulse took rn only to 0.47 V, and code 1 gave 1.77 taps (charge bench, scratch copies at
+  trim 36). The pulse_width bench drives the block with 60 ps edges, which is why it read 0.85 tap there. A
+  two-inverter tap buffer in each gate unit brought the linearity error from 0.79 to 0.054 tap.
+- lq falls two stages after rn but rises one stage after sn, and its pull-down was a 2 um series pair on 18.7 fF, so
+  codes came out 0.16 to 0.28 tap long at slow_hot. The pull-down pair went to 4 um (worst error 0.18 tap).
+- A disabled term whose enable was on in the previous period shares its discharged middle node with sn or rn on
+  every pulse, because the pulse device sits on top of each stack. sn sagged to 0.90 to 0.95 V before a late set and
+  the 0.5/0.5 um keeper could not refill it (width gain -2.8%). A 0.5/0.13 um keeper brought the worst error to
+  0.143 tap.
+- Still open at fast_cold: the pulses are only 27 ps apart there, a disabled term firing just before an active reset
+  drops rn and the keeper cannot refill it in time, and codes 10 and 11 read 0.19 tap short with a linearity error
+  of 0.131 tap (charge bench, edges placed from the relaxed search).
+
+It is still not taken in, for its cost. Its extracted netlist holds 476 MOS against the 200 of the schematic block,
+because the unit netlist has 344 and every finger is extracted as a device of its own. The whole circuit grows from
+846 to 1126 MOS. Four whole-circuit runs with it, and with the early-late flop's data delay of commit c3a8c8c as
+well, took 1014 to 1487 s of CPU against 574 to 868 s, and the charge bench at fast_cold was stopped after 45
+minutes without a figure, which would take CI past its time on two cores. Those four runs read 3.14% FS at typical
++0.7 FS (function_typical's limit is 3%), 3.52% FS with a 4-clock ring at fast_cold, 0.31% FS at slow_hot and 2.90%
+FS at slow_cold, where the code took 23 clocks to settle.
 
 End codes at -0.7 FS
 --------------------
