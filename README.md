@@ -23,21 +23,21 @@ pulse terms take the line's taps one place earlier than its own numbering (tap 1
 
 ## Results
 
-The last `.ci/run` on a clean clone (commit 382fe14, 8 cores, empty HOME, the shared documents beside the clone)
-ended with `signoff run signoff/retime_sigma.toml` at SIGNOFF FAIL after 1525 s of checks: fb_charge_vddd, met on
-the schematic line before, read 46.6% at fast_cold and 0.81% at slow_cold with the drawn line, and was not on the
-pending list. It is listed now, with every other miss of that run, so that run's figures stand below; no CI run was
-made after the listing. `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS in the
-same run. rs_dline and rs_dacsw are simulated from their extracted layouts in every bench, the other blocks from
-their schematics, and the whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim.
-The whole-circuit runs took 574 to 868 s of CPU (slow_cold the slowest, against 720 s).
+A `.ci/run` on a clean clone of commit adc589d (8 cores, empty HOME, the shared documents beside the clone) ended
+with `signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1800 s of checks, with every miss on the pending
+list. `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS, and the 44 Python tests
+passed. The whole `.ci/run` took 1927 s, with up to three other simulations sharing the machine in its first quarter
+hour. rs_dline and rs_dacsw are simulated from their extracted layouts in every bench, the other blocks from their
+schematics, and the whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. The
+whole-circuit runs took 604 to 952 s of CPU (slow_cold the slowest, against 720 s). The figures below come from that
+run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_typical: mean-code error, five DC inputs | at most 3 % FS | 1.20 % FS | typical, +0.7 FS | modulator bench | met |
 | function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.78 % FS | slow_cold | modulator bench | met |
-| power_typical | at most 10.5 mW | 6.77 mW | typical, -0.7 FS | modulator bench | met |
-| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 46.6 % | fast_cold | charge bench, drawn line | missed, listed after the run |
+| power_typical | at most 10.5 mW | 6.52 mW | typical, +0.35 FS | modulator bench | met |
+| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 1.23 % | slow_cold | charge bench, drawn line | missed, listed |
 | span_error: span after calibration | at most 3 % | 1.99 % | slow_hot | cal bench, drawn line | met |
 | span_error_mismatch: 8 mismatch samples | at most 3 % | 1.34 % | typical, sample 1 | cal bench, drawn line | met |
 | cal_cycles | at most 64 | 25.4 | every corner | cal bench | met |
@@ -46,7 +46,7 @@ The whole-circuit runs took 574 to 868 s of CPU (slow_cold the slowest, against 
 | loop_code_rms (own rows) | at most 1.2 taps | 1.05 taps | fast_cold, +0.35 FS | modulator bench | met |
 | loop_end_codes (own rows) | 0 | 1 | typical, -0.7 FS | modulator bench | missed, listed |
 | loop_ring (own rows) | at most 10 clocks | 9 / 21 | typical -0.7 FS / fast_cold +0.35 FS | modulator bench | typical met, corners listed |
-| loop_code_charge (own rows) | within 0.25 tap | 0.034 / 0.30 tap | typical / slow_cold +0.35 FS | modulator bench | typical met, corners listed |
+| loop_code_charge (own rows) | within 0.25 tap | -0.034 / 0.30 tap | typical -0.35 FS / slow_cold +0.35 FS | modulator bench | typical met, corners listed |
 | loop_sqndr, loop_distortion (own rows) | 68 dB, -72 dBc | 63.5 dB, -66.2 dBc | worst tracking point | loop bench, behavioural model | missed, listed |
 | loop_codes, loop_stability (own rows) | 0, 0 | 0, 0 | every corner's delays | loop bench | met |
 | dline_span (rs_dline.toml) | 5460 to 7520 ps | in band | every corner | dline_span bench, drawn line | met |
