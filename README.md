@@ -23,14 +23,14 @@ pulse terms take the line's taps one place earlier than its own numbering (tap 1
 
 ## Results
 
-A `.ci/run` on a clean clone of commit adc589d (8 cores, empty HOME, the shared documents beside the clone) ended
-with `signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1800 s of checks, with every miss on the pending
-list. `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS, and the 44 Python tests
-passed. The whole `.ci/run` took 1927 s, with up to three other simulations sharing the machine in its first quarter
-hour. rs_dline and rs_dacsw are simulated from their extracted layouts in every bench, the other blocks from their
-schematics, and the whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. The
-whole-circuit runs took 604 to 952 s of CPU (slow_cold the slowest, against 720 s). The figures below come from that
-run.
+The last `.ci/run` on a clean clone, of commit e9f0d4e (8 cores, empty HOME, the shared documents beside the clone,
+nothing else running), ended with `signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1777 s of checks,
+with every miss on the pending list. `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF
+PASS, and the 44 Python tests passed. The whole `.ci/run` took 1894 s. rs_dline and rs_dacsw are simulated from
+their extracted layouts in every bench, the other blocks from their schematics, and the whole-circuit rows are
+transistors with the calibration RTL in Icarus through d_cosim. The whole-circuit runs took 637 to 992 s of CPU
+(slow_cold the slowest, against 720 s). The figures below come from that run; the run of commit adc589d gave the
+same figures.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
