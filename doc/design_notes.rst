@@ -745,7 +745,7 @@ accuracy, code 18, scratch runs of that corner's deck). With VDDD at 1.08 V, p t
 missed that period's reset, and codes 2, 3, 14 and 15 read 3 to 5 taps long. The bench now places the edges from a
 full-accuracy run at the chosen code, reading its third wave, and moves the code to the largest one whose span
 stays above a period (at most three such runs). fb_charge_vddd then read 0.097% at fast_cold with VDDD at 1.08 V
-and 0.035% at fast_cold, with the linearity within 0.063 tap (``charge`` bench, scratch runs).
+(a first form of this step, which stopped at code 14) and 0.035% at fast_cold, with the linearity within 0.063 tap (``charge`` bench, scratch runs).
 
 With the edges placed correctly, code 1 moves with VDDD at the slow corners: 0.61% at slow_hot and 1.23% at
 slow_cold, where the relaxed placement read 0.30% and 0.81%. Codes 8 and 15 move by 0.12 to 0.15% only. In a
