@@ -1,6 +1,6 @@
 * rs_dline trimmed delay line
 
-.subckt rs_dline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 tapb1 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 nbias vdda vss
+.subckt rs_dline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 nbias vdda vss
 
 * buffer the trim bits on vdda
 Xtrim_inv_p5 trim_b5 trim5 vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -73,7 +73,8 @@ Xdac_off5 vss trim_on5 dac5 vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36
 * starve line
 Xstarve nstarve nstarve vss vss sg13_lv_nmos w=36u l=1u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u $ twelve times a cell's Xst1
 
-* dummy cell, 17 tapped cells, dummy cell
+* dummy cell, 19 tapped cells, dummy cell
+* Cells 17 and 18 carry the tail of each wave, so the last reset pulse of a period ends on a tap of its own wave.
 Xdum_in clkr x_in dum_in_a dum_in_b nstarve vdda vss rs_dline_cell
 Xcell0 x_in x0 tapa0 tapb0 nstarve vdda vss rs_dline_cell
 Xcell1 x0 x1 tapa1 tapb1 nstarve vdda vss rs_dline_cell
@@ -92,15 +93,23 @@ Xcell13 x12 x13 tapa13 tapb13 nstarve vdda vss rs_dline_cell
 Xcell14 x13 x14 tapa14 tapb14 nstarve vdda vss rs_dline_cell
 Xcell15 x14 x15 tapa15 tapb15 nstarve vdda vss rs_dline_cell
 Xcell16 x15 x16 tapa16 tapb16 nstarve vdda vss rs_dline_cell
-Xdum_out x16 dum_out_x dum_out_a dum_out_b nstarve vdda vss rs_dline_cell
+Xcell17 x16 x17 tapa17 tapb17 nstarve vdda vss rs_dline_cell
+Xcell18 x17 x18 tapa18 tapb18 nstarve vdda vss rs_dline_cell
+Xdum_out x18 dum_out_x dum_out_a dum_out_b nstarve vdda vss rs_dline_cell
 
 * load the unused taps as a pulse generator input
 Xtapb0_ln tapb0_l tapb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xtapb0_lp tapb0_l tapb0 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xtapb1_ln tapb1_l tapb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xtapb1_lp tapb1_l tapb1 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_in_a_ln dum_in_a_l dum_in_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xdum_in_a_lp dum_in_a_l dum_in_a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_in_b_ln dum_in_b_l dum_in_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xdum_in_b_lp dum_in_b_l dum_in_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xtapa17_ln tapa17_l tapa17 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ gate area of a capture flop clock
+Xtapa17_lp tapa17_l tapa17 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xtapa18_ln tapa18_l tapa18 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ gate area of a capture flop clock
+Xtapa18_lp tapa18_l tapa18 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_out_a_ln dum_out_a_l dum_out_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xdum_out_a_lp dum_out_a_l dum_out_a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_out_b_ln dum_out_b_l dum_out_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
