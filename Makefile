@@ -6,7 +6,7 @@ CONFIG = signoff/retime_sigma.toml
 VIN ?= 0.35
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build layout layout-plots main rtl-test loop loop-health crossed test clean
+.PHONY: all build layout layout-plots main rtl-test loop loop-health crossed charge-span charge-mismatch test clean
 
 all: build
 
@@ -42,6 +42,14 @@ loop-health: build
 # Run one bench at one crossed corner, outside CI
 crossed: build
 	$(SIGNOFF) sim sweeps/crossed.toml $(BENCH) --corner $(CORNER)
+
+# Run the charge bench with the trim forced to spans 3% long and 3% short, outside CI
+charge-span: build
+	$(SIGNOFF) sim $(CONFIG) charge --corner typical,slow_hot --at span_aim=0.97,1.03 -j 4 --out build/charge-span
+
+# Run the charge bench over the mismatch samples at typical, outside CI
+charge-mismatch: build
+	$(SIGNOFF) sim sweeps/charge_mismatch.toml charge --corner typical --samples 8 -j 8 --out build/charge-mismatch
 
 rtl-test: build/tb_sar.vvp
 	vvp -n $<

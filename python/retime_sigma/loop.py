@@ -57,8 +57,15 @@ def lagged(output, start, end, span, lag):
     return end + (output - start) * decay - slope * lag * (1 - decay)
 
 
-def simulate(loop, source, periods):
-    """Run the loop for a number of periods; source(t) gives the input in FS at time t (in T)."""
+def simulate(loop, source, periods, code_errors=None):
+    """Run the loop for a number of periods; source(t) gives the input in FS at time t (in T).
+
+    code_errors, 17 values in taps, moves the reset edge of each period whose set and reset both fall in it by
+    its code's error, so the fed-back charge carries the error while the code itself stays exact.
+    """
+    errors = np.zeros(TAPS + 1) if code_errors is None else np.asarray(code_errors, dtype=float)
+    if errors.shape != (TAPS + 1,):
+        raise ValueError(f"code_errors needs {TAPS + 1} values, got shape {errors.shape}")
     sample_offset = loop.grid_offset
     dac_lag = loop.retime_taps / TAPS + loop.comparator_delay + loop.gate_delay
     x1 = x2i = x2f = x1f = 0.0
@@ -98,12 +105,13 @@ def simulate(loop, source, periods):
     window_start = sample_offset + 1 / TAPS + dac_lag
     last_edge = 0.0
     for period in range(periods):
+        first_set = first_reset = None
         for tap in range(1, TAPS + 1):
             instant = period + sample_offset + tap / TAPS
             # Apply every DAC edge due before this sample
-            while events and events[0][0] <= instant:
-                edge, level = events.pop(0)
-                advance(edge, latch)
+            while events and events[0][0] + events[0][2] <= instant:
+                edge, level, shift = events.pop(0)
+                advance(edge + shift, latch)
                 if level != latch:
                     record(last_edge, edge, latch)
                     last_edge = edge
@@ -113,10 +121,16 @@ def simulate(loop, source, periods):
             peak_x2[period] = max(peak_x2[period], abs(x2f))
             captured = loop.x2_weight * x2f + loop.weight * x1f > triangle(instant, loop.amplitude)
             if tap in SET_TAPS and captured:
-                events.append((instant + dac_lag, 1))
+                first_set = tap if first_set is None else first_set
+                events.append((instant + dac_lag, 1, 0.0))
             elif tap in RESET_TAPS and not captured:
-                events.append((instant + dac_lag, 0))
-            events.sort()
+                shift = 0.0
+                if first_reset is None:
+                    first_reset = tap
+                    if first_set is not None:
+                        shift = errors[tap - first_set] / TAPS
+                events.append((instant + dac_lag, 0, shift))
+            events.sort(key=lambda event: event[0] + event[2])
         if not np.isfinite(x1) or abs(x1) > 1e3:
             break
     record(last_edge, periods + window_start, latch)
