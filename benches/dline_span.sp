@@ -45,7 +45,6 @@ xla13 tapa13 vdda 0 tap_load
 xla14 tapa14 vdda 0 tap_load
 xla15 tapa15 vdda 0 tap_load
 xla16 tapa16 vdda 0 tap_load
-xlb1 tapb1 vdda 0 tap_load
 xlb2 tapb2 vdda 0 tap_load
 xlb3 tapb3 vdda 0 tap_load
 xlb4 tapb4 vdda 0 tap_load
@@ -61,6 +60,8 @@ xlb13 tapb13 vdda 0 tap_load
 xlb14 tapb14 vdda 0 tap_load
 xlb15 tapb15 vdda 0 tap_load
 xlb16 tapb16 vdda 0 tap_load
+xlb17 tapb17 vdda 0 tap_load
+xlb18 tapb18 vdda 0 tap_load
 
 .control
 set num_threads=1

@@ -586,13 +586,16 @@ Drawn delay line
 ----------------
 
 ``layout/rs_dline.py`` draws the delay cell once, 6.2 um wide with four gate columns of p over n and the starve
-devices below, and places it nineteen times (a dummy at each end). The rails and the starve line run straight
-through the row, every tapa and tapb rises straight to a pin at the same height, and the bias, the threshold
-reference with its rppd resistors, the starve mirror and the six binary trim units with their buffers lie in a row
-below, wired through a Metal3 channel. The block is 313 x 27 um and passes DRC and LVS (``signoff/rs_dline.toml``);
-its own row is the span at code 32 (``dline_span`` bench).
+devices below, and places it twenty-one times (a dummy at each end). The rails and the starve line run straight
+through the row, and every tap that leaves the block rises straight to a pin at the same height. The unused taps of
+the tapped cells (tapb1, tapa17 and tapa18) drive their load inverters drawn on top of their own cells, which take
+vdda from the cell's rail and vss from a Metal3 track along the top of the line. The first dummy's taps, tapb0 and
+the last dummy's nets run to loads at the ends of the row below. That row holds the bias, the threshold reference
+with its rppd resistors, the starve mirror and the six binary trim units with their buffers, wired through a Metal3
+channel. The block is 316.5 x 29.5 um and passes DRC and LVS (``signoff/rs_dline.toml``), and its own row is the
+span at code 32 (``dline_span`` bench).
 
-Four failures were met on the way.
+Six failures were met on the way.
 
 - The first cell was routed through a channel, and its xb and out nets carried 16.7 and 13.1 fF against the 2 fF
   estimated, so the span at code 32 read 14.6 ns at typical (``dline_span`` bench). The column cell brought both
@@ -611,6 +614,38 @@ Four failures were met on the way.
   14.2 ns at typical and slow_hot, against 3.4 ns on the schematic: the step kicks pvt by about 0.3 mV, and the
   large gate capacitance on pvt brings it back with a time constant of about 12 ns (scratch run of the same step).
   The SAR therefore judges the second span after each trial trim (see "Delay line and calibration").
+- Cells 17 and 18 were first drawn with tapb1, tapa17 and tapa18 wired like tapb0 to loads at the ends of the row
+  below. Those wires carried 15 to 87 fF, and a cell whose spare tap drives such a wire runs fast. At typical the
+  interval from tapa0 to tapa1 read 17.6 ps under the mean and the one from tapb16 to tapb17 19.9 ps under it,
+  against 6.0 and 3.3 ps on the schematic (scratch copy of the ``dline_span`` deck that times the second rising
+  edge of every tap). With the loads drawn on top of their cells these taps carry 1.4 to 1.6 fF of wiring, and the
+  two intervals read 7.2 and 5.1 ps under the mean. That is inside the spread of about 5 ps (7 ps at fast_cold)
+  that the schematic line also shows from tap to tap.
+- In that first drawing tapa17 and tapa18 came down just past the row and shared the channel with vy, whose track
+  ran out to the bleed resistor's far end, and tapa18 coupled 3.4 fF into vy. The bleed resistor now has vy at its
+  left end, so vy's track stops at the reference, and the last dummy's wires come down beyond the resistors.
+  Nothing that toggles now couples into vx or vy, where the nineteen-cell drawing had 0.8 fF from dum_out_x.
+
+Against the nineteen-cell drawing the span at code 32 is 5.7 to 7.5 ps shorter (``dline_span`` bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nineteen cells (ps)
+     - Twenty-one cells (ps)
+   * - typical
+     - 6062.6
+     - 6056.3
+   * - slow_hot
+     - 6604.5
+     - 6597.0
+   * - fast_cold
+     - 5819.9
+     - 5814.2
+   * - slow_cold
+     - 6728.9
+     - 6721.8
 
 Drawn pulse generator
 ---------------------

@@ -71,11 +71,18 @@ def periphery():
     return parts
 
 
+# Nets at the right and left ends of each resistor. The bleed resistor has vy at its left end, so that vy's track
+# stops at the reference, clear of the last dummy's wires at the right of the channel.
 RESISTORS = [(("dline_rppd_26", "rppd", {"w": "0.5u", "l": "26u"}), 26, ["vy", "vss"]),
-             (("dline_rppd_172", "rppd", {"w": "0.5u", "l": "172u"}), 172, ["vy", "vdda"])]
+             (("dline_rppd_172", "rppd", {"w": "0.5u", "l": "172u"}), 172, ["vdda", "vy"])]
+
+# n devices of the loads drawn on top of the line over the unused taps of tapped cells
+LOADS = {"tapb1": mos("nmos", 0.5, 0.13), "tapa17": mos("nmos", 0.9, 0.13), "tapa18": mos("nmos", 0.9, 0.13)}
+LOAD_P = mos("pmos", 1, 0.13)
 
 # Kit devices drawn through KLayout
-DEVICES = list({device[0]: device for device in list(CELL.values()) + [part[0] for part in periphery() + RESISTORS]}.values())
+DEVICES = list({device[0]: device for device in list(CELL.values()) + list(LOADS.values()) + [LOAD_P]
+                + [part[0] for part in periphery() + RESISTORS]}.values())
 KINDS = {name: kind for name, kind, _ in DEVICES}
 
 
@@ -287,8 +294,43 @@ def draw_cell(pcells):
     return cell, width, top, rails, taps
 
 
+def draw_load(pcells, name, tap_x, n_name, top):
+    """An inverter load on top of a cell, its gate on the tap riser at tap_x.
+
+    The p device shares the cell's well and takes vdda from the cell's rail below it. Returns the cell and the
+    point where vss leaves its rail for the Metal3 track above."""
+    cell = gdstk.Cell(name)
+    x = tap_x - 0.15
+    p_bottom, gate_y, n_bottom, rail = 9.45, 10.97, 11.5, (12.95, 13.25)
+    p_device, n_device = pcells[LOAD_P[0]], pcells[n_name]
+    n_top = n_bottom + finger_strips(n_device)[0][2]
+
+    # Place the pair, p below, and join the gates left of the drains
+    cell.add(gdstk.Reference(p_device, (x, p_bottom)))
+    cell.add(gdstk.Reference(n_device, (x, n_bottom)))
+    rect(cell, GATPOLY, x + 0.34, p_bottom + 1.1, x + 0.47, n_bottom - 0.1)
+    rect(cell, GATPOLY, x, gate_y - 0.15, x + 0.47, gate_y + 0.15)
+    poly_contact(cell, tap_x, gate_y)
+
+    # Carry the tap riser up to the gate
+    rect(cell, METAL2, tap_x - 0.1, top - 0.4, tap_x + 0.1, gate_y + VIA_HALF)
+    square(cell, VIA1, tap_x, gate_y, VIA1_SIZE)
+
+    # Join the drains, and take the sources to vdda below and to the vss rail above
+    drain_x = tap_x + 0.51
+    rect(cell, METAL1, drain_x - 0.08, p_bottom + 0.99, drain_x + 0.08, n_bottom + 0.01)
+    rect(cell, METAL1, tap_x - 0.08, top - 0.61, tap_x + 0.08, p_bottom + 0.01)
+    rect(cell, METAL1, tap_x - 0.08, n_top - 0.01, tap_x + 0.08, rail[0] + 0.01)
+    tap(cell, tap_x - 0.3, rail[0], tap_x + 0.8, rail[1], PSD)
+    via_x, via_y = tap_x + 0.25, sum(rail) / 2
+    square(cell, VIA1, via_x, via_y, VIA1_SIZE)
+    rect(cell, METAL2, via_x - 0.25, via_y - 0.15, via_x + 0.25, via_y + 0.15)
+    square(cell, VIA2, via_x, via_y, VIA1_SIZE)
+    return cell, (via_x, via_y)
+
+
 def draw(pcells):
-    """The line of nineteen cells above its bias, reference, trim mirrors and buffers."""
+    """The line of twenty-one cells above its bias, reference, trim mirrors and buffers."""
     top_cell = gdstk.Cell("rs_dline")
     unit, unit_width, unit_top, unit_rails, unit_taps = draw_cell(pcells)
 
@@ -298,25 +340,11 @@ def draw(pcells):
 
     # Set where the nets from the line come down, left and right of it
     left_nets = ["nstarve", "vdda", "vss", "dum_in_a", "dum_in_b", "tapb0"]
-    right_nets = ["dum_out_x", "dum_out_a", "dum_out_b"]
-    count = 19
+    right_nets = ["dum_out_x", "dum_out_b", "dum_out_a"]
+    count = 21
     line_width = count * unit_width
     left_x = {net: -1.0 - 0.6 * index for index, net in enumerate(left_nets)}
-    # The last dummy's nets come down beyond the periphery, whose last parts are their loads, so that these
-    # toggling wires stay clear of the reference's high-impedance nodes in the channel.
     taken = [x for _, x, _ in risers]
-    right_x = {}
-    x = max(line_width, right) + 1.0
-    for net in right_nets:
-        for _ in range(2000):
-            if all(abs(x - other) > 0.6 for other in taken):
-                break
-            x += 0.1
-        else:
-            raise RuntimeError(f"no room in the channel for the riser of {net}")
-        right_x[net] = x
-        taken.append(x)
-        x += 0.6
 
     # Set the resistors along the channel with their risers clear of the row's, which share the channel
     resistor_x = []
@@ -332,6 +360,23 @@ def draw(pcells):
         origin = x + length + 0.61
         resistor_x.append((device[0], origin, length, nets))
         x = origin + 0.61 + 1.5
+
+    # The last dummy's nets come down beyond the periphery and the resistors, so that these toggling wires
+    # neither cross the resistors nor share the channel with the reference's high-impedance nodes. Their loads
+    # are the row's last parts.
+    right_x = {}
+    x = max(line_width, right, x) + 1.0
+    for net in right_nets:
+        for _ in range(2000):
+            if all(abs(x - other) > 0.6 for other in taken):
+                break
+            x += 0.1
+        else:
+            raise RuntimeError(f"no room in the channel for the riser of {net}")
+        right_x[net] = x
+        taken.append(x)
+        x += 0.6
+
     # Pack the channel, with the risers still to come standing in at y = 0 for their spans
     extra = [(net, x, 0.0) for net, x in left_x.items()] + [(net, x, 0.0) for net, x in right_x.items()]
     for name, origin, length, nets in resistor_x:
@@ -351,16 +396,25 @@ def draw(pcells):
             square(top_cell, VIA1, x, resistor_y + 0.25, VIA1_SIZE)
             risers.append((net, x, resistor_y + 0.25))
 
-    # Place the line, a dummy cell, seventeen tapped cells and a dummy cell, and label its taps
+    # Place the line, a dummy cell, nineteen tapped cells and a dummy cell, and label its taps
     line_y = resistor_y + 2.0
     for index in range(count):
         top_cell.add(gdstk.Reference(unit, (index * unit_width, line_y)))
     pin_y = line_y + unit_top
-    roles = ["dum_in"] + [str(index) for index in range(17)] + ["dum_out"]
+    roles = ["dum_in"] + [str(index) for index in range(count - 2)] + ["dum_out"]
     load_risers = []
+    load_cells = {}
+    vss_taps = []
     for index, role in enumerate(roles):
         for net, (x, _) in unit_taps.items():
             name = {"dum_in": f"dum_in_{net[-1]}", "dum_out": f"dum_out_{net[-1]}"}.get(role, net + role)
+            if name in LOADS:
+                if net not in load_cells:
+                    load_cells[net] = draw_load(pcells, f"rs_dline_load_{net}", x, LOADS[name][0], unit_top)
+                load, (via_x, via_y) = load_cells[net]
+                top_cell.add(gdstk.Reference(load, (index * unit_width, line_y)))
+                vss_taps.append((index * unit_width + via_x, line_y + via_y))
+                continue
             x += index * unit_width
             if name in left_nets + right_nets:
                 load_risers.append((name, x, pin_y - VIA_HALF))
@@ -368,11 +422,18 @@ def draw(pcells):
                 rect(top_cell, METAL2, x - 0.1, pin_y - 0.4, x + 0.1, pin_y)
                 pin(top_cell, (METAL2, METAL2_PIN, METAL2_TEXT), name, x - 0.1, pin_y - 0.4, x + 0.1, pin_y)
 
-    # Run the dummies' taps and tapb0 above the line to the ends
-    load_tracks = {"dum_in_a": 0, "dum_in_b": 1, "tapb0": 2, "dum_out_a": 0, "dum_out_b": 1}
+    # Run the dummies' taps and tapb0 above the line to the ends, nested so that their risers cross none of their
+    # tracks
+    load_tracks = {"dum_in_a": 0, "dum_in_b": 1, "tapb0": 2, "dum_out_b": 0, "dum_out_a": 1}
     for net, index in load_tracks.items():
         load_risers.append((net, left_x.get(net, right_x.get(net)), pin_y + 0.6 + 0.5 * index))
     wire(top_cell, load_risers, {net: (pin_y + 0.6 + 0.5 * index, 0.2) for net, index in load_tracks.items()})
+
+    # Feed the loads on top of the line from the vss riser at the left end
+    vss_y = vss_taps[0][1]
+    rect(top_cell, METAL2, left_x["vss"] - 0.1, line_y + unit_rails["vss"][0], left_x["vss"] + 0.1, vss_y + VIA_HALF)
+    square(top_cell, VIA2, left_x["vss"], vss_y, VIA1_SIZE)
+    rect(top_cell, METAL3, left_x["vss"] - VIA_HALF, vss_y - 0.1, max(x for x, _ in vss_taps) + VIA_HALF, vss_y + 0.1)
 
     # Take the rails and the last cell's output to the ends of the line, then everything down to the channel
     for net in ("nstarve", "vdda", "vss"):

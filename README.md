@@ -11,7 +11,7 @@ Linearity therefore rests on timing and on one matched edge path, not on matched
                     ^                        +-------------------------------------------^              | p
                [rs_dac] <- [rs_dacsw] <- pq/pqb -- [rs_pulse: one-tap pulses, terms, NOR latch, make-before-break drivers]
                                                         ^ taps 16, 1..15         ^ q[1:16]
- CLK -> rs_cmp replica -> clkr -> [rs_dline: 19 starved cells, threshold-over-rppd bias, trim[5:0]] -taps-> [rs_tdc: capture flops, VDDD]
+ CLK -> rs_cmp replica -> clkr -> [rs_dline: 21 starved cells, threshold-over-rppd bias, trim[5:0]] -taps-> [rs_tdc: capture flops, VDDD]
                           tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR, 4 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
 ```
 
@@ -79,7 +79,7 @@ is not drawn into the design yet; the design notes give the reason.
 
 | Block | Drawn as | Size | Own row |
 |---|---|---|---|
-| rs_dline | One delay cell with its two tap buffers, placed 19 times (a dummy at each end), taps rising straight to pins at one height, bias, reference and trim row below | 313 x 27 um | span at code 32 (`dline_span`) |
+| rs_dline | One delay cell with its two tap buffers, placed 21 times (a dummy at each end), taps rising straight to pins at one height, loads of the spare taps on top of their cells, bias, reference and trim row below | 316.5 x 29.5 um | span at code 32 (`dline_span`) |
 | rs_dacsw | A B B A halves of two fingers each, a dummy at each end, in one well tied to dsrc | 111 um2 | current split (`dacsw`) |
 
 ![The delay line as drawn](doc/rs_dline.png)
