@@ -195,3 +195,62 @@ Review of the first whole circuit
      - Calibration in 26 cycles, whole-circuit runs of 73 cycles, loop health judged on the existing runs and
        the other inputs and corners left to ``make loop-health``.
      - CI log: wall time and each whole-circuit run's CPU seconds
+
+Review of the drawn delay line and switch pair
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The pulse between the line's tap 16 and the next wave's tap 1 was 16 - 15s taps wide for a span of sT, and
+       the codes reset from the next wave came out short by 16(s - 1) taps. With the span 1.4 to 2% long the latch
+       missed that pulse and reset one pulse late (10% FS error at slow_hot, +0.7 FS).
+     - blocker
+     - The line has two more tapped cells, and rs_pulse takes its sixteen pulses from the line's taps 2 to 18 of
+       one wave, term k on pulse k. Only code 16 crosses the wave boundary, and no pulse is narrower than a cell.
+     - ``charge`` bench (codes 1 to 15 on one line, and ``make charge-span`` with the span forced 3% long and
+       short); ``dline_span`` row on the 21-cell drawing
+   * - 22
+     - The early-late flop took tap 16 as early up to 45 to 60 ps after tap 0, so the calibrated span was 0.4 to
+       2.0% long.
+     - major
+     - A symmetric arbiter on tap 16 and tap 0, sampled a tap later, decides at equal arrival.
+     - ``early`` bench (offset_ps at each corner and both ends of VDDD); ``cal`` bench (span_err_pct)
+   * - 23
+     - The whole-circuit runs could not hold CI's time, and the drawn pulse generator's second pass would have added
+       40 to 70% to each.
+     - blocker for the drawn pulse generator
+     - rs_pulse is one unit, the pulse gate with its term, defined once in its netlist, to be drawn with the fewest
+       devices. The drawing is not done yet.
+     - CPU of each whole-circuit run and CI's core-minutes, printed by ``.ci/run``. Open, listed in
+       ``signoff/pending`` (layout, whole_circuit_cpu, ci_time)
+   * - 24
+     - The model cannot agree with the transistors within 1% FS unless it uses the span that the transistors
+       calibrated to.
+     - major
+     - The modulator bench will read TRIM at CAL_DONE and characterise the line, pulse generator and switch at that
+       code for the model.
+     - Not built: ``model`` in ``signoff/pending``
+   * - 25
+     - The noise budget summed to about 61 dB with the loop's own SQNDR, and late capture decisions added more with
+       a 55 ps regeneration time constant.
+     - major
+     - Capture-flop regeneration time constant at most 40 ps at slow_cold with VDDD at 1.08 V; the budget restated
+       with the loop's own SQNDR.
+     - Not built: ``tdc_regeneration`` and ``model`` in ``signoff/pending``
+   * - 26
+     - The feedback charge lay 0.020 to 0.033 tap rms off a straight line in the code, which costs the loop 17 to
+       24 dB of SQNDR, while the plan held it to 0.1 tap.
+     - blocker
+     - The charge bench measures every code to its own least-squares line, the change of codes 1, 8 and 15 with
+       the code before, and the loop SQNDR that those errors give. rs_pulse gates each pulse with its term's enable,
+       so no disabled term shares charge with the latch's input nodes.
+     - ``charge`` bench (inl_rms_taps, history_taps, sqndr_charge_db beside sqndr_exact_db); ``make
+       charge-mismatch`` over the 8 samples. Open, listed in ``signoff/pending``
