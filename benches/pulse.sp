@@ -254,9 +254,9 @@ let tap_edge_ps = (tb - ta)*1e12
 
 * latency from tap 5 to the set crossing of code 8
 let wa = 9*period
-meas tran lt when v(t5)=$&half rise=1 from=$&wa
-meas tran lp when v(pq)=v(pqb) rise=1 from=$&wa
-let latency_ps = (lp - lt)*1e12
+meas tran t5rise when v(t5)=$&half rise=1 from=$&wa
+meas tran t5set when v(pq)=v(pqb) rise=1 from=$&wa
+let latency_ps = (t5set - t5rise)*1e12
 
 * current of the pulse generator over periods 2 to 16
 let wa = 2*period
