@@ -688,6 +688,94 @@ minutes without a figure, which would take CI past its time on two cores. Those 
 +0.7 FS (function_typical's limit is 3%), 3.52% FS with a 4-clock ring at fast_cold, 0.31% FS at slow_hot and 2.90%
 FS at slow_cold, where the code took 23 clocks to settle.
 
+Gated pulse generator
+---------------------
+
+rs_pulse now gates each one-tap pulse with its term's enable in the pulse gate itself, so that a set edge and a
+reset edge pass identical gates into identical loads whatever the code. The repeated unit (``rs_pulse_unit``)
+contains a tap inverter, a second inverter that hands the buffered tap to the previous unit, a VDDA enable
+inverter, a three-input NOR of the inverted tap, the next unit's buffered tap and the inverted enable, and a single
+pull-down on sn or rn. It is placed sixteen times with a disabled dummy at each end, so every tap line sees one
+inverter gate, every pulse gate sees the same neighbour, and each term node carries nine equal drains. A disabled
+term's pull-down gate is held low, so no internal node of a term ever reaches sn or rn. The reset units take q
+through one more VDDA inverter.
+
+The pull-downs of each node return to a foot that the latch drives. The foot rises once the latch has taken the
+node's edge, so later pulses of the train draw nothing and the node is restored while its pulse still runs. It
+falls again only inside a window of taps where none of its own terms can act (taps 2 to 10 for the set foot, 10 to
+18 for the reset foot). The latch is the NAND pair of the earlier design, and the switch drivers follow lq and lqb
+through mirror-image paths, so a set and a reset differ only in which half of the circuit they use.
+
+The ``pulse`` bench drives the taps through copies of the line's tap buffer with 10 fF of wiring, q through copies
+of the capture flop's VDDD output inverter, and loads pq and pqb with rs_dacsw and rs_dac. It runs every code from
+1 to 15 and codes 1, 8 and 15 after a short and a long code in one transient, and prints each code's pq high time
+from the crossing of the two switch gates. ``.param spread`` moves the tap spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_cold
+   * - inl_rms_taps (limit 0.0025)
+     - 0.00060
+     - 0.0042
+     - 0.00042
+   * - inl_max_taps
+     - 0.0013
+     - 0.0097
+     - 0.00062
+   * - history_taps (limit 0.0025)
+     - 0.0031
+     - 0.0136
+     - 0.0020
+   * - one_tap_err_taps (limit 0.05)
+     - 0.0008
+     - 0.0103
+     - 0.0004
+   * - sr_gap_ps
+     - 9.4
+     - 18.9
+     - 7.5
+   * - latency_ps (tap 5 to the set crossing)
+     - 495
+     - 790
+     - 328
+   * - idd_ma
+     - 0.134
+     - 0.117
+     - 0.152
+
+A copy of the typical deck with TMAX and reltol halved moved no width by more than 0.0005 tap, but it read the
+history as 0.0020 tap, so the typical history sits within the simulation's own resolution of its limit. The first
+block in the same bench read 0.0026 tap rms and 0.0136 tap of history at typical. The block has 286 MOS against the
+200 of the first block.
+
+Its failures on the way:
+
+- A footer device cut by the latch left each foot floating at whatever charge the last pulse of the train had put
+  there. The next set on tap 1 came 3 ps early after codes 14 and 15, whose reset falls on pulse 16 (history
+  0.0092 tap at typical). Driving each foot to a rail took it to 0.0038 tap, and the wider restore and latch of the third item to
+  0.0005 tap.
+- The second inverter and the NOR's pull-down end a pulse through one more stage than the pull-up starts the
+  next, and pulses 8 and 9 overlapped by 7 ps at typical. A wider pull-down through the next tap and a faster second
+  inverter part them by 7.5 to 19 ps over the corners.
+- At slow_cold code 1 read 1.56 taps. sn came back only after both latch stages and a 1 um restore device, and the
+  reset waited for it. A 3 um restore, a 2 um foot pull-up and a wider latch brought code 1 to 1.033 taps.
+- With each foot driven by an inverter from the other latch node, the foot of the other side fell one tap after
+  a set while the next reset's pulse gate was rising, and coupled through its pull-down's overlap capacitance.
+  Code 1 read 1.033 taps and code 15 after a reset on pulse 16 lost 0.037 tap at slow_cold. The windowed feet
+  brought these to 0.990 and 0.010 tap.
+
+Still open at slow_cold: the window edges of taps 2 and 10 fall on the set at tap 2 and the reset at tap 10 and
+move them by 1 to 2 ps, code 1 is 4 ps short, and a set on tap 1 comes 5 ps early when the previous reset fell on
+pulse 16, because rn is not yet fully restored there. All three come from the latch taking about two taps to settle
+at slow_cold. At typical the windows cost history: 0.0031 tap against 0.0005 with the inverter-driven feet. With the tap spacing 3% long (typical) no reset is missed and the gain reads +3.08%, but pulse 16 of one wave
+overlaps pulse 1 of the next by 172 ps, and code 15 after a reset on pulse 16 moves by 0.044 tap (inl_rms_taps
+0.0072). With the spacing 3% short no reset is missed either, the gain reads -3.02%, inl_rms_taps 0.0013 and the
+narrowest pulse 366 ps.
+
 End codes at -0.7 FS
 --------------------
 
