@@ -167,3 +167,10 @@ def test_loop_carries_code_errors_into_the_charge():
     assert np.allclose(np.rint(error_run.width[settle:]), error_run.width[settle:], atol=1e-9)
     with pytest.raises(ValueError):
         loop.simulate(chosen, tone, 10, np.zeros(16))
+
+
+def test_feedback_of_the_wrong_sign_fails():
+    flipped = record()
+    flipped["i(vm1p)"], flipped["i(vm1n)"] = flipped["i(vm1n)"], flipped["i(vm1p)"]
+    with pytest.raises(waves.WaveError):
+        charge.figures(flipped, supply_runs(), "typical")

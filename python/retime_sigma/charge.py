@@ -160,6 +160,11 @@ def figures(main, supply_runs, corner):
     result["q0_taps"] = own.taps(ZERO_PERIOD)
     result["q16_taps"] = own.taps(FULL_PERIOD)
 
+    # Check that the feedback follows the code before judging its line
+    for period in LINE_PERIODS:
+        if abs(own.taps(period) - SEQUENCE[period]) > 1:
+            raise waves.WaveError(f"period {period} feeds back {own.taps(period):.2f} taps for code {SEQUENCE[period]}")
+
     # Remove gain and offset with a least-squares line through codes 1 to 15
     line_codes = [SEQUENCE[period] for period in LINE_PERIODS]
     residuals, slope = straight_line(line_codes, [own.taps(period) for period in LINE_PERIODS])
