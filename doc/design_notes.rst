@@ -811,6 +811,66 @@ overlaps pulse 1 of the next by 172 ps, and code 15 after a reset on pulse 16 mo
 0.0072). With the spacing 3% short no reset is missed either, the gain reads -3.02%, inl_rms_taps 0.0013 and the
 narrowest pulse 366 ps.
 
+Feedback charge to a picosecond
+-------------------------------
+
+The charge bench now records its runs and leaves the arithmetic to ``python -m retime_sigma.charge``, its post
+script. The deck drives 27 periods: one of each code from 1 to 15, codes 1, 8 and 15 again after a short and after
+a long code, and codes 0 and 16 last. The script reads each period's code back from p at its capture instants, so
+a record that does not hold the driven sequence fails. Each period's charge is the integral of the drain current
+difference over one clock period. The window opens midway between the latest reset edge of the period before and
+the earliest set edge of its own, both placed from period 1's set edge, so every window holds exactly its own two
+edges and the windows tile the record. The high time in taps is the window length plus the charge over I_D, halved,
+divided by the tap spacing that the record's own tap 0 and tap 16 give.
+
+The script prints every code from 0 to 16, ``inl_rms_taps`` and ``inl_max_taps`` about the least-squares line
+through codes 1 to 15, ``history_taps`` (the largest change of code 1, 8 or 15 between two different preceding
+codes), ``dq_pct`` from the supply runs, and the behavioural loop's SQNDR at the corner's delays with each code's
+residual on its reset edge (``sqndr_charge_db``) beside the same loop with exact charges (``sqndr_exact_db``).
+``make charge-span`` runs the bench with the trim search aimed at spans 3% long and short, and ``make
+charge-mismatch`` over the 8 mismatch samples.
+
+The bench does not resolve 0.001 tap. Four copies of the typical deck at the interim pulse generator (the old
+block re-indexed to one wave of the line, commit 3c636fd), each with TMAX and reltol halved from the one before,
+gave these figures for the main run (scratch runs, the trim search and the confirmation run left as in the bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - TMAX, reltol
+     - Time points
+     - Span (ps)
+     - inl_rms_taps
+     - Largest code change against the row above (taps)
+   * - 50 ps, 1e-4 (the bench)
+     - 11187
+     - 6279.2
+     - 0.0126
+     -
+   * - 25 ps, 5e-5
+     - 14774
+     - 6279.8
+     - 0.0133
+     - 0.0072
+   * - 12.5 ps, 2.5e-5
+     - 20054
+     - 6284.2
+     - 0.0132
+     - 0.0116
+   * - 6.25 ps, 1.25e-5
+     - 30844
+     - 6282.3
+     - 0.0130
+     - 0.0046
+
+The rms figure holds to about 0.001 tap, but single codes move by 0.005 to 0.01 tap and the span itself by up to
+4 ps, so the line's own edge times carry the uncertainty. pq's crossing times move with the charge at every
+accuracy (within 0.002 tap of each other), so the switch pair's edge times cannot stand in for the charge: the
+charge exceeds pq's high time by 0.22 tap at code 1 and 0.19 tap at code 15, a slope of about 0.002 tap per code
+that the switch pair and the DAC's settling add. The line's tap intervals ripple by about +-5 ps from cell to cell
+at typical, in the schematic as well as the drawing (scratch copies of the ``dline_span`` deck), which is the size
+of the residuals that the charge bench finds.
+
 End codes at -0.7 FS
 --------------------
 
