@@ -113,8 +113,9 @@ set vh = "$&vh"
 set vhd = "$&vhd"
 meas tran tcq_rise_q trig v(ck1) val=$vh rise=2 targ v(q1) val=$vhd rise=1 td=4.5n
 meas tran tcq_fall_q trig v(ck1) val=$vh rise=3 targ v(q1) val=$vhd fall=1 td=9n
-meas tran tcq_rise_e trig v(ck0) val=$vh rise=2 targ v(early) val=$vhd rise=1 td=4.5n
-meas tran tcq_fall_e trig v(ck0) val=$vh rise=3 targ v(early) val=$vhd fall=1 td=9n
+* EARLY is sampled on ck2, which rises 60 ps ahead of ck0 here, so it follows ck2's third and fourth edges
+meas tran tcq_rise_e trig v(ck2) val=$vh rise=3 targ v(early) val=$vhd rise=1 td=4.5n
+meas tran tcq_fall_e trig v(ck2) val=$vh rise=4 targ v(early) val=$vhd fall=1 td=9n
 let tcq_all = vector(4)
 let tcq_all[0] = tcq_rise_q
 let tcq_all[1] = tcq_fall_q
