@@ -14,11 +14,11 @@ vddd vddd 0 {vddd}
 vxa0 xa0 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t1+wide} 0 {t1+wide+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
 vxd xd 0 pwl(0 {vdd} {t1+skew1} {vdd} {t1+skew1+ramp} 0 {t1+skew1+wide} 0 {t1+skew1+wide+ramp} {vdd}
 + {t2+skew} {vdd} {t2+skew+ramp} 0)
-vxa2 xa2 0 pwl(0 {vdd} {t1+tap} {vdd} {t1+tap+ramp} 0 {t1+tap+wide} 0 {t1+tap+wide+ramp} {vdd}
-+ {t2+tap} {vdd} {t2+tap+ramp} 0)
+vxa4 xa4 0 pwl(0 {vdd} {t1+3*tap} {vdd} {t1+3*tap+ramp} 0 {t1+3*tap+wide} 0 {t1+3*tap+wide+ramp} {vdd}
++ {t2+3*tap} {vdd} {t2+3*tap+ramp} 0)
 xba0 tapa0 xa0 vdda 0 tapbuf
 xbd tapd xd vdda 0 tapbuf
-xba2 tapa2 xa2 vdda 0 tapbuf
+xba4 tapa4 xa4 vdda 0 tapbuf
 
 .subckt tapbuf out in vdda vss
 Xp out in vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
@@ -32,13 +32,13 @@ vp ps 0 0
 rp ps p 50
 
 * tapd is also capture flop 1's clock, as in the modulator
-xtdc p tapa0 tapd tapa2 low low low low low low low low low low low low low low tapd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 early vddd 0 rs_tdc
+xtdc p tapa0 tapd low low tapa4 low low low low low low low low low low low low tapd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 early vddd 0 rs_tdc
 
-* q1 and q2 into the pulse generator's buffers, EARLY into a logic input
+* q1 and q4 into the pulse generator's buffers, EARLY into a logic input
 Xq1n q1l q1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xq1p q1l q1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xq2n q2l q2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xq2p q2l q2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xq4n q4l q4 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xq4p q4l q4 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xlp el early vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xln el early 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
@@ -54,7 +54,7 @@ let ahi = 0
 let s = 0
 let dec = 0
 let ends_ok = 1
-let tread = 4.5e-9
+let tread = 5.2e-9
 
 * bracket ends first, then halve the bracket to 0.5 ps
 echo early: bracket -64 to 64 ps
@@ -75,7 +75,7 @@ while k < 20
   alterparam skew = $&s
   reset
   save tapa0 tapd early vdda vddd
-  tran 1p 4.6n
+  tran 1p 5.3n
   meas tran va find v(vdda) at=0.5n
   meas tran vd find v(vddd) at=0.5n
   let vh = va/2

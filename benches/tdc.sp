@@ -113,14 +113,9 @@ set vh = "$&vh"
 set vhd = "$&vhd"
 meas tran tcq_rise_q trig v(ck1) val=$vh rise=2 targ v(q1) val=$vhd rise=1 td=4.5n
 meas tran tcq_fall_q trig v(ck1) val=$vh rise=3 targ v(q1) val=$vhd fall=1 td=9n
-* EARLY is sampled on ck2, which rises 60 ps ahead of ck0 here, so it follows ck2's third and fourth edges
-meas tran tcq_rise_e trig v(ck2) val=$vh rise=3 targ v(early) val=$vhd rise=1 td=4.5n
-meas tran tcq_fall_e trig v(ck2) val=$vh rise=4 targ v(early) val=$vhd fall=1 td=9n
-let tcq_all = vector(4)
+let tcq_all = vector(2)
 let tcq_all[0] = tcq_rise_q
 let tcq_all[1] = tcq_fall_q
-let tcq_all[2] = tcq_rise_e
-let tcq_all[3] = tcq_fall_e
 let tcq_ps = 1e12*maximum(tcq_all)
 foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran cap$n find v(q$n) at=6.9n

@@ -265,11 +265,13 @@ Xfl_op fl_q fl_y vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p 
 Xfl_on fl_q fl_y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xfl_keep fl_y fl_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* sampling clock from tapa2
-* The grant is read a tap after tapa0, when the pair has settled and both taps are still high. The loser is
-* granted only after the winner's tap falls, and by then the flop has evaluated and holds.
-Xfe_k1p fe_kb tapa2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, to load the capture tap little
-Xfe_k1n fe_kb tapa2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* sampling clock from tapa4
+* The grant is read three taps after tapa0, while both taps are still high. Near equal arrival the pair
+* regenerates with a time constant of about 200 ps at slow_cold, and a grant still pending when it is read
+* counts as late, so a read one tap after tapa0 put the decision 4.2 ps early there. The loser is granted only
+* after the winner's tap falls, and by then the flop has evaluated and holds.
+Xfe_k1p fe_kb tapa4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, to load the capture tap little
+Xfe_k1n fe_kb tapa4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xfe_k2p fe_k fe_kb vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 Xfe_k2n fe_k fe_kb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
