@@ -231,7 +231,7 @@ Xf16_keep f16_y q16 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051
 * that tracks the corners.
 Xfe_dpa fe_od tapd vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ tap input, same gate load as its twin
 Xfe_dpb fe_od fe_oc vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xfe_dnb fe_od fe_oc fe_dm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small nodes keep the pair's time constant short
+Xfe_dnb fe_od fe_oc fe_dm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stacked pair about as strong as the PMOS, trip point near mid-rail
 Xfe_dna fe_dm tapd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfe_cpa fe_oc tapa0 vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xfe_cpb fe_oc fe_od vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -251,7 +251,7 @@ Xfe_lgn fe_lg fe_gc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 
 * load flop on tapa0
 * tapd also clocks a capture flop, so tapa0 drives a copy of one with its data low, as at the period's start. A
-* plain gate load of the same area put the decision 4.8 ps late with VDDD at 1.32 V and VDDA at 1.08 V.
+* plain gate load of the same area moved the decision point by 4.8 ps with VDDD at 1.32 V and VDDA at 1.08 V.
 Xfl_pd fl_a vss vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xfl_pc fl_x1 tapa0 fl_a vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xfl_nd fl_x1 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -268,7 +268,7 @@ Xfl_keep fl_y fl_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p
 * sampling clock from tapa4
 * The grant is read three taps after tapa0, while both taps are still high. Near equal arrival the pair
 * regenerates with a time constant of about 200 ps at slow_cold, and a grant still pending when it is read
-* counts as late, so a read one tap after tapa0 put the decision 4.2 ps early there. The loser is granted only
+* counts as late. A read one tap after tapa0 moved the decision point by 4.2 ps there. The loser is granted only
 * after the winner's tap falls, and by then the flop has evaluated and holds.
 Xfe_k1p fe_kb tapa4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, to load the capture tap little
 Xfe_k1n fe_kb tapa4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
