@@ -811,6 +811,33 @@ overlaps pulse 1 of the next by 172 ps, and code 15 after a reset on pulse 16 mo
 0.0072). With the spacing 3% short no reset is missed either, the gain reads -3.02%, inl_rms_taps 0.0013 and the
 narrowest pulse 366 ps.
 
+Early-late arbiter
+------------------
+
+The early-late flop read the line's tap 16 as early up to 45 to 60 ps after tap 0, so the calibrated span came out
+0.4 to 2.0% long. It is now an arbiter of two cross-coupled NAND halves, one on tap 16 (tapd) and one on tap 0
+(tapa0). The halves are copies, so the decision falls at equal arrival by symmetry and needs no delay that tracks
+the corners. A grant appears only once the pair has split, and a flop clocked three taps later (rs_tdc's tapa4 port,
+the line's tap 3) holds it as EARLY, which rs_digital takes on its own clock. tapa0 carries a copy of a capture flop
+with its data low, so both taps see the load that tapd sees from capture flop 1. The early-late part grows from 12
+to 42 MOS on VDDD, and EARLY now follows tap 0 by 1.27 to 1.42 ns.
+
+The ``early`` bench drives rs_tdc through copies of the line's tap buffer, loads it as the modulator does, and
+bisects the skew at which EARLY flips to 0.5 ps. It reads 0.25 ps at every corner and at both ends of VDDD at
+slow_cold and fast_cold. The cal bench with the arbiter gives a span error of 0.22% at typical and 0.19% at
+slow_cold on the 19-cell line (scratch runs of the design before the line gained its two tail cells) and 0.13% at
+slow_hot on the 21-cell line, against 0.4 to 2.0% before.
+
+Its failures on the way:
+
+- With a plain gate load of a capture flop's clock area on tapa0, the offset read 2.0 to 2.6 ps at most corners
+  and 4.8 ps at slow_cold with VDDD at 1.32 V. A capture flop loads tapd differently from an inverter, so the two
+  tap edges differed in shape, and with VDDD above VDDA the NAND switches on the edge. A copy of a capture flop on
+  tapa0 brought every corner to 0.25 ps.
+- Reading the grant one tap after tapa0 gave -4.2 ps at slow_cold and -1.3 ps at slow_hot. Near equal arrival at
+  1.08 V and cold the pair regenerates with a time constant of about 200 ps, and with tapd 4 ps ahead the grant
+  rose 511 ps after tapa0, just after the read. Reading three taps later gave -0.25 ps.
+
 Feedback charge to a picosecond
 -------------------------------
 

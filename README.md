@@ -9,17 +9,20 @@ Linearity therefore rests on timing and on one matched edge path, not on matched
 ```
  VINP/VINN -> [rs_int1: R1, C1, rs_ota1] -x1-+-> [rs_int2: R2, C2, rs_ota2] -x2-> [rs_cmp: 2 x2 + 1.2 x1 - tri] <- [rs_tri] <- CLK, INT_RST
                     ^                        +-------------------------------------------^              | p
-               [rs_dac] <- [rs_dacsw] <- pq/pqb -- [rs_pulse: one-tap pulses, terms, NOR latch, make-before-break drivers]
-                                                        ^ taps 16, 1..15         ^ q[1:16]
+               [rs_dac] <- [rs_dacsw] <- pq/pqb -- [rs_pulse: enable-gated one-tap pulses, latch, mirrored drivers]
+                                                        ^ taps b2..b18           ^ q[1:16]
  CLK -> rs_cmp replica -> clkr -> [rs_dline: 21 starved cells, threshold-over-rppd bias, trim[5:0]] -taps-> [rs_tdc: capture flops, VDDD]
-                          tap0, tap16 -> early-late flop -> EARLY -> [rs_digital: SAR, 4 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
+                          tap0, tap16 -> early-late arbiter -> EARLY -> [rs_digital: SAR, 4 cycles a bit] -> TRIM[5:0], INT_RST, CAL_DONE
 ```
 
 Each period gives one code from 0 to 16, the feedback pulse's high time in taps. The ideal transfer is
 code = 8 (1 + vin / FS) with FS = I_D R1 = 1 V peak differential. The comparator weighs x2 twice and x1 1.2 times
-against the triangle, so x1 is the loop's proportional path and rs_ota2 is a plain integrator. The capture flops and
-pulse terms take the line's taps one place earlier than its own numbering (tap 16 of the previous wave serves as tap
-1), which puts the pulse centre near tap 8.25; the early-late flop compares the line's own taps 0 and 16.
+against the triangle, so x1 is the loop's proportional path and rs_ota2 is a plain integrator. The capture flops
+take the line's taps one place earlier than its own numbering (tap 16 of the previous wave serves as tap 1), which
+puts the pulse centre near tap 8.25. Term k of the pulse generator acts on the pulse between the line's taps k + 1
+and k + 2 of the same wave, two taps after its capture, so every edge of a period comes from one wave of the line
+and only code 16 crosses into the next. An arbiter of two matched NAND halves compares the line's own taps 0 and 16
+and decides at equal arrival.
 
 ## Results
 
@@ -116,6 +119,8 @@ prints each whole-circuit run's CPU seconds and the open items.
 | `make loop` | Prints the behavioural loop study along the gain and RC tracking line at each corner's delays |
 | `make loop-health` | Runs the whole circuit at 0 and +-0.7 FS at every corner and tabulates its code sequences, outside CI |
 | `make crossed BENCH=name CORNER=name` | Runs one bench at one crossed corner of `sweeps/crossed.toml`, outside CI |
+| `make charge-span` | Runs the charge bench with the trim aimed at spans 3% long and 3% short, at typical and slow_hot, outside CI |
+| `make charge-mismatch` | Runs the charge bench over the 8 mismatch samples at typical (`sweeps/charge_mismatch.toml`), outside CI |
 | `make rtl-test` | Runs the SAR test in Icarus |
 | `make test` | The test command |
 
