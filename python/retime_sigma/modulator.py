@@ -96,6 +96,11 @@ def deck(env, vvp_name):
 * hundreds of edges a period this cuts the run about fivefold, and edges stay resolved to the 50 ps TMAX.
 .option reltol=1e-3 chgtol=1e-12
 
+* Start the operating point from source stepping with 1 pS from every node to ground. With the gated pulse
+* generator and the early-late arbiter, Newton and gmin stepping fail at slow_cold, as in the charge bench. The
+* shunt equals the gmin that every junction carries already.
+.option rshunt=1e12 gminsteps=0 noopiter
+
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
