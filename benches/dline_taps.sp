@@ -63,7 +63,7 @@ set num_threads=1
 set numdgt=8
 save v(clkr) v(vdda) v(tapa0) v(tapa1) v(tapa2) v(tapa3) v(tapa4) v(tapa5) v(tapa6) v(tapa7) v(tapa8) v(tapa9) v(tapa10) v(tapa11) v(tapa12) v(tapa13) v(tapa14) v(tapa15) v(tapa16) v(tapb2) v(tapb3) v(tapb4) v(tapb5) v(tapb6) v(tapb7) v(tapb8) v(tapb9) v(tapb10) v(tapb11) v(tapb12) v(tapb13) v(tapb14) v(tapb15) v(tapb16) v(tapb17) v(tapb18)
 * Halving TMAX and reltol moved no interval by more than 0.06 ps at typical.
-tran 1p 21.5n 0 5p
+tran 1p 24n 0 5p
 
 * time the third wave's rising edges at half of VDDA
 let half = 0.5*v(vdda)[0]

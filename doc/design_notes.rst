@@ -647,6 +647,64 @@ Against the nineteen-cell drawing the span at code 32 is 5.7 to 7.5 ps shorter (
      - 6728.9
      - 6721.8
 
+Tap intervals
+-------------
+
+The ``dline_taps`` bench times the third rising wave on every tap of the extracted line at trim code 24, clocked
+through 50 ohm with 100 ps edges. The tapa taps drive rs_tdc wired as in the modulator (tapa16 clocks flop 1 and
+is also the early-late flop's data), and every tapb drives a copy of the pulse generator's tap buffer with its
+loads. It prints each interval into a tap (``tapa1_ps`` to ``tapa16_ps``, ``tapb3_ps`` to ``tapb18_ps``) and the
+rms and peak deviation from the mean of each set. Halving TMAX and reltol moved no interval by more than 0.06 ps
+at typical, so the bench resolves 0.1 ps. The drawn line reads as follows at that code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean tapb interval (ps)
+     - tapb rms / peak (ps)
+     - tapa rms / peak (ps)
+   * - typical
+     - 392.5
+     - 3.36 / 7.9
+     - 4.41 / 13.4
+   * - slow_cold
+     - 434.8
+     - 1.6 / 3.4
+     - 5.3 / 18.8
+   * - fast_cold
+     - 377.1
+     - 4.7 / 10.3
+     - 4.4 / 7.5
+
+Two causes were found in scratch copies of the typical deck.
+
+- Every starved edge lifts the drain of its starve device and kicks nstarve through the device's gate charge.
+  The line holds 21 cells against a 16-tap period, so the number of edges in flight changes over the period,
+  and nstarve carries a 4.5 mV peak-to-peak pattern that repeats every clock. Cells that switch while nstarve is
+  low run slow (398 ps at tap 5 against 389 ps at tap 9). With nstarve held by 1 uF, every interval of cells
+  1 to 15 lay within 0.1 ps of the mean. Holding pvt instead changed nothing.
+- The early-late flop's data input on tapa16 makes that interval 14 to 20 ps long. Through the tap buffer's
+  Miller capacitance it also lets xb16 fall earlier, and tapb16 comes 3.2 ps early. With the data input moved
+  to a source of its own (nstarve held), every interval lay within 0.7 ps of the mean. An inverter of 0.5/0.3 um
+  on every other tapa brought tapa16 to 1.1 ps under the mean, but cells 17 and 18, whose tapa loads are inside
+  the line, then read 4 and 3 ps long, so those loads must carry the same copy.
+
+The fixes tried on the starve line, each with the load copies in place where noted:
+
+- Eleven more dummy cells, so that 32 starved cells carry two rising and two falling edges in every tap, left
+  a ripple of +-2 ps.
+- 10 pF from nstarve to vss gave +-0.7 ps over cells 1 to 15. An NMOS of 450/2 um (45 fingers) there, with the
+  load copies, gave every tapb interval within 0.78 ps of the mean (0.46 ps rms) and every tapa within 1.74 ps.
+  It was not taken, because it slows nstarve after a trim step: from code 32 to 48 with the clock stopped,
+  nstarve was still 3 mV from its final value after 10 ns, against 0.2 mV without it, and the SAR judges the
+  span 12.5 ns after each trial trim.
+- 40 kohm from nstarve to each cell's starve gates kept cells 1 to 15 within 0.35 ps, but each cell's own kick
+  then stays on its own gates and the line ran 20% faster (315 against 392 ps at code 24). That moves the
+  calibrated codes out of range unless the mirror ratio is changed with it.
+
+The line is therefore drawn as before, and its intervals still miss the 1 ps target.
+
 Drawn pulse generator
 ---------------------
 
