@@ -688,13 +688,13 @@ Two causes were found in scratch copies of the typical deck.
   Miller capacitance it also lets xb16 fall earlier, and tapb16 comes 3.2 ps early. With the data input moved
   to a source of its own (nstarve held), every interval lay within 0.7 ps of the mean. An inverter of 0.5/0.3 um
   on every other tapa brought tapa16 to 1.1 ps under the mean, but cells 17 and 18, whose tapa loads are inside
-  the line, then read 4 and 3 ps long, so those loads must carry the same copy.
+  the line, then read 3.6 and 2.5 ps long, so those loads must carry the same copy.
 
 The fixes tried on the starve line, each with the load copies in place where noted:
 
 - Eleven more dummy cells, so that 32 starved cells carry two rising and two falling edges in every tap, left
-  a ripple of +-2 ps.
-- 10 pF from nstarve to vss gave +-0.7 ps over cells 1 to 15. An NMOS of 450/2 um (45 fingers) there, with the
+  intervals up to 3.5 ps from the mean (4.4 ps at tapb16).
+- 10 pF from nstarve to vss gave +-0.8 ps over cells 1 to 15. An NMOS of 450/2 um (45 fingers) there, with the
   load copies, gave every tapb interval within 0.78 ps of the mean (0.46 ps rms) and every tapa within 1.74 ps.
   It was not taken, because it slows nstarve after a trim step: from code 32 to 48 with the clock stopped,
   nstarve was still 3 mV from its final value after 10 ns, against 0.2 mV without it, and the SAR judges the
