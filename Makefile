@@ -19,7 +19,7 @@ layout:
 
 # Refresh the pictures of the drawn blocks in doc/
 layout-plots: layout
-	for cell in rs_dacsw rs_dline; do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/$$cell.png; done
+	for cell in rs_dacsw rs_dline rs_pulse; do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/$$cell.png; done
 
 build/rs_digital.vvp: rtl/rs_digital.sv
 	mkdir -p build

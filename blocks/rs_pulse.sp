@@ -117,9 +117,4 @@ Xob2n pqb pq vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 Xob1p pb lqbn vdda vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 Xob2p pqb pq pb vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
-* wire loads, estimated
-cwsn sn vss 4f
-cwrn rn vss 4f
-cwpq pq vss 8f
-cwpqb pqb vss 8f
 .ends rs_pulse

@@ -8,7 +8,7 @@ import gdstk
 from kit import BUILD, make_pcells
 
 # Drawn blocks, one module each
-BLOCKS = ["rs_dacsw", "rs_dline"]
+BLOCKS = ["rs_dacsw", "rs_dline", "rs_pulse"]
 
 
 def main(argv=None):
