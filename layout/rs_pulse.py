@@ -70,7 +70,7 @@ LINK_Y = 5.5
 Q_P_BOTTOM, Q_GATE_Y, Q_N_BOTTOM = 6.2, 7.2, 7.6
 TOP_RAIL = (8.3, 8.8)
 PULSE_Y = N_TOP - VIA_HALF
-NODE_Y, FOOT_Y = 2.2, 1.4
+NODE_Y, FOOT_Y = 2.3, 1.15
 
 # Drop points from the unit row into the channel, as (unit, x in the unit). The node and foot drops sit in the
 # gaps between columns, mirror images of each other about the middle of the row.
@@ -84,7 +84,7 @@ LANE = 0.4         # gate riser left of its device
 TIE_SPACING = 12.0
 PITCH = 0.5        # Metal3 track pitch
 MIDDLE = 3.0       # free space each side of the middle for the crossovers
-PRIORITY = ["own", "other", "dn", "la", "out", "outo", "fm", "fx", "pa", "vdda", "vss", "node", "foot", "win"]
+PRIORITY = ["own", "la", "other", "dn", "out", "fm", "outo", "fx", "pa", "vdda", "vss", "node", "foot", "win"]
 ON_TOP = ["node", "foot", "win"]
 
 
