@@ -811,6 +811,88 @@ overlaps pulse 1 of the next by 172 ps, and code 15 after a reset on pulse 16 mo
 0.0072). With the spacing 3% short no reset is missed either, the gain reads -3.02%, inl_rms_taps 0.0013 and the
 narrowest pulse 366 ps.
 
+Drawn gated pulse generator
+---------------------------
+
+``layout/rs_pulse.py`` draws the gated block. One unit of seven gate columns (8.11 um wide) is placed eighteen
+times in a row, with each tap entering from the top edge straight onto its unit's tap inverter, so every tap
+wire has the same length and load (0.9 fF). Each unit hands its buffered tap to its left neighbour on a short
+Metal3 link. sn and rn, and the two feet, run as straight Metal3 lines over the pull-down drains of units 0 to 8
+and 9 to 17. The q inverters of the reset units sit above their units, on a second row that shares the vdda
+rail. The latch, the feet and the switch drivers form one row below, drawn once for the set side and mirrored
+for the reset side, and lq, lqb, pq and pqb change tracks at the middle.
+
+The block is 149.3 x 22.4 um. Its extracted netlist holds 286 MOS, the same as the schematic, because every
+device has one finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring (fF)
+   * - sn, rn
+     - 17.5, 17.8
+   * - sf, rf
+     - 18.4, 19.3
+   * - lq, lqb
+     - 14.1, 14.3
+   * - pq, pqb
+     - 23.3, 23.3
+   * - t1 to t17
+     - 0.9 each
+
+The ``pulse_width`` bench drives three copies of the block at codes 1, 8 and 15 with q held, the taps through
+copies of the line's tap buffer with 10 fF of wiring, and pq and pqb into a switch pair that steers 50 uA. It
+prints pq's high time from the crossing of the two switch gates in two periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - fast_cold
+     - slow_cold
+     - slow_hot
+   * - width_err_taps (limit 0.05)
+     - 0.021
+     - 0.0063
+     - code 1 and 15 lost
+     - code 1 and 15 lost
+   * - width_8_taps
+     - 8.002
+     - 8.001
+     - 8.003
+     - 8.004
+   * - latency_ps (tap 5 to the set crossing of code 8)
+     - 725
+     - 509
+     - 1105
+     - 1101
+   * - idd_ma at code 8
+     - 0.155
+     - 0.173
+     - 0.139
+     - 0.139
+
+The schematic block in the same bench reads 0.0014 tap at typical and 0.0058 tap at slow_cold, with latencies of
+629 and 940 ps.
+
+Its failures on the way:
+
+- LVS refuses ideal elements, so the schematic's estimated wire loads on sn, rn, pq and pqb (4 and 8 fF) were
+  taken out of ``blocks/rs_pulse.sp``. Until the block gets its ``layout`` key, the whole-circuit benches simulate
+  the schematic without them.
+- The first periphery had to sit 12 um from the middle before the Metal2 drops of sn, rn, the feet and the
+  window taps cleared its risers, which stretched lq and lqb across the middle. The dropped nets now take the top
+  tracks of the channel, so their drops pass over the lower risers and each half ends 3 um from the middle.
+- At slow_cold and slow_hot, codes 1 and 15 give no pulse on pq. In code 1 at slow_cold, lqb falls about 300 ps after sn, and the reset one
+  tap later brings it back after only 150 ps, too short for the driver to turn pqb off. The cause is the wiring on
+  lq and lqb (14 fF each, against none on the schematic) and on sn and rn (18 fF against 4 fF). A 6 um restore in
+  place of 3 um did not help (scratch run at slow_cold), and moving lq's and lqb's tracks apart cut their
+  coupling from 3.8 to 1.6 fF without a pulse either. This is still open. The periphery row is about 33 um long
+  a side, and pq and pqb run side by side along it with 10.9 fF between them, so a two-row periphery with the
+  latch and the drivers next to the middle is the next step.
+
 End codes at -0.7 FS
 --------------------
 
