@@ -956,6 +956,24 @@ that the switch pair and the DAC's settling add. The line's tap intervals ripple
 at typical, in the schematic as well as the drawing (scratch copies of the ``dline_span`` deck), which is the size
 of the residuals that the charge bench finds.
 
+Drawing of the gated pulse generator
+-----------------------------------
+
+The gated pulse generator was drawn (branch pdraw, kept in the history at commit 675aeb9 without its changes) as
+one 8.1 um unit placed eighteen times, each tap coming straight down onto its own tap inverter, sn, rn and the two
+feet on straight Metal3 lines over the pull-down drains, and one periphery row below, drawn for the set side and
+mirrored for the reset side. The block is 149 x 22 um, passes DRC and LVS, and extracts to 286 MOS, as many as its
+schematic, because every device has one finger. Its wiring carries 17.5 fF on sn and rn, 18 to 19 fF on the feet,
+14 fF on lq and lqb and 23 fF on pq and pqb, against the 4 fF estimated on sn and rn and none on lq and lqb.
+
+It is not taken in. In its own bench (``pulse_width``: codes 1, 8 and 15 from the line's tap buffer copies into the
+switch pair) the high time is within 0.021 tap at typical and 0.006 tap at fast_cold, but at slow_cold and slow_hot
+codes 1 and 15 give no pulse on pq. At slow_cold lqb falls about 300 ps after sn, two latch stages, and the reset a
+tap later brings it back after only about 150 ps, too short for the driver to turn pqb off. A 6 um restore did not
+help. The periphery is next to be redrawn as two short rows with the latch and the drivers at the middle, where pq
+and pqb no longer run side by side for 33 um (10.9 fF between them). The drawing needed the estimated wire loads out
+of the schematic for LVS, so the design keeps the schematic with its estimates until the drawn block holds.
+
 End codes at -0.7 FS
 --------------------
 
