@@ -956,6 +956,52 @@ that the switch pair and the DAC's settling add. The line's tap intervals ripple
 at typical, in the schematic as well as the drawing (scratch copies of the ``dline_span`` deck), which is the size
 of the residuals that the charge bench finds.
 
+With the gated pulse generator and the arbiter the charge bench reads as follows (scratch runs of commit fdab123
+at typical and slow_cold, 980afb1 at fast_cold and 675aeb9 at slow_hot, the trim taken as the largest code whose
+span exceeds a period):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim, span (ps)
+     - inl_rms_taps (largest)
+     - history_taps
+     - sqndr_charge_db against sqndr_exact_db
+     - dq_pct
+   * - typical
+     - 25, 6272.6
+     - 0.0081 (0.014)
+     - 0.021
+     - 56.9 against 67.9
+     - 0.042
+   * - slow_hot
+     - 44, 6271.4
+     - 0.0074 (0.016)
+     - 0.037
+     - 57.9 against 69.5
+     - 0.070
+   * - slow_cold
+     - 48, 6268.7
+     - 0.0045 (0.0078)
+     - 0.021
+     - 60.1 against 68.5
+     - 0.054
+   * - fast_cold
+     - 16, 6280.7
+     - 0.011 (0.020)
+     - 0.023
+     - 55.3 against 65.9
+     - 0.276
+
+fb_charge_vddd now holds at every corner (1.23% at slow_cold before): every enable is a VDDA copy that settles
+before its pulse, and no feedback edge passes a gate whose input moves with VDDD. The linearity target of 0.0025
+tap rms is missed by a factor of two to four, mostly through the line's tap intervals (see "Tap intervals"). The
+largest history term is code 15 right after code 15 at every corner. At slow_hot its set on pulse 1, one tap after
+the reset on pulse 16, comes 16 ps early in pq's own edges, because rn is not yet restored. At typical and
+fast_cold about half of the 0.02 tap lies in pq's edges and half in the previous reset's settling tail, which the
+window boundary half a tap after that reset cuts.
+
 Drawing of the gated pulse generator
 -----------------------------------
 
