@@ -29,18 +29,18 @@ vtrim2 trim2 0 {t2*vddd}
 vtrim1 trim1 0 {t1*vddd}
 vtrim0 trim0 0 {t0*vddd}
 
-* PWL level p through 200 ohm, each edge half a tap ahead of its capture instant
+* PWL level p through 200 ohm, each edge midway between two capture instants
 * The source below is written by `python -m retime_sigma.charge pwl` from the code sequence that the post
 * script reads back: every code once, then codes 1, 8 and 15 after short and long codes, then codes 0 and 16.
 vp psrc 0 pwl(
 + 0 0 {0n+toff+3.5*tap-50p} {0*vdd} {0n+toff+3.5*tap+50p} {1*vdd} {0n+toff+11.5*tap-50p} {1*vdd}
 + {0n+toff+11.5*tap+50p} {0*vdd} {6.25n+toff+3.5*tap-50p} {0*vdd} {6.25n+toff+3.5*tap+50p} {1*vdd} {6.25n+toff+11.5*tap-50p} {1*vdd}
 + {6.25n+toff+11.5*tap+50p} {0*vdd} {12.5n+toff+6.5*tap-50p} {0*vdd} {12.5n+toff+6.5*tap+50p} {1*vdd} {12.5n+toff+7.5*tap-50p} {1*vdd}
-+ {12.5n+toff+7.5*tap+50p} {0*vdd} {18.75n+toff-0.5*tap-50p} {0*vdd} {18.75n+toff-0.5*tap+50p} {1*vdd} {18.75n+toff+14.5*tap-50p} {1*vdd}
++ {12.5n+toff+7.5*tap+50p} {0*vdd} {12.5n+toff+15.5*tap-50p} {0*vdd} {12.5n+toff+15.5*tap+50p} {1*vdd} {18.75n+toff+14.5*tap-50p} {1*vdd}
 + {18.75n+toff+14.5*tap+50p} {0*vdd} {25n+toff+6.5*tap-50p} {0*vdd} {25n+toff+6.5*tap+50p} {1*vdd} {25n+toff+8.5*tap-50p} {1*vdd}
-+ {25n+toff+8.5*tap+50p} {0*vdd} {31.25n+toff+0.5*tap-50p} {0*vdd} {31.25n+toff+0.5*tap+50p} {1*vdd} {31.25n+toff+14.5*tap-50p} {1*vdd}
++ {25n+toff+8.5*tap+50p} {0*vdd} {28.125n+toff+8.5*tap-50p} {0*vdd} {28.125n+toff+8.5*tap+50p} {1*vdd} {31.25n+toff+14.5*tap-50p} {1*vdd}
 + {31.25n+toff+14.5*tap+50p} {0*vdd} {37.5n+toff+5.5*tap-50p} {0*vdd} {37.5n+toff+5.5*tap+50p} {1*vdd} {37.5n+toff+8.5*tap-50p} {1*vdd}
-+ {37.5n+toff+8.5*tap+50p} {0*vdd} {43.75n+toff+0.5*tap-50p} {0*vdd} {43.75n+toff+0.5*tap+50p} {1*vdd} {43.75n+toff+13.5*tap-50p} {1*vdd}
++ {37.5n+toff+8.5*tap+50p} {0*vdd} {40.625n+toff+8.5*tap-50p} {0*vdd} {40.625n+toff+8.5*tap+50p} {1*vdd} {43.75n+toff+13.5*tap-50p} {1*vdd}
 + {43.75n+toff+13.5*tap+50p} {0*vdd} {50n+toff+5.5*tap-50p} {0*vdd} {50n+toff+5.5*tap+50p} {1*vdd} {50n+toff+9.5*tap-50p} {1*vdd}
 + {50n+toff+9.5*tap+50p} {0*vdd} {56.25n+toff+1.5*tap-50p} {0*vdd} {56.25n+toff+1.5*tap+50p} {1*vdd} {56.25n+toff+13.5*tap-50p} {1*vdd}
 + {56.25n+toff+13.5*tap+50p} {0*vdd} {62.5n+toff+4.5*tap-50p} {0*vdd} {62.5n+toff+4.5*tap+50p} {1*vdd} {62.5n+toff+9.5*tap-50p} {1*vdd}
@@ -49,15 +49,15 @@ vp psrc 0 pwl(
 + {75n+toff+10.5*tap+50p} {0*vdd} {81.25n+toff+2.5*tap-50p} {0*vdd} {81.25n+toff+2.5*tap+50p} {1*vdd} {81.25n+toff+12.5*tap-50p} {1*vdd}
 + {81.25n+toff+12.5*tap+50p} {0*vdd} {87.5n+toff+3.5*tap-50p} {0*vdd} {87.5n+toff+3.5*tap+50p} {1*vdd} {87.5n+toff+10.5*tap-50p} {1*vdd}
 + {87.5n+toff+10.5*tap+50p} {0*vdd} {93.75n+toff+2.5*tap-50p} {0*vdd} {93.75n+toff+2.5*tap+50p} {1*vdd} {93.75n+toff+11.5*tap-50p} {1*vdd}
-+ {93.75n+toff+11.5*tap+50p} {0*vdd} {100n+toff-0.5*tap-50p} {0*vdd} {100n+toff-0.5*tap+50p} {1*vdd} {100n+toff+14.5*tap-50p} {1*vdd}
++ {93.75n+toff+11.5*tap+50p} {0*vdd} {93.75n+toff+15.5*tap-50p} {0*vdd} {93.75n+toff+15.5*tap+50p} {1*vdd} {100n+toff+14.5*tap-50p} {1*vdd}
 + {100n+toff+14.5*tap+50p} {0*vdd} {106.25n+toff+6.5*tap-50p} {0*vdd} {106.25n+toff+6.5*tap+50p} {1*vdd} {106.25n+toff+7.5*tap-50p} {1*vdd}
 + {106.25n+toff+7.5*tap+50p} {0*vdd} {112.5n+toff+6.5*tap-50p} {0*vdd} {112.5n+toff+6.5*tap+50p} {1*vdd} {112.5n+toff+7.5*tap-50p} {1*vdd}
-+ {112.5n+toff+7.5*tap+50p} {0*vdd} {118.75n+toff-0.5*tap-50p} {0*vdd} {118.75n+toff-0.5*tap+50p} {1*vdd} {118.75n+toff+14.5*tap-50p} {1*vdd}
-+ {118.75n+toff+14.5*tap+50p} {0*vdd} {125n+toff-0.5*tap-50p} {0*vdd} {125n+toff-0.5*tap+50p} {1*vdd} {125n+toff+14.5*tap-50p} {1*vdd}
++ {112.5n+toff+7.5*tap+50p} {0*vdd} {112.5n+toff+15.5*tap-50p} {0*vdd} {112.5n+toff+15.5*tap+50p} {1*vdd} {118.75n+toff+14.5*tap-50p} {1*vdd}
++ {118.75n+toff+14.5*tap+50p} {0*vdd} {118.75n+toff+15.5*tap-50p} {0*vdd} {118.75n+toff+15.5*tap+50p} {1*vdd} {125n+toff+14.5*tap-50p} {1*vdd}
 + {125n+toff+14.5*tap+50p} {0*vdd} {131.25n+toff+3.5*tap-50p} {0*vdd} {131.25n+toff+3.5*tap+50p} {1*vdd} {131.25n+toff+11.5*tap-50p} {1*vdd}
 + {131.25n+toff+11.5*tap+50p} {0*vdd} {137.5n+toff+6.5*tap-50p} {0*vdd} {137.5n+toff+6.5*tap+50p} {1*vdd} {137.5n+toff+7.5*tap-50p} {1*vdd}
 + {137.5n+toff+7.5*tap+50p} {0*vdd} {143.75n+toff+3.5*tap-50p} {0*vdd} {143.75n+toff+3.5*tap+50p} {1*vdd} {143.75n+toff+11.5*tap-50p} {1*vdd}
-+ {143.75n+toff+11.5*tap+50p} {0*vdd} {156.25n+toff-0.5*tap-50p} {0*vdd} {156.25n+toff-0.5*tap+50p} {1*vdd})
++ {143.75n+toff+11.5*tap+50p} {0*vdd} {150n+toff+15.5*tap-50p} {0*vdd} {150n+toff+15.5*tap+50p} {1*vdd})
 rp psrc p 200
 
 * retimed feedback path

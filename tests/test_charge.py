@@ -31,9 +31,13 @@ def record(errors=None, sequence=charge.SEQUENCE, vddd=1.2, shift=0.0, columns=c
         tap16 += ramp(time, start + 16 * SPACING) - ramp(time, start + 16 * SPACING + PERIOD / 2)
         if code == 0:
             continue
-        rise_fall = charge.edges(code)
-        high_until = rise_fall[1] if rise_fall[1] is not None else 17
-        p += ramp(time, start + rise_fall[0] * SPACING) - ramp(time, start + high_until * SPACING)
+        rise, fall = charge.edges(code)
+
+        def instant(index):
+            taps, periods = charge.before(index)
+            return start + taps * SPACING - periods * PERIOD
+
+        p += ramp(time, instant(rise)) - ramp(time, instant(fall) if fall is not None else start + PERIOD + 15 * SPACING)
         first = charge.set_index(code)
         pq_set = start + (first + 1) * SPACING + LATENCY
         if code == 16:
@@ -141,7 +145,18 @@ def test_pwl_places_every_edge():
     source = charge.pwl()
     assert source.startswith("vp psrc 0 pwl(") and source.endswith(")")
     assert source.count("{1*vdd}") == source.count("{0*vdd}")
-    assert "{18.75n+toff-0.5*tap+50p} {1*vdd}" in source
+    assert "{12.5n+toff+15.5*tap+50p} {1*vdd}" in source
+
+
+def test_capture_grid_wraps_to_the_wave_before():
+    spacing = PERIOD / 16 * 1.03
+    assert charge.capture_offset(1, spacing) == pytest.approx(0.03 * PERIOD)
+    assert charge.capture_offset(2, spacing) == pytest.approx(spacing)
+    for index in range(2, 17):
+        taps, periods = charge.before(index)
+        midway = taps * spacing - periods * PERIOD
+        low = charge.capture_offset(index - 1, spacing) if index > 2 else charge.capture_offset(1, spacing)
+        assert low < midway < charge.capture_offset(index, spacing)
 
 
 def test_loop_carries_code_errors_into_the_charge():

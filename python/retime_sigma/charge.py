@@ -32,29 +32,43 @@ def set_index(code):
 
 
 def edges(code):
-    """Rise and fall of p in taps after the line's tap 0, half a tap ahead of the capture instants."""
+    """Capture indices before which p rises and falls; None where p does not rise or fall in the period."""
     if code == 0:
         return None
     if code == TAPS:
-        return -0.5, None
+        return 1, None
     first = set_index(code)
-    return first - 1.5, first + code - 1.5
+    return first, first + code
+
+
+def capture_offset(index, spacing):
+    """Capture instant of an index after the line's tap 0 of its period; index 1 is tap 16 of the wave before."""
+    return TAPS * spacing - PERIOD if index == 1 else (index - 1) * spacing
+
+
+def before(index):
+    """Taps and periods of the instant midway between a capture instant and the one before it."""
+    if index == 1:
+        return 15.5, 1.0
+    if index == 2:
+        return 8.5, 0.5
+    return index - 1.5, 0.0
 
 
 def pwl(sequence=SEQUENCE):
     """The p source of the deck, as ngspice lines with each edge placed from the toff and tap parameters."""
     points, level = ["0 0"], 0
     for period, code in enumerate(sequence):
-        rise_fall = edges(code)
-        targets = [] if rise_fall is None else [(position, value) for position, value in zip(rise_fall, (1, 0))
-                                                if position is not None]
+        indices = edges(code)
+        targets = [] if indices is None else [(index, value) for index, value in zip(indices, (1, 0))
+                                              if index is not None]
         if code == 0 and level:
-            targets = [(-0.5, 0)]
-        for position, value in targets:
+            targets = [(1, 0)]
+        for index, value in targets:
             if value == level:
                 continue
-            sign = "-" if position < 0 else "+"
-            start = f"{period * PERIOD * 1e9:g}n+toff{sign}{abs(position):g}*tap"
+            taps, periods = before(index)
+            start = f"{(period - periods) * PERIOD * 1e9:g}n+toff+{taps:g}*tap"
             points.append(f"{{{start}-50p}} {{{level}*vdd}}")
             points.append(f"{{{start}+50p}} {{{value}*vdd}}")
             level = value
@@ -117,7 +131,8 @@ class Charges:
         # Read the code of every period from p at its capture instants, the line's taps one place earlier
         self.codes = []
         for period in range(count):
-            instants = self.tap0 + period * PERIOD + np.arange(TAPS) * self.spacing
+            instants = self.tap0 + period * PERIOD + np.array([capture_offset(index, self.spacing)
+                                                               for index in range(1, TAPS + 1)])
             self.codes.append(int(np.sum(np.interp(instants, time, record["v(p)"]) > half)))
         expected = list(sequence[:count])
         if self.codes != expected:
