@@ -1006,8 +1006,8 @@ window boundary half a tap after that reset cuts.
 6071.8 ps) every code holds its line to 0.0061 tap rms (largest 0.012) with 0.0092 tap of history, and the loop
 reads 61.1 dB. At slow_hot with the span 3.3% long (6459.5 ps) codes 1 to 14 stay within 0.046 tap of their line,
 but code 15 right after code 15 loses its set to the next window: pulse 16 of one wave runs from the line's tap 17
-to tap 18 and pulse 1 of the next wave starts at that wave's tap 2, so the two overlap by 16(s - 1) + 0.5 - 0.5 taps
-for a span of sT, about half a tap here and 0.03 tap at the calibrated span. The first runs of this target failed
+to tap 18 and pulse 1 of the next wave starts at that wave's tap 2, so the two overlap by 16(s - 1) taps for a
+span of sT, about half a tap here and 0.03 tap at the calibrated span. The first runs of this target failed
 in the bench: the p edge before capture index 1 sat half a tap before the line's tap 0, while that index captures on
 the previous wave's tap 16, which a long span puts half a tap later, and at slow_hot with the span 3% short the
 capture flop on VDDD 1.08 V took a p edge half a tap (184 ps) ahead of its tap as still high. The bench now places
