@@ -1032,6 +1032,82 @@ help. The periphery is next to be redrawn as two short rows with the latch and t
 and pqb no longer run side by side for 33 um (10.9 fF between them). The drawing needed the estimated wire loads out
 of the schematic for LVS, so the design keeps the schematic with its estimates until the drawn block holds.
 
+Whole circuit with the gated pulse generator
+--------------------------------------------
+
+With the pulses taken from one wave of the line, the gated pulse generator and the arbiter, the whole circuit's
+operating point failed at slow_cold ("timestep too small" at the first time point). Newton and gmin stepping do not
+converge there with the new latch and arbiter, so the modulator bench now starts from source stepping with 1 pS
+from every node, as the charge bench does. The runs of the modulator bench that CI makes then read as follows
+(scratch runs of commit 61dd298, one at a time beside other work, 988 MOS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Error (% FS)
+     - code_rms (taps)
+     - End codes
+     - ring_cycles
+     - pq_code_diff (taps)
+     - CPU (s)
+   * - typical, -0.7
+     - 0.50
+     - 0.69
+     - 1
+     - 9
+     - -0.117
+     - 602
+   * - typical, -0.35
+     - 0.23
+     - 0.70
+     - 0
+     - 3
+     - -0.021
+     - 607
+   * - typical, 0
+     - 0.40
+     - 0.71
+     - 0
+     - 0
+     - 0.008
+     - 604
+   * - typical, +0.7
+     - 0.76
+     - 0.62
+     - 0
+     - 3
+     - 0.035
+     - 615
+   * - slow_hot, +0.35
+     - 1.34
+     - 0.46
+     - 0
+     - 0
+     - 0.033
+     - 532
+   * - slow_cold, +0.35
+     - 1.99
+     - 0.55
+     - 0
+     - 0
+     - -0.037
+     - 595
+   * - fast_cold, +0.35
+     - 1.37
+     - 0.55
+     - 0
+     - 2
+     - 0.024
+     - 680
+
+The typical run at +0.35 FS (commit fdab123, without the shunt) read 0.90% FS, 0.66 tap rms and no ringing. The
+fast_cold ringing (21 clocks) and the slow_cold excess charge (0.30 tap) of the drawn line are gone, because the span
+now sits within 0.2% of T there and no pulse spans two waves. Before the shunt the typical run at -0.7 FS read three
+end codes and a burst of 0 4 4 0 late in its window (ring_cycles 43); with it, one end code and 9 clocks, so that
+input sits at the edge of the loop's own excursions, as the behavioural loop at the same delays shows (code rms 1.06
+against 0.69).
+
 End codes at -0.7 FS
 --------------------
 
