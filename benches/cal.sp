@@ -57,8 +57,10 @@ set wr_vecnames
 * The calibration is a search, so it runs with the relaxed tolerances of the whole-circuit run. It gives the
 * trim code, the cycle count and the EARLY reads, and ends a little after CAL_DONE. Note that the relaxed
 * tolerance moves EARLY's decision, and the search ends about four codes below a full-accuracy one. A 1 pS shunt
-* from every node, the size of the junctions' own gmin, keeps the relaxed step from collapsing on some samples.
-option reltol=1e-3 chgtol=1e-12 rshunt=1e12
+* from every node, the size of the junctions' own gmin, keeps the relaxed step from collapsing on some samples,
+* and with source stepping it gives the operating point at slow_cold, where Newton and gmin stepping fail with the
+* gated pulse generator and the arbiter. A reset drops the options, so the held run sets them again.
+option reltol=1e-3 chgtol=1e-12 rshunt=1e12 gminsteps=0 noopiter
 save v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
 tran 50p 180n
 wrdata cal.txt v(clkr) v(tapa0) v(tapa16) v(early) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
@@ -85,7 +87,7 @@ alterparam held2 = $&bit2
 alterparam held1 = $&bit1
 alterparam held0 = $&bit0
 reset
-option reltol=1e-4 chgtol=1e-14
+option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
 save v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
 tran 50p 25n
 wrdata cal_span.txt v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)

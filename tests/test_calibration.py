@@ -12,7 +12,7 @@ def square(time, delay):
     return np.where(((time - delay) % PERIOD) < PERIOD / 2, 1.2, 0.0) * (time > delay)
 
 
-def record(path, span, done_at, settle_tau=2e-9, flip_early_at=None):
+def record(path, span, done_at, settle_tau=2e-9, flip_early_at=None, kick_at=None):
     time = np.arange(0, 420e-9, 5e-12)
     step = calibration.RELEASE + PERIOD * (calibration.FIRST_DECISION) - PERIOD / 2
     span_now = np.where(time < step, span * 1.05, span + 0.05 * span * np.exp(-(time - step) / settle_tau))
@@ -21,6 +21,8 @@ def record(path, span, done_at, settle_tau=2e-9, flip_early_at=None):
     tap16 = np.zeros_like(time)
     for start in np.arange(100e-12, 420e-9, PERIOD):
         delay = np.interp(start, time, span_now)
+        if kick_at is not None and start < kick_at < start + delay:
+            delay *= 0.997
         tap16 = np.where((time >= start + delay) & (time < start + delay + PERIOD / 2), 1.2, tap16)
     early = np.zeros_like(time)
     if flip_early_at is not None:
@@ -64,6 +66,16 @@ def test_known_span_and_cycles(tmp_path):
     assert values["span_ps"] == pytest.approx(PERIOD * 1.02e12, abs=0.5)
     assert values["trim_code"] == 0b001001
     assert values["early_disagreements"] == 0
+    assert 5e-9 < values["settle_ns"] * 1e-9 < 13e-9
+
+
+def test_span_cut_by_the_next_trial_trim_is_not_taken_as_settled(tmp_path):
+    # The next trial trim, at the decision four clocks after the first step, shortens the span that it cuts
+    decision = 12.5e-9 + (calibration.FIRST_DECISION + calibration.BIT_CYCLES - 1) * PERIOD
+    folder = tmp_path
+    record(folder / "cal.txt", PERIOD * 1.02, 25.4 * PERIOD + calibration.RELEASE, kick_at=decision + 0.2e-9)
+    span_record(folder / calibration.SPAN_RECORD, PERIOD * 1.02)
+    values = calibration.measure(folder / "cal.txt")
     assert 5e-9 < values["settle_ns"] * 1e-9 < 13e-9
 
 

@@ -83,11 +83,11 @@ def figures(waves, span_record):
         reads = [np.interp(edges[decision - lag] - 0.3e-9, time, waves["v(early)"]) > vddd / 2 for lag in (1, 0)]
         disagreements += reads[0] != reads[1]
 
-    # Time the settling of the first, largest trim step against the last span before the next decision
-    # That span ends as the next trial trim arrives, which can still move its last cells.
+    # Time the settling of the first, largest trim step against the last span that ends before the next decision
+    # A span still running when the next trial trim arrives is moved by it, so it is left out.
     span = spans(time, waves["v(tapa0)"], waves["v(tapa16)"], vdd / 2)
     step = edges[FIRST_DECISION - 1]
-    window = span[(span[:, 0] > step) & (span[:, 0] < edges[FIRST_DECISION + BIT_CYCLES - 1])]
+    window = span[(span[:, 0] > step) & (span[:, 0] + span[:, 1] < edges[FIRST_DECISION + BIT_CYCLES - 1])]
     if window.shape[0] < 3:
         raise WaveError("too few spans after the first trim step")
     final = window[-1, 1]
