@@ -896,6 +896,13 @@ Its failures on the way:
   1.08 V and cold the pair regenerates with a time constant of about 200 ps, and with tapd 4 ps ahead the grant
   rose 511 ps after tapa0, just after the read. Reading three taps later gave -0.25 ps.
 
+The cal bench at typical with the arbiter read a settling time of 19.85 ns against the 15.6 ns that ``cal_settle``
+holds. The spans after the first trim step read 6480, 6548, 6550 and 6539 ps, and the last of them ran until 1.1 ns
+after the next decision, where the next trial trim shortened it by 11 ps. The measurement took that span as the
+settled value, so the span before it seemed 10.8 ps away. It now takes only the spans that end before the next
+decision, and reads 7.2 ns on the same record. At slow_cold the bench's operating point failed as the whole
+circuit's did, and both of its runs now start from source stepping with 1 pS from every node.
+
 Feedback charge to a picosecond
 -------------------------------
 
