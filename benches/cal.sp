@@ -48,6 +48,10 @@ vtrim1 trim1 0 {held1*vddd}
 vtrim0 trim0 0 {held0*vddd}
 .endif
 
+* start the pulse generator's latch in a defined state, without which the held run's operating point fails at
+* slow_cold
+.ic v(xpulse.lq)=0 v(xpulse.lqb)={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
