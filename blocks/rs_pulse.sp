@@ -74,32 +74,34 @@ Xu17 t17 tb17 vss vss rn rf vdda vss rs_pulse_unit
 * train draws nothing and the node is restored within the pulse. It falls again only inside a window
 * of taps (2 to 10 for the set foot, 10 to 18 for the reset foot) where none of its own terms can act,
 * so no foot edge ever couples into a pulse that is about to move the latch.
-Xfsa fsm lq fsx vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xfsb fsx tb2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xfsa fsm lq fsx vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xfsb fsx tb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xfsc fsm lq vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfsd fsm tb2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfsn sf fsm vss vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ sinks every set term
 Xfsp sf fsm vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xfra frm lqb frx vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xfrb frx tb10 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xfra frm lqb frx vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xfrb frx tb10 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xfrc frm lqb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfrd frm tb10 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfrn rf frm vss vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ sinks every reset term
 Xfrp rf frm vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xrs sn lqb vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xrs2 sn fsm vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ restores with the foot, before lqb has fallen
 Xrr rn lq vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xrr2 rn frm vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ restores with the foot, before lq has fallen
 Xks sn vss vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeper
 Xkr rn vss vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeper
 
 * output latch
-Xla1 lq sn vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xla1 lq sn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xla2 lq lqb vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xla3 lq lqb la vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xla4 la sn vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xlb1 lqb rn vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xla3 lq lqb la vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xla4 la sn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xlb1 lqb rn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xlb2 lqb lq vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xlb3 lqb lq lb vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xlb4 lb rn vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xlb3 lqb lq lb vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xlb4 lb rn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
 
 * switch drivers
 * pq follows lqb and pqb follows lq through mirror-image paths, so a set edge and a reset edge pass the
@@ -118,8 +120,10 @@ Xob1p pb lqbn vdda vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12
 Xob2p pqb pq pb vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * wire loads, estimated
-cwsn sn vss 4f
-cwrn rn vss 4f
-cwpq pq vss 8f
-cwpqb pqb vss 8f
+cwsn sn vss 17.5f
+cwrn rn vss 17.5f
+cwlq lq vss 14f
+cwlqb lqb vss 14f
+cwpq pq vss 23f
+cwpqb pqb vss 23f
 .ends rs_pulse
