@@ -86,38 +86,36 @@ Xfrc frm lqb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1
 Xfrd frm tb10 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfrn rf frm vss vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ sinks every reset term
 Xfrp rf frm vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xrs sn lqb vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xrs2 sn fsm vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ restores with the foot, before lqb has fallen
-Xrr rn lq vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xrr2 rn frm vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ restores with the foot, before lq has fallen
+Xrs sn fsm vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ restores with the foot; a restore gated by lqb kicked lqb as sn rose
+Xrr rn frm vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ restores with the foot
 Xks sn vss vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeper
 Xkr rn vss vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeper
 
 * output latch
-Xla1 lq sn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xla2 lq lqb vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xla3 lq lqb la vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-Xla4 la sn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-Xlb1 lqb rn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xlb2 lqb lq vdda vdda sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xlb3 lqb lq lb vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-Xlb4 lb rn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xla1 lq sn vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xla2 lq lqb vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xla3 lq lqb la vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+Xla4 la sn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+Xlb1 lqb rn vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xlb2 lqb lq vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xlb3 lqb lq lb vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+Xlb4 lb rn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
 * switch drivers
 * pq follows lqb and pqb follows lq through mirror-image paths, so a set edge and a reset edge pass the
 * same gates. A gate may rise only once the other gate is low, so one switch is on at every instant.
-Xda1n lqn lq vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xda1p lqn lq vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-Xdb1n lqbn lqb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xdb1p lqbn lqb vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-Xoa1n pq lqn vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ turns the s1p switch on
+Xda1n lqn lq vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xda1p lqn lq vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xdb1n lqbn lqb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xdb1p lqbn lqb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xoa1n pq lqn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u   $ turns the s1p switch on
 Xoa2n pq pqb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xoa1p pa lqn vdda vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-Xoa2p pq pqb pa vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-Xob1n pqb lqbn vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ turns the s1n switch on
+Xoa1p pa lqn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+Xoa2p pq pqb pa vdda sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+Xob1n pqb lqbn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u   $ turns the s1n switch on
 Xob2n pqb pq vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xob1p pb lqbn vdda vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-Xob2p pqb pq pb vdda sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+Xob1p pb lqbn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+Xob2p pqb pq pb vdda sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 
 * wire loads, estimated
 cwsn sn vss 17.5f
