@@ -25,7 +25,7 @@ Xgp2 gp2 tapnext gp1 vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p p
 Xgp3 pulse tapn gp2 vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * pull the term node
-Xterm node pulse foot vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xterm node pulse foot vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   $ 4 um loaded the pulse gate more than it sped the node
 .ends rs_pulse_unit
 
 .subckt rs_pulse q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 pq pqb vdda vss
@@ -70,15 +70,15 @@ Xu16 t16 tb16 tb17 qn16 rn rf vdda vss rs_pulse_unit
 Xu17 t17 tb17 vss vss rn rf vdda vss rs_pulse_unit
 
 * term node feet and restore
-* A node's terms pull to its foot. The foot rises once the latch has taken their edge, so the rest of the
-* train draws nothing and the node is restored within the pulse. It falls again only inside a window
-* of taps (2 to 10 for the set foot, 10 to 18 for the reset foot) where none of its own terms can act,
-* so no foot edge ever couples into a pulse that is about to move the latch.
+* A node's terms pull to its foot. Once the latch's first node has taken their edge, one NAND raises the
+* foot and turns on the node's restore, so the rest of the train draws nothing and the node is back
+* before the other node's next term can act. The foot falls again only inside a window of taps (2 to 10
+* for the set foot, 10 to 18 for the reset foot) where none of its own terms can act.
 Xfsa fsm lq fsx vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xfsb fsx tb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xfsc fsm lq vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfsd fsm tb2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xfsn sf fsm vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ sinks every set term
+Xfsn sf fsm vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ sinks every set term, wide so that sn falls early in its tap
 Xfsp sf fsm vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 Xfra frm lqb frx vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xfrb frx tb10 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -86,23 +86,23 @@ Xfrc frm lqb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1
 Xfrd frm tb10 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xfrn rf frm vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   $ sinks every reset term
 Xfrp rf frm vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xrs sn fsm vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ restores with the foot; a restore gated by lqb kicked lqb as sn rose
-Xrr rn frm vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ restores with the foot
+Xrs sn fsm vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ not gated by lqb, whose channel kicked lqb as sn rose
+Xrr rn frm vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xks sn vss vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeper
 Xkr rn vss vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeper
 
 * output latch
-Xla1 lq sn vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xla1 lq sn vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u   $ sized against 14 fF of wiring on lq
 Xla2 lq lqb vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 Xla3 lq lqb la vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xla4 la sn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-Xlb1 lqb rn vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+Xlb1 lqb rn vdda vdda sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u   $ sized against 14 fF of wiring on lqb
 Xlb2 lqb lq vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 Xlb3 lqb lq lb vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xlb4 lb rn vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
 * switch drivers
-* pq follows lqb and pqb follows lq through mirror-image paths, so a set edge and a reset edge pass the
+* pq follows lq and pqb follows lqb through mirror-image paths, so a set edge and a reset edge pass the
 * same gates. A gate may rise only once the other gate is low, so one switch is on at every instant.
 Xda1n lqn lq vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xda1p lqn lq vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -117,7 +117,7 @@ Xob2n pqb pq vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 Xob1p pb lqbn vdda vdda sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 Xob2p pqb pq pb vdda sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 
-* wire loads, estimated
+* wire loads, estimated from the first drawing
 cwsn sn vss 17.5f
 cwrn rn vss 17.5f
 cwlq lq vss 14f
