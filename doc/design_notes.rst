@@ -793,11 +793,16 @@ inverter gate, every pulse gate sees the same neighbour, and each term node carr
 term's pull-down gate is held low, so no internal node of a term ever reaches sn or rn. The reset units take q
 through one more VDDA inverter.
 
-The pull-downs of each node return to a foot that the latch drives. The foot rises once the latch has taken the
-node's edge, so later pulses of the train draw nothing and the node is restored while its pulse still runs. It
-falls again only inside a window of taps where none of its own terms can act (taps 2 to 10 for the set foot, 10 to
-18 for the reset foot). The latch is the NAND pair of the earlier design, and the switch drivers follow lq and lqb
-through mirror-image paths, so a set and a reset differ only in which half of the circuit they use.
+The pull-downs of each node return to a foot. Once the latch's first node has taken the node's edge (lq for a
+set, lqb for a reset), one NAND raises the foot and turns on the node's restore device, so later pulses of the
+train draw nothing and the node is back before a term of the other node can act one tap later. The foot falls again
+only inside a window of taps where none of its own terms can act (taps 2 to 10 for the set foot, 10 to 18 for the
+reset foot), and the restore turns off with it, so between the window and the node's next edge only a keeper holds
+the node. The latch is a NAND pair, and the switch drivers follow lq and lqb through mirror-image paths, so a set
+and a reset differ only in which half of the circuit they use.
+
+The schematic carries the wire loads of the first drawing as capacitors: 17.5 fF on sn and rn, 14 fF on lq and lqb
+and 23 fF on pq and pqb. The devices are sized against them.
 
 The ``pulse`` bench drives the taps through copies of the line's tap buffer with 10 fF of wiring, q through copies
 of the capture flop's VDDD output inverter, and loads pq and pqb with rs_dacsw and rs_dac. It runs every code from
@@ -812,38 +817,46 @@ from the crossing of the two switch gates. ``.param spread`` moves the tap spaci
      - slow_cold
      - fast_cold
    * - inl_rms_taps (limit 0.0025)
-     - 0.00060
-     - 0.0042
-     - 0.00042
-   * - inl_max_taps
-     - 0.0013
-     - 0.0097
+     - 0.00099
+     - 0.0022
      - 0.00062
+   * - inl_max_taps
+     - 0.0024
+     - 0.0057
+     - 0.0013
    * - history_taps (limit 0.0025)
-     - 0.0031
-     - 0.0136
-     - 0.0020
+     - 0.0079
+     - 0.0056
+     - 0.0033
    * - one_tap_err_taps (limit 0.05)
-     - 0.0008
-     - 0.0103
-     - 0.0004
+     - 0.0085
+     - 0.0011
+     - 0.0049
+   * - missed_periods
+     - 0
+     - 0
+     - 0
    * - sr_gap_ps
-     - 9.4
-     - 18.9
-     - 7.5
+     - 16.6
+     - 34.8
+     - 13.4
    * - latency_ps (tap 5 to the set crossing)
-     - 495
-     - 790
-     - 328
-   * - idd_ma
-     - 0.134
-     - 0.117
-     - 0.152
+     - 517
+     - 822
+     - 342
+   * - idd_ma (budget 0.2)
+     - 0.201
+     - 0.176
+     - 0.224
 
-A copy of the typical deck with TMAX and reltol halved moved no width by more than 0.0005 tap, but it read the
-history as 0.0020 tap, so the typical history sits within the simulation's own resolution of its limit. The first
-block in the same bench read 0.0026 tap rms and 0.0136 tap of history at typical. The block has 286 MOS against the
-200 of the first block.
+The same bench with the same wire loads on the previous latch, whose restore devices were gated by the other latch
+node, missed 8 periods at slow_cold and read code 1 as 1.88 taps, with a latency of 952 ps (597 ps at typical).
+Without the wire loads it read 495, 790 and 328 ps of latency at typical, slow_cold and fast_cold.
+
+On the design before the wire loads, a copy of the typical deck with TMAX and reltol halved moved no width by more
+than 0.0005 tap and read the history as 0.0020 tap against 0.0031, so history figures near the limit are within the
+simulation's own resolution. The first block in the same bench read 0.0026 tap rms and 0.0136 tap of history at
+typical. The block has 286 MOS against the 200 of the first block.
 
 Its failures on the way:
 
@@ -860,14 +873,30 @@ Its failures on the way:
   a set while the next reset's pulse gate was rising, and coupled through its pull-down's overlap capacitance.
   Code 1 read 1.033 taps and code 15 after a reset on pulse 16 lost 0.037 tap at slow_cold. The windowed feet
   brought these to 0.990 and 0.010 tap.
+- With the drawn wire loads on the previous latch, code 1 lost its pulse at slow_cold. The reset on pulse 9 came
+  while lqb was still at 0.42 V, so sn, whose restore was gated by lqb, stayed low, both latch nodes went high, and
+  only the keepers brought sn back 1.7 ns later. A second restore on each node, gated by the foot's NAND and so by
+  the latch's first node alone, removed every missed period (code 1 0.952 tap, history 0.051 tap).
+- The restore gated by lqb, kept beside the new one, coupled sn's rise into lqb through its channel. lqb sat 40 to
+  65 mV above ground when the reset of code 1 arrived and rose 7 ps sooner, and the mirror case made code 15 after
+  a reset on pulse 16 long by 0.045 tap. Restoring each node from the foot's NAND alone brought code 1 to 0.971 tap
+  and that code 15 to 0.029 tap long.
+- Wider latch devices alone did not help. The latch gates on sn slowed its fall by 11 to 27 ps, which left the latch
+  less of its tap, and a latch of 12 um NMOS with 14 um driver PMOS read 0.069 tap of history at slow_cold. 3 um
+  terms on 8 um feet bring sn down about 25 ps sooner and cut the history to 0.0056 tap. 4 um terms on 12 um feet
+  loaded the pulse gates and read 0.0047 tap rms.
+- The switch drivers of the earlier design (6 um PMOS) let pq still be rising when a reset one tap later arrived,
+  and read 0.0215 tap of history at slow_cold against 0.0056 with 10 um PMOS.
 
-Still open at slow_cold: the window edges of taps 2 and 10 fall on the set at tap 2 and the reset at tap 10 and
-move them by 1 to 2 ps, code 1 is 4 ps short, and a set on tap 1 comes 5 ps early when the previous reset fell on
-pulse 16, because rn is not yet fully restored there. All three come from the latch taking about two taps to settle
-at slow_cold. At typical the windows cost history: 0.0031 tap against 0.0005 with the inverter-driven feet. With the tap spacing 3% long (typical) no reset is missed and the gain reads +3.08%, but pulse 16 of one wave
-overlaps pulse 1 of the next by 172 ps, and code 15 after a reset on pulse 16 moves by 0.044 tap (inl_rms_taps
-0.0072). With the spacing 3% short no reset is missed either, the gain reads -3.02%, inl_rms_taps 0.0013 and the
-narrowest pulse 366 ps.
+Still open: the history is over its limit at every corner, and most at typical (0.0079 tap). A set on tap 1 after a
+reset on pulse 16 comes 2 to 3 ps early there, and so does the reset of code 1. At slow_cold the set on tap 1 moves
+by 1.5 ps with the code before it, and the reset on tap 10, on the window edge, is 2 ps early. The current is 0.201
+mA at typical and 0.224 mA at fast_cold against the block's 0.2 mA, and the latency is 22 ps (typical) to 32 ps
+(slow_cold) longer than that of the earlier design without wire loads, though 80 to 130 ps shorter than with them.
+With the tap spacing 3% long (typical) no reset is missed and the gain reads +3.15%, but pulse 16 of one wave
+overlaps pulse 1 of the next by 163 ps, and the history reads 0.032 tap (inl_rms_taps 0.0047). With the spacing 3%
+short no reset is missed either, the gain reads -2.93%, inl_rms_taps 0.00077, the history 0.0064 tap and the
+narrowest pulse 358 ps.
 
 Early-late arbiter
 ------------------
