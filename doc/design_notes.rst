@@ -869,6 +869,15 @@ overlaps pulse 1 of the next by 172 ps, and code 15 after a reset on pulse 16 mo
 0.0072). With the spacing 3% short no reset is missed either, the gain reads -3.02%, inl_rms_taps 0.0013 and the
 narrowest pulse 366 ps.
 
+A second pass on the latch (branch latch, kept in the history without its changes) put the drawn wiring's loads
+into the schematic as estimates (17.5 fF on sn and rn, 14 fF on lq and lqb, 23 fF on pq and pqb), with which the
+first latch lost eight periods and read code 1 as 1.88 taps at slow_cold (``pulse`` bench). Restoring sn and rn
+from the NAND that raises each foot, which follows the latch's first node alone, wider feet and terms, and faster
+drivers brought every corner within its linearity (0.0010, 0.0022 and 0.0006 tap rms at typical, slow_cold and
+fast_cold) with no missed period. It is not taken in yet, because it doubles the history at typical (0.0079 tap
+against 0.0031), lengthens the latency by 22 to 32 ps, draws 0.201 mA at typical and 0.224 mA at fast_cold against
+the 0.2 mA budget, and has not run in the charge bench or the whole circuit.
+
 Early-late arbiter
 ------------------
 
@@ -1020,15 +1029,6 @@ the previous wave's tap 16, which a long span puts half a tap later, and at slow
 capture flop on VDDD 1.08 V took a p edge half a tap (184 ps) ahead of its tap as still high. The bench now places
 each p edge midway between the real capture instants; the second failure is the capture flop's setup time, which
 half a tap at slow_hot only just covers.
-
-A second pass on the latch (branch latch, kept in the history without its changes) put the drawn wiring's loads
-into the schematic as estimates (17.5 fF on sn and rn, 14 fF on lq and lqb, 23 fF on pq and pqb), with which the
-first latch lost eight periods and read code 1 as 1.88 taps at slow_cold (``pulse`` bench). Restoring sn and rn
-from the NAND that raises each foot, which follows the latch's first node alone, wider feet and terms, and faster
-drivers brought every corner within its linearity (0.0010, 0.0022 and 0.0006 tap rms at typical, slow_cold and
-fast_cold) with no missed period. It is not taken in yet, because it doubles the history at typical (0.0079 tap
-against 0.0031), lengthens the latency by 22 to 32 ps, draws 0.201 mA at typical and 0.224 mA at fast_cold against
-the 0.2 mA budget, and has not run in the charge bench or the whole circuit.
 
 Drawing of the gated pulse generator
 -----------------------------------
