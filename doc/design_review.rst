@@ -221,7 +221,8 @@ Review of the drawn delay line and switch pair
      - The early-late flop took tap 16 as early up to 45 to 60 ps after tap 0, so the calibrated span was 0.4 to
        2.0% long.
      - major
-     - A symmetric arbiter on tap 16 and tap 0, sampled a tap later, decides at equal arrival.
+     - A symmetric arbiter of two matched NAND halves on tap 16 and tap 0, read three taps later, decides at
+       equal arrival.
      - ``early`` bench (offset_ps at each corner and both ends of VDDD); ``cal`` bench (span_err_pct)
    * - 23
      - The whole-circuit runs could not hold CI's time, and the drawn pulse generator's second pass would have added
