@@ -42,9 +42,10 @@ Xvt_fol pvt vx vy vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u
 Xvt_res vy vss vss rppd w=0.5u l=26u $ about 13.6 kohm
 Xvt_bleed vdda vy vss rppd w=0.5u l=172u $ about 90 kohm
 * The drawn cells run about a third faster than their schematic, as the post-layout models leave out the
-* gate and overlap allowances that the schematic models carry. Xpvt is widened by 1.675 to cut every mirrored
-* current by that ratio, which brings the calibrated code back near the middle of the trim range.
-Xpvt pvt pvt vdda vdda sg13_lv_pmos w=13.4u l=1u ng=2 ad=2.546p as=4.556p pd=14.16u ps=28.16u
+* gate and overlap allowances that the schematic models carry. Each cell's own starve kick, which stays on its
+* filtered gates, speeds it up by a further tenth. Xpvt is widened by 1.95 to cut every mirrored current by that
+* ratio, which brings the calibrated code back near the middle of the trim range.
+Xpvt pvt pvt vdda vdda sg13_lv_pmos w=15.6u l=1u ng=2 ad=2.964p as=5.304p pd=16.36u ps=32.56u
 Xpvt_dec vdda pvt vdda vdda sg13_lv_pmos w=40u l=5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ holds the trim mirror's gate to vdda against switch kicks
 
 * base current and binary trim
@@ -106,10 +107,51 @@ Xdum_in_a_ln dum_in_a_l dum_in_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.1
 Xdum_in_a_lp dum_in_a_l dum_in_a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_in_b_ln dum_in_b_l dum_in_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xdum_in_b_lp dum_in_b_l dum_in_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xtapa17_ln tapa17_l tapa17 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ gate area of a capture flop clock
-Xtapa17_lp tapa17_l tapa17 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xtapa18_ln tapa18_l tapa18 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ gate area of a capture flop clock
-Xtapa18_lp tapa18_l tapa18 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xtapa17_ln tapa17_l tapa17 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u $ a capture flop's clock and the arbiter's loads
+Xtapa17_lp tapa17_l tapa17 vdda vdda sg13_lv_pmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+Xtapa18_ln tapa18_l tapa18 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+Xtapa18_lp tapa18_l tapa18 vdda vdda sg13_lv_pmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+
+* even out the tapa loads
+* tapa16 also drives the early-late arbiter's input, and tapa3 (the modulator's flop 4) its sampling clock, so
+* every other tapa carries a copy of both and those two carry the one they lack. tapa0 drives the arbiter's
+* other input. The copies of the sampling clock's inverter are drawn a little wider than it (0.3 um n against
+* 0.15 um), as it drives a second stage.
+Xtapa0_ln tapa0_l tapa0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xtapa0_lp tapa0_l tapa0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xtapa1_ln tapa1_l tapa1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa1_lp tapa1_l tapa1 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa2_ln tapa2_l tapa2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa2_lp tapa2_l tapa2 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa3_ln tapa3_l tapa3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xtapa3_lp tapa3_l tapa3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xtapa4_ln tapa4_l tapa4 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa4_lp tapa4_l tapa4 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa5_ln tapa5_l tapa5 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa5_lp tapa5_l tapa5 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa6_ln tapa6_l tapa6 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa6_lp tapa6_l tapa6 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa7_ln tapa7_l tapa7 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa7_lp tapa7_l tapa7 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa8_ln tapa8_l tapa8 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa8_lp tapa8_l tapa8 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa9_ln tapa9_l tapa9 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa9_lp tapa9_l tapa9 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa10_ln tapa10_l tapa10 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa10_lp tapa10_l tapa10 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa11_ln tapa11_l tapa11 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa11_lp tapa11_l tapa11 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa12_ln tapa12_l tapa12 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa12_lp tapa12_l tapa12 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa13_ln tapa13_l tapa13 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa13_lp tapa13_l tapa13 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa14_ln tapa14_l tapa14 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa14_lp tapa14_l tapa14 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa15_ln tapa15_l tapa15 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xtapa15_lp tapa15_l tapa15 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+Xtapa16_ln tapa16_l tapa16 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xtapa16_lp tapa16_l tapa16 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
 Xdum_out_a_ln dum_out_a_l dum_out_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xdum_out_a_lp dum_out_a_l dum_out_a vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xdum_out_b_ln dum_out_b_l dum_out_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -123,12 +165,21 @@ Xdum_out_xlp dum_out_xb2 dum_out_x vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0
 * Both inverters starve their falling output, so each clock edge passes one starved transition and the tap
 * keeps its duty cycle. The taps are buffered from xb, so one inverter gives a true copy of the input.
 .subckt rs_dline_cell in out tapa tapb nstarve vdda vss
+
+* filter the starve gates
+* Every starved edge kicks its starve gates through their gate charge. Each cell's gates sit behind their own RC,
+* so the other cells' kicks, which repeat every clock, reach them much weakened. The gate capacitor keeps a cell's
+* own kick small, and the RC of about 1 ns still settles a trim step within the SAR's judging time.
+Xres nstarve nst vss rhigh w=0.5u l=4.4u $ about 13 kohm
+Xcap vss nst vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 4 um2 of gate beside the starve gates' 5 um2
+
+* starved inverters
 Xp1 xb in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xn1 xb in s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xst1 s1 nstarve vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ starves the rising edge
+Xst1 s1 nst vss vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ starves the rising edge
 Xp2 out xb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xn2 out xb s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xst2 s2 nstarve vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ starves the falling edge, out has less load than xb
+Xst2 s2 nst vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ starves the falling edge, out has less load than xb
 Xtapa_p tapa xb vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xtapa_n tapa xb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xtapb_p tapb xb vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u

@@ -25,7 +25,9 @@ CELL = {
     "p2": mos("pmos", 1, 0.13), "n2": mos("nmos", 0.5, 0.13), "st2": mos("nmos", 2, 1),
     "tapa_p": mos("pmos", 1.2, 0.13), "tapa_n": mos("nmos", 0.6, 0.13),
     "tapb_p": mos("pmos", 1.2, 0.13), "tapb_n": mos("nmos", 0.6, 0.13),
+    "res": ("dline_rhigh_4p4", "rhigh", {"w": "0.5u", "l": "4.4u"}), "cap": mos("nmos", 1, 4),
 }
+RES_LENGTH = 4.4
 
 
 def fingers(source, drain, count):
@@ -55,7 +57,7 @@ def periphery():
     # Bench mirror, threshold reference, trim mirror reference, base current and starve mirror
     parts += [(mos("pmos", 4, 1), "vref_g", ["vdda", "vref_g"]),
               (mos("pmos", 4, 1), "vref_g", ["vdda", "vx"]),
-              (mos("pmos", 13.4, 1, 2), "pvt", fingers("vdda", "pvt", 2)),
+              (mos("pmos", 15.6, 1, 2), "pvt", fingers("vdda", "pvt", 2)),
               (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
               (mos("pmos", 20, 5, 4), "pvt", fingers("vdda", "vdda", 4)),
               (mos("pmos", 114.4, 1, 22), "pvt", fingers("vdda", "nstarve", 22)),
@@ -76,14 +78,23 @@ def periphery():
 RESISTORS = [(("dline_rppd_26", "rppd", {"w": "0.5u", "l": "26u"}), 26, ["vy", "vss"]),
              (("dline_rppd_172", "rppd", {"w": "0.5u", "l": "172u"}), 172, ["vdda", "vy"])]
 
-# n devices of the loads drawn on top of the line over the unused taps of tapped cells
-LOADS = {"tapb1": mos("nmos", 0.5, 0.13), "tapa17": mos("nmos", 0.9, 0.13), "tapa18": mos("nmos", 0.9, 0.13)}
-LOAD_P = mos("pmos", 1, 0.13)
+# Inverter loads drawn on top of the line, as (p device, n device)
+# Every tapa carries the same gate load as tapa16 and tapa3, which drive the early-late arbiter's input and its
+# sampling clock besides a capture flop. tapa17 and tapa18 also stand in for a capture flop's clock.
+ARBITER_LOAD = (mos("pmos", 0.8, 0.13), mos("nmos", 0.75, 0.13))
+LOADS = {"tapb1": (mos("pmos", 1, 0.13), mos("nmos", 0.5, 0.13)),
+         "tapa0": (mos("pmos", 0.3, 0.13), mos("nmos", 0.3, 0.13)),
+         "tapa3": (mos("pmos", 0.5, 0.13), mos("nmos", 0.6, 0.13)),
+         "tapa16": (mos("pmos", 0.3, 0.13), mos("nmos", 0.3, 0.13)),
+         "tapa17": (mos("pmos", 1.8, 0.13), mos("nmos", 1.65, 0.13)),
+         "tapa18": (mos("pmos", 1.8, 0.13), mos("nmos", 1.65, 0.13))}
+LOADS.update({f"tapa{index}": ARBITER_LOAD for index in [1, 2] + list(range(4, 16))})
 
 # Kit devices drawn through KLayout
-DEVICES = list({device[0]: device for device in list(CELL.values()) + list(LOADS.values()) + [LOAD_P]
+DEVICES = list({device[0]: device for device in list(CELL.values()) + [part for pair in LOADS.values() for part in pair]
                 + [part[0] for part in periphery() + RESISTORS]}.values())
 KINDS = {name: kind for name, kind, _ in DEVICES}
+PORTS = [f"tapa{index}" for index in range(17)] + [f"tapb{index}" for index in range(2, 19)]
 
 
 def place_row(cell, pcells, parts, x):
@@ -215,7 +226,7 @@ def draw_cell(pcells):
     tap(cell, 0.3, 8.55, width - 0.3, 8.85, NSD)
     rect(cell, METAL1, 0, vdda_rail[0], width, vdda_rail[1])
     rect(cell, NWELL, 0, p_bottom - 0.31, width, 9.3)
-    rect(cell, METAL2, 0, starve_pad_y - 0.15, width, starve_pad_y + 0.15)
+    rect(cell, METAL2, 0.45, starve_pad_y - 0.15, 3.94, starve_pad_y + 0.15)
 
     # Place the gate columns as (n device, p device, side of the drains)
     names = {role: device[0] for role, device in CELL.items()}
@@ -288,27 +299,78 @@ def draw_cell(pcells):
     rect(cell, METAL1, vss_strips[0] - 0.08, 4.4, vss_strips[0] + 0.08, n_bottom + 0.01)
     rect(cell, METAL1, vss_strips[1] - 0.08, 0.49, vss_strips[1] + 0.08, n_bottom + 0.01)
 
-    rails = {"vss": (0.25, 0.5, METAL1), "nstarve": (starve_pad_y, 0.3, METAL2),
-             "vdda": (sum(vdda_rail) / 2, vdda_rail[1] - vdda_rail[0], METAL1), "in": (gate_y, 0.2, METAL3)}
+    # Lift the cell over a strip that holds its starve filter
+    for polygon in cell.polygons:
+        polygon.translate(0, FILTER_HEIGHT)
+    for reference in cell.references:
+        reference.origin = (reference.origin[0], reference.origin[1] + FILTER_HEIGHT)
+    draw_filter(cell, pcells, width, starve_pad_y + FILTER_HEIGHT)
+    top += FILTER_HEIGHT
+
+    rails = {"vss": (FILTER_HEIGHT + 0.25, 0.5, METAL1), "nstarve": (0.15, 0.3, METAL2),
+             "vdda": (FILTER_HEIGHT + sum(vdda_rail) / 2, vdda_rail[1] - vdda_rail[0], METAL1),
+             "in": (FILTER_HEIGHT + gate_y, 0.2, METAL3)}
     taps = {"tapa": (drains[2], top), "tapb": (drains[3], top)}
     return cell, width, top, rails, taps
 
 
-def draw_load(pcells, name, tap_x, n_name, top):
+FILTER_HEIGHT = 3.8
+
+
+def draw_filter(cell, pcells, width, local_y):
+    """The cell's own RC on its starve gates: rhigh from the starve line, an n gate to vss below the cell.
+
+    The starve line runs in Metal2 along the bottom edge, and the local net joins the starve gates' segment."""
+    rect(cell, METAL2, 0, 0.0, width, 0.3)
+
+    # Lay the resistor along the strip, its right end on the starve line
+    origin_x, origin_y = 0.3 + RES_LENGTH + 0.61, 0.55
+    cell.add(gdstk.Reference(pcells[CELL["res"][0]], (origin_x, origin_y), rotation=math.pi / 2))
+    right, left, pad_y = origin_x + 0.28, origin_x - RES_LENGTH - 0.28, origin_y + 0.25
+    square(cell, VIA1, right, pad_y, VIA1_SIZE)
+    rect(cell, METAL2, right - 0.1, 0.0, right + 0.1, pad_y + VIA_HALF)
+    square(cell, VIA1, left, pad_y, VIA1_SIZE)
+    rect(cell, METAL2, left - 0.1, pad_y - VIA_HALF, left + 0.1, local_y + 0.15)
+
+    # Place the gate capacitor, its source and drain up to the cell's vss rail
+    cap = pcells[CELL["cap"][0]]
+    cap_x, cap_y = 0.9, 1.9
+    cell.add(gdstk.Reference(cap, (cap_x, cap_y)))
+    for strip_x, _, strip_top in finger_strips(cap):
+        rect(cell, METAL1, cap_x + strip_x - 0.08, cap_y + strip_top - 0.01, cap_x + strip_x + 0.08,
+             FILTER_HEIGHT + 0.01)
+
+    # Contact the gate above the device and take it up to the local segment
+    gates = gate_fingers(cap)
+    gate_top = cap_y + gates[0][2]
+    gate_x = cap_x + (gates[0][0] + gates[-1][1]) / 2
+    pad_y = 3.3
+    rect(cell, GATPOLY, gate_x - 0.15, gate_top - 0.01, gate_x + 0.15, pad_y)
+    poly_contact(cell, gate_x, pad_y)
+    square(cell, VIA1, gate_x, pad_y, VIA1_SIZE)
+    rect(cell, METAL2, gate_x - 0.1, pad_y - VIA_HALF, gate_x + 0.1, local_y + 0.15)
+
+
+def draw_load(pcells, name, tap_x, devices, top):
     """An inverter load on top of a cell, its gate on the tap riser at tap_x.
 
-    The p device shares the cell's well and takes vdda from the cell's rail below it. Returns the cell and the
-    point where vss leaves its rail for the Metal3 track above."""
+    The p device shares the cell's well and takes vdda from the cell's rail below it. Every load has the same
+    height, so that one vss track serves them all. Returns the cell and the point where vss leaves its rail for
+    the Metal3 track above."""
     cell = gdstk.Cell(name)
     x = tap_x - 0.15
-    p_bottom, gate_y, n_bottom, rail = 9.45, 10.97, 11.5, (12.95, 13.25)
-    p_device, n_device = pcells[LOAD_P[0]], pcells[n_name]
+    p_bottom = top - 0.15
+    gate_y = p_bottom + 2.32
+    n_bottom = gate_y + 0.53
+    rail = (n_bottom + 2.2, n_bottom + 2.5)
+    p_device, n_device = pcells[devices[0][0]], pcells[devices[1][0]]
+    p_top = p_bottom + finger_strips(p_device)[0][2]
     n_top = n_bottom + finger_strips(n_device)[0][2]
 
     # Place the pair, p below, and join the gates left of the drains
     cell.add(gdstk.Reference(p_device, (x, p_bottom)))
     cell.add(gdstk.Reference(n_device, (x, n_bottom)))
-    rect(cell, GATPOLY, x + 0.34, p_bottom + 1.1, x + 0.47, n_bottom - 0.1)
+    rect(cell, GATPOLY, x + 0.34, p_top + 0.1, x + 0.47, n_bottom - 0.1)
     rect(cell, GATPOLY, x, gate_y - 0.15, x + 0.47, gate_y + 0.15)
     poly_contact(cell, tap_x, gate_y)
 
@@ -318,7 +380,7 @@ def draw_load(pcells, name, tap_x, n_name, top):
 
     # Join the drains, and take the sources to vdda below and to the vss rail above
     drain_x = tap_x + 0.51
-    rect(cell, METAL1, drain_x - 0.08, p_bottom + 0.99, drain_x + 0.08, n_bottom + 0.01)
+    rect(cell, METAL1, drain_x - 0.08, p_top - 0.01, drain_x + 0.08, n_bottom + 0.01)
     rect(cell, METAL1, tap_x - 0.08, top - 0.61, tap_x + 0.08, p_bottom + 0.01)
     rect(cell, METAL1, tap_x - 0.08, n_top - 0.01, tap_x + 0.08, rail[0] + 0.01)
     tap(cell, tap_x - 0.3, rail[0], tap_x + 0.8, rail[1], PSD)
@@ -409,12 +471,14 @@ def draw(pcells):
         for net, (x, _) in unit_taps.items():
             name = {"dum_in": f"dum_in_{net[-1]}", "dum_out": f"dum_out_{net[-1]}"}.get(role, net + role)
             if name in LOADS:
-                if net not in load_cells:
-                    load_cells[net] = draw_load(pcells, f"rs_dline_load_{net}", x, LOADS[name][0], unit_top)
-                load, (via_x, via_y) = load_cells[net]
+                key = (net, LOADS[name][0][0], LOADS[name][1][0])
+                if key not in load_cells:
+                    load_cells[key] = draw_load(pcells, f"rs_dline_load_{len(load_cells)}", x, LOADS[name], unit_top)
+                load, (via_x, via_y) = load_cells[key]
                 top_cell.add(gdstk.Reference(load, (index * unit_width, line_y)))
                 vss_taps.append((index * unit_width + via_x, line_y + via_y))
-                continue
+                if name not in PORTS:
+                    continue
             x += index * unit_width
             if name in left_nets + right_nets:
                 load_risers.append((name, x, pin_y - VIA_HALF))
