@@ -149,8 +149,9 @@ meas tran iavg avg i(vdl) from=1n to=7.25n
 let idd_ma = -1e3*iavg
 
 * settle after the largest steps of the search, 32 to 16 and 32 to 48, with the clock stopped
-* The cells take their current from the starve line alone, so its voltage shows the span settling.
-* The band is a quarter of the mean trim step in that voltage.
+* Every cell takes its current from its own filtered starve gates, which follow the starve line through about
+* 1 ns of RC, so the gates of cell 8 show the span settling. The band is a quarter of the mean trim step in the
+* starve line's voltage.
 let band = 0.25*abs(v63 - v0)/63
 alterparam clkon = 0
 alterparam clkhigh = 20n
@@ -159,10 +160,10 @@ alterparam tsw = 2n
 foreach c 16 48
   alterparam codeb = $c
   reset
-  save xline.nstarve
+  save xline.xcell8_nst
   tran 20p 22n 0 20p
-  meas tran vfin find v(xline.nstarve) at=21.9n
-  let dev = abs(v(xline.nstarve) - vfin)
+  meas tran vfin find v(xline.xcell8_nst) at=21.9n
+  let dev = abs(v(xline.xcell8_nst) - vfin)
   meas tran tset when dev=$&band fall=last
   let s = 1e9*(tset - 2n)
   echo dline: code 32 to $c settles in $&s ns
