@@ -34,13 +34,8 @@ Xline clkr trim5 trim4 trim3 trim2 trim1 trim0 tapa0 tapa1 tapa2 tapa3 tapa4 tap
 Xtdc p tapa0 tapa16 tapa1 tapa2 tapa3 tapa4 tapa5 tapa6 tapa7 tapa8 tapa9 tapa10 tapa11 tapa12 tapa13 tapa14 tapa15 tapa16 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 early vddd 0 rs_tdc
 Xpulse 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tapb2 tapb3 tapb4 tapb5 tapb6 tapb7 tapb8 tapb9 tapb10 tapb11 tapb12 tapb13 tapb14 tapb15 tapb16 tapb17 tapb18 pq pqb vdda 0 rs_pulse
 
-* Start every operating point from source stepping with 1 pS from each node to ground, since gmin stepping
-* fails at slow_cold for some codes. A dot option, as reset drops one set in the control block.
-.option rshunt=1e12 gminsteps=0 noopiter
-
 .control
 set num_threads=1
-
 let target = 6250
 let span0_ps = 0
 let span63_ps = 0
