@@ -703,7 +703,78 @@ The fixes tried on the starve line, each with the load copies in place where not
   then stays on its own gates and the line ran 20% faster (315 against 392 ps at code 24). That moves the
   calibrated codes out of range unless the mirror ratio is changed with it.
 
-The line is therefore drawn as before, and its intervals still miss the 1 ps target.
+Drawn starve filter
+~~~~~~~~~~~~~~~~~~~
+
+Every cell now takes its starve gates from a node of its own (nst), fed from nstarve through an rhigh of 0.5 by
+4.4 um (about 13 kohm) and held by an NMOS gate of 1 by 4 um to vss. Both are drawn in a strip of 3.8 um below the
+cell, with nstarve in Metal2 along its bottom edge. The other cells' kicks reach nst through two such RC sections,
+and the local gate keeps the cell's own kick small. The trim step still settles in the time the SAR allows,
+because the RC of about 1 ns is small beside the 12 ns of the pvt mirror gate.
+
+The cell's own kick stays on its gates and speeds the line up, by about 12% at typical with the gate capacitor
+and 20% without it (scratch runs on the extracted line). Xpvt is therefore widened from 13.4 to 15.6 um. The
+inverter copies of the arbiter's loads are drawn on top of the line (0.8/0.75 um on tapa1 to tapa15 except tapa3,
+0.5/0.6 um on tapa3, 0.3/0.3 um on tapa0 and tapa16, and 1.8/1.65 um on tapa17 and tapa18 together with their
+flop stand-in).
+
+The ``dline_taps`` bench reads as follows on the drawn line at code 24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean tapb interval (ps)
+     - tapb rms / peak (ps)
+     - tapa rms / peak (ps)
+   * - typical
+     - 387.9
+     - 0.60 / 1.13
+     - 3.41 / 9.5
+   * - slow_cold
+     - 431.8
+     - 0.55 / 1.53
+     - 3.95 / 12.1
+   * - fast_cold
+     - 360.8
+     - 0.81 / 2.04
+     - 2.51 / 8.2
+
+Before the filter, with the arbiter in rs_tdc, the same bench read tapb 3.53 / 8.5 ps and tapa 10.3 / 29.7 ps
+(rms / peak) at typical. Now tapb4 to tapb15 lie within 0.93 ps of the tapb mean at every corner. What is left
+comes from the taps that drive the early-late arbiter. The tapa1 interval reads 3 to 12 ps short, tapa16 8.2 to
+8.6 ps long and tapa4 3.5 to 3.9 ps short, and the tapb17 interval reads 1.2 to 2.0 ps long. Separate copies of
+the arbiter's input and sampling inverters, added with the same filter to the netlist of the earlier extraction,
+gave tapa within 1.45 ps and tapb within 0.82 ps at typical, where the span at code 24 was 6079 ps. The arbiter's
+inputs therefore load their taps by more than a static copy can stand in for, most likely through the NAND
+pair's outputs switching as the tap rises. Buffering the arbiter's inputs in rs_tdc is the next step.
+
+The ``dline`` bench reads the trim step's settling on cell 8's nst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated code
+     - Step (% of T)
+     - settle_ns (32 to 48)
+   * - typical
+     - 20
+     - 0.32
+     - 14.2
+   * - fast_cold
+     - 4
+     - 0.28
+     - 14.2
+
+At slow_cold the bench's operating point does not converge at code 0, with gmin or source stepping, so that
+corner has no figure. The earlier line failed in the same way at code 32 in a scratch run, so the bench needs a
+more robust start there. ``dline_span`` at code 32 reads 5921 ps at
+typical, 6618 ps at slow_hot, 5484 ps at fast_cold and 6597 ps at slow_cold.
+
+The self kick speeds the line up more at fast_cold than at typical, so the calibrated code there fell from 16 to
+4, the bottom of its range. A narrower Xpvt would raise it, but ``dline_span`` at fast_cold reads 5484 ps at code
+32 against its floor of 5460 ps, so only a larger trim step can widen that margin.
 
 Drawn pulse generator
 ---------------------
