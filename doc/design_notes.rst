@@ -772,8 +772,11 @@ corner has no figure. The earlier line failed in the same way at code 32 in a sc
 more robust start there. ``dline_span`` at code 32 reads 5921 ps at
 typical, 6618 ps at slow_hot, 5484 ps at fast_cold and 6597 ps at slow_cold.
 
-The self kick speeds the line up more at fast_cold than at typical, so the calibrated code there fell from 16 to
-4, the bottom of its range. A narrower Xpvt would raise it, but ``dline_span`` at fast_cold reads 5484 ps at code
+The ``cal`` bench at slow_hot calibrates at code 48 with a span error of 0.093% and cal_settle of 13.3 ns (13.2 ns
+before the filter, 15.6 ns allowed).
+
+The self kick speeds the line up more at fast_cold than at the slow corners, so the calibrated code there fell
+from 16 to 4, the bottom of its range, while slow_hot rose from 44 to 48. A narrower Xpvt would raise it, but ``dline_span`` at fast_cold reads 5484 ps at code
 32 against its floor of 5460 ps, so only a larger trim step can widen that margin.
 
 Drawn pulse generator
