@@ -757,15 +757,23 @@ The ``dline`` bench reads the trim step's settling on cell 8's nst:
    * - Corner
      - Calibrated code
      - Step (% of T)
-     - settle_ns (32 to 48)
+     - settle_ns
    * - typical
      - 20
      - 0.32
      - 14.2
+   * - slow_hot
+     - 46
+     - 0.43
+     - 14.3
    * - fast_cold
      - 4
      - 0.28
      - 14.2
+
+settle_ns is the slower of the steps from 32 to 16 and from 32 to 48. The step from 32 to 48 is as slow as before
+(14.2 ns at typical), but the one from 32 to 16 now takes 12.6 ns at typical against 4.9 ns, and 14.3 ns at
+slow_hot.
 
 At slow_cold the bench's operating point does not converge at code 0, with gmin or source stepping, so that
 corner has no figure. The earlier line failed in the same way at code 32 in a scratch run, so the bench needs a
