@@ -780,6 +780,9 @@ corner has no figure. The earlier line failed in the same way at code 32 in a sc
 more robust start there. ``dline_span`` at code 32 reads 5921 ps at
 typical, 6618 ps at slow_hot, 5484 ps at fast_cold and 6597 ps at slow_cold.
 
+In the ``charge`` bench at typical (code 21) the feedback charge's INL falls from 0.0081 to 0.0067 taps rms
+(0.019 taps peak), and sqndr_charge_db rises from 56.9 to 62.2 dB.
+
 The ``cal`` bench at slow_hot calibrates at code 48 with a span error of 0.093% and cal_settle of 13.3 ns (13.2 ns
 before the filter, 15.6 ns allowed).
 
