@@ -705,6 +705,17 @@ The fixes tried on the starve line, each with the load copies in place where not
 
 The line is therefore drawn as before, and its intervals still miss the 1 ps target.
 
+A per-cell starve filter was drawn next (branch rcline, kept in the history without its changes): each cell takes
+its starve gates through an rhigh of about 13 kohm from nstarve and holds them with a 1 x 4 um NMOS gate, so a
+cell's own kick stays on its own gates and the other cells' kicks are filtered, and Xpvt went from 13.4 to 15.6 um to
+bring the calibrated codes back. At code 24 every tapb interval lies within 1.13 ps of the mean at typical, 1.53 ps
+at slow_cold and 2.04 ps at fast_cold (``dline_taps`` bench), and the charge bench at typical reads 0.0067 tap rms
+and 62.2 dB against 0.0081 and 56.9 dB. The block passes DRC, LVS and dline_span, and the first trim step still
+settles in 14.2 ns. It is not taken in yet: the calibrated code at fast_cold falls to 4, the bottom of its range,
+dline_span at fast_cold sits 24 ps above its floor, the tapa intervals into the arbiter still read up to 8 to 12 ps
+off (the arbiter's NAND pair loads its taps while its outputs switch, more than a fixed copy of its gates matches),
+and the whole circuit has not run with it. A larger trim step and buffered arbiter inputs come next.
+
 Drawn pulse generator
 ---------------------
 
