@@ -284,7 +284,9 @@ foreach supply 1.08 1.32
   if step > 1e-3
     alterparam vddd = $supply
     reset
-    option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
+    * At slow_cold with VDDD at 1.32 V source stepping alone fails from the start, but succeeds once Newton and
+    * gmin stepping have failed first, so these runs keep the default order.
+    option reltol=1e-4 chgtol=1e-14 rshunt=1e12
     save v(p) v(tapa0) v(tapa16) v(pq) i(vm1p) i(vm1n) v(vdda) v(vddd)
     tran 10p $stop_short 0 50p
     wrdata $record v(p) v(tapa0) v(tapa16) v(pq) i(vm1p) i(vm1n) v(vdda) v(vddd)
