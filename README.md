@@ -26,30 +26,29 @@ and decides at equal arrival.
 
 ## Results
 
-The last `.ci/run` on a clean clone, of commit e9f0d4e (8 cores, empty HOME, the shared documents beside the clone,
-nothing else running), ended with `signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1777 s of checks,
+The last `.ci/run` on a clean clone, of commit 0620320 (8 cores, empty HOME, the shared documents beside the clone,
+nothing else running), ended with `signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1862 s of checks,
 with every miss on the pending list. `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF
-PASS, and the 44 Python tests passed. The whole `.ci/run` took 1894 s. rs_dline and rs_dacsw are simulated from
-their extracted layouts in every bench, the other blocks from their schematics, and the whole-circuit rows are
-transistors with the calibration RTL in Icarus through d_cosim. The whole-circuit runs took 637 to 992 s of CPU
-(slow_cold the slowest, against 720 s). The figures below come from that run; the run of commit adc589d gave the
-same figures.
+PASS, and the 60 Python tests passed. The whole `.ci/run` took 1931 s and 209 core-minutes. rs_dline and rs_dacsw
+are simulated from their extracted layouts in every bench, the other blocks from their schematics, and the
+whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. The whole-circuit runs took
+530 to 663 s (fast_cold the slowest) s of CPU against 720 s. The figures below come from that run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical: mean-code error, five DC inputs | at most 3 % FS | 1.20 % FS | typical, +0.7 FS | modulator bench | met |
-| function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.78 % FS | slow_cold | modulator bench | met |
-| power_typical | at most 10.5 mW | 6.52 mW | typical, +0.35 FS | modulator bench | met |
-| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 1.23 % | slow_cold | charge bench, drawn line | missed, listed |
-| span_error: span after calibration | at most 3 % | 1.99 % | slow_hot | cal bench, drawn line | met |
-| span_error_mismatch: 8 mismatch samples | at most 3 % | 1.34 % | typical, sample 1 | cal bench, drawn line | met |
+| function_typical: mean-code error, five DC inputs | at most 3 % FS | 0.76 % FS | typical, +0.7 FS | modulator bench | met |
+| function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.99 % FS | slow_cold | modulator bench | met |
+| power_typical | at most 10.5 mW | 6.47 mW | typical, +0.35 FS | modulator bench | met |
+| fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 0.34 % | fast_cold | charge bench, drawn line | met |
+| span_error: span after calibration | at most 3 % | 1.17 % | fast_cold | cal bench, drawn line | met |
+| span_error_mismatch: 8 mismatch samples | at most 3 % | 0.89 % | typical, sample 1 | cal bench, drawn line | met |
 | cal_cycles | at most 64 | 25.4 | every corner | cal bench | met |
-| cal_settle (own row): first trim step settled | at most 15.6 ns | 13.4 ns | fast_cold | cal bench, drawn line | met |
+| cal_settle (own row): first trim step settled | at most 15.6 ns | 7.2 ns | typical | cal bench, drawn line | met |
 | startup_settle | at most 500 ns | 175 ns | slow_hot | startup bench | met |
-| loop_code_rms (own rows) | at most 1.2 taps | 1.05 taps | fast_cold, +0.35 FS | modulator bench | met |
+| loop_code_rms (own rows) | at most 1.2 taps | 0.76 taps | typical, +0.35 FS | modulator bench | met |
 | loop_end_codes (own rows) | 0 | 1 | typical, -0.7 FS | modulator bench | missed, listed |
-| loop_ring (own rows) | at most 10 clocks | 9 / 21 | typical -0.7 FS / fast_cold +0.35 FS | modulator bench | typical met, corners listed |
-| loop_code_charge (own rows) | within 0.25 tap | -0.034 / 0.30 tap | typical -0.35 FS / slow_cold +0.35 FS | modulator bench | typical met, corners listed |
+| loop_ring (own rows) | at most 10 clocks | 9 | typical, -0.7 FS | modulator bench | met |
+| loop_code_charge (own rows) | within 0.25 tap | -0.12 tap | typical, -0.7 FS | modulator bench | met |
 | loop_sqndr, loop_distortion (own rows) | 68 dB, -72 dBc | 63.5 dB, -66.2 dBc | worst tracking point | loop bench, behavioural model | missed, listed |
 | loop_codes, loop_stability (own rows) | 0, 0 | 0, 0 | every corner's delays | loop bench | met |
 | dline_span (rs_dline.toml) | 5460 to 7520 ps | in band | every corner | dline_span bench, drawn line | met |
@@ -58,9 +57,14 @@ same figures.
 
 The amplifier rows (ota1_ugf, the ota1 and ota2 phase margins and the two crossed rows) were met in the same run.
 
+The charge bench of that run also prints each code's charge about its least-squares line (inl_rms_taps 0.0056 to 0.011 tap), the
+largest change of code 1, 8 or 15 with the code before it (history_taps 0.024 to 0.037 tap) and the behavioural loop's SQNDR
+with those errors (sqndr_charge_db 55.4 to 60.7 dB against 65.8 to 69.5 dB with exact charges). The loop needs 0.0025 tap, so these are
+listed with their causes: the line's tap intervals and the pulse generator's set one tap after a reset (design
+notes, "Feedback charge to a picosecond", "Tap intervals" and "Gated pulse generator").
 
-In that run the code at typical stays within 2 taps of its mean from 9 clocks after INT_RST falls at every input,
-its rms is 0.62 to 0.86 taps, and the fed-back high time equals the code within 0.034 tap. One period at -0.7 FS
+In that run the code at typical stays within 2 taps of its mean from at most 9 clocks after INT_RST falls at every input,
+its rms is 0.62 to 0.76 taps, and the fed-back high time equals the code within 0.12 tap. One period at -0.7 FS
 reads code 0, which the behavioural loop at the same delays does as well (design notes, "End codes at -0.7 FS").
 
 ![Codes and integrator outputs, typical, +0.35 FS](doc/modulator_typical.png)
