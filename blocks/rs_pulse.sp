@@ -102,7 +102,7 @@ Xlb3 lqb lq lb vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u p
 Xlb4 lb rn vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * switch drivers
-* pq follows lqb and pqb follows lq through mirror-image paths, so a set edge and a reset edge pass the
+* pq follows lq and pqb follows lqb through mirror-image paths, so a set edge and a reset edge pass the
 * same gates. A gate may rise only once the other gate is low, so one switch is on at every instant.
 Xda1n lqn lq vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xda1p lqn lq vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
