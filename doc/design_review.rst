@@ -255,3 +255,9 @@ Review of the drawn delay line and switch pair
        so no disabled term shares charge with the latch's input nodes.
      - ``charge`` bench (inl_rms_taps, history_taps, sqndr_charge_db beside sqndr_exact_db); ``make
        charge-mismatch`` over the 8 samples. Open, listed in ``signoff/pending``
+   * - 27
+     - The trim is held after one search, so the span follows temperature, and a release before supplies, IBIAS
+       and VCM settle misjudges the first bit.
+     - major
+     - None. The README states both conditions.
+     - No run. The cal bench starts settled.

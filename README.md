@@ -24,6 +24,15 @@ and k + 2 of the same wave, two taps after its capture, so every edge of a perio
 and only code 16 crosses into the next. An arbiter of two matched NAND halves compares the line's own taps 0 and 16
 and decides at equal arrival.
 
+rs_digital searches the trim once after RST_N rises, one bit every four clocks from the MSB, and then holds it with
+CAL_DONE high. Nothing tracks the line after that, and the span at a held code moves with temperature, so
+span_error holds at the temperature of the search. To search again after the temperature has moved, pulse RST_N
+low. This also resets the integrators, because INT_RST stays high until CAL_DONE rises. RST_N must stay low until
+the supplies, IBIAS and VCM have settled. The search takes its first decision on the sixth rising edge of CLK after
+RST_N rises (two edges in the reset synchronizer, then four for the MSB) and cannot undo it, so a line that is
+still settling at that edge leaves the trim off. The calibration figures below hold for a release from that settled
+state, as in the cal bench, which releases RST_N 10 ns after a start from the operating point.
+
 ## Results
 
 The last `.ci/run` on a clean clone, of commit 0620320 (8 cores, empty HOME, the shared documents beside the clone,
@@ -40,7 +49,7 @@ whole-circuit rows are transistors with the calibration RTL in Icarus through d_
 | function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.99 % FS | slow_cold | modulator bench | met |
 | power_typical | at most 10.5 mW | 6.47 mW | typical, +0.35 FS | modulator bench | met |
 | fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 0.34 % | fast_cold | charge bench, drawn line | met |
-| span_error: span after calibration | at most 3 % | 1.17 % | fast_cold | cal bench, drawn line | met |
+| span_error: span after calibration, at the temperature of the search | at most 3 % | 1.17 % | fast_cold | cal bench, drawn line | met |
 | span_error_mismatch: 8 mismatch samples | at most 3 % | 0.89 % | typical, sample 1 | cal bench, drawn line | met |
 | cal_cycles | at most 64 | 25.4 | every corner | cal bench | met |
 | cal_settle (own row): first trim step settled | at most 15.6 ns | 7.2 ns | typical | cal bench, drawn line | met |
@@ -53,7 +62,8 @@ whole-circuit rows are transistors with the calibration RTL in Icarus through d_
 | loop_codes, loop_stability (own rows) | 0, 0 | 0, 0 | every corner's delays | loop bench | met |
 | dline_span (rs_dline.toml) | 5460 to 7520 ps | in band | every corner | dline_span bench, drawn line | met |
 | dacsw_split (rs_dacsw.toml) | at least 99.9 % | 100.0 % | every corner | dacsw bench, drawn pair | met |
-| sndr_peak*, ripple_spur*, model_agreement*, logic_*, flow_* | see the specification | | | not built | listed |
+| sndr_peak: -6 dBFS tone near 1 MHz | at least 60 dB | 55.4 dB | typical, fast_cold | charge bench, drawn line, behavioural loop with the measured charges | missed by the built core, model not built, listed |
+| sndr_peak_mismatch, sndr_peak_stretch, ripple_spur*, model_agreement*, logic_*, flow_* | see the specification | | | not built | listed |
 
 The amplifier rows (ota1_ugf, the ota1 and ota2 phase margins and the two crossed rows) were met in the same run.
 
