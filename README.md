@@ -41,7 +41,7 @@ with every miss on the pending list. `signoff run signoff/rs_dline.toml` and `si
 PASS, and the 60 Python tests passed. The whole `.ci/run` took 1931 s and 209 core-minutes. rs_dline and rs_dacsw
 are simulated from their extracted layouts in every bench, the other blocks from their schematics, and the
 whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. The whole-circuit runs took
-530 to 663 s (fast_cold the slowest) s of CPU against 720 s. The figures below come from that run.
+530 to 663 s of CPU (fast_cold the slowest) against 720 s. The figures below come from that run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
