@@ -705,7 +705,14 @@ The fixes tried on the starve line, each with the load copies in place where not
 
 The line is therefore drawn as before, and its intervals still miss the 1 ps target.
 
-A per-cell starve filter was drawn next (branch rcline, kept in the history without its changes): each cell takes
+The table predates the arbiter, which now loads tapa0 and tapa16. The same bench on the line as it stands
+(four corners, on the tree of commit 7d6ab3a, outside CI) reads tapb at 3.5 / 8.5 ps at typical, 1.5 / 3.4 ps at
+slow_cold, 2.1 / 4.7 ps at slow_hot and 4.8 / 11.1 ps at fast_cold. The tapa interval into tapa1 is 22 to 34 ps short
+and the one into tapa16 17 to 27 ps long, because both of the arbiter's inputs are late by its load. The tapa span
+from tapa0 to tapa16, which the arbiter holds to T, differs from the tapb span that times the feedback by -5.1 ps
+at slow_hot to +8.1 ps at fast_cold (0.13% of T at most).
+
+A per-cell starve filter was drawn next (branch rcline, commit 2aee259, kept in the history without its changes): each cell takes
 its starve gates through an rhigh of about 13 kohm from nstarve and holds them with a 1 x 4 um NMOS gate, so a
 cell's own kick stays on its own gates and the other cells' kicks are filtered, and Xpvt went from 13.4 to 15.6 um to
 bring the calibrated codes back. At code 24 every tapb interval lies within 1.13 ps of the mean at typical, 1.53 ps
@@ -1044,7 +1051,7 @@ half a tap at slow_hot only just covers.
 Drawing of the gated pulse generator
 -----------------------------------
 
-The gated pulse generator was drawn (branch pdraw, kept in the history at commit 675aeb9 without its changes) as
+The gated pulse generator was drawn (branch pdraw, commit 4545a55, kept in the history by the merge 675aeb9 without its changes) as
 one 8.1 um unit placed eighteen times, each tap coming straight down onto its own tap inverter, sn, rn and the two
 feet on straight Metal3 lines over the pull-down drains, and one periphery row below, drawn for the set side and
 mirrored for the reset side. The block is 149 x 22 um, passes DRC and LVS, and extracts to 286 MOS, as many as its
@@ -1144,6 +1151,10 @@ scratch deck of rs_cmp with the real rs_tri, with x2 ramped slowly past the tria
 comparator is not the cause: p's high time grows smoothly from 0.18 tap and reads 1.00 tap where the triangle gives
 0.98. The behavioural loop at the typical delays reaches code 0 too, in 22 of 896 periods at -0.7 FS with 1.06 taps
 rms, and never at +0.7 FS (0.71 taps rms), so the end codes belong to the loop at these delays.
+
+With the one-wave pulse generator and the arbiter (modulator bench, CI run of commit 7d6ab3a) a
+single code 0 is left at -0.7 FS, in the window's first period, the ninth after INT_RST falls, where the loop still
+rings from the release. The 35 periods after it read 1 to 3.
 
 Three changes were tried in the loop study, each with one coefficient changed (scratch runs).
 

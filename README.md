@@ -28,20 +28,21 @@ rs_digital searches the trim once after RST_N rises, one bit every four clocks f
 CAL_DONE high. Nothing tracks the line after that, and the span at a held code moves with temperature, so
 span_error holds at the temperature of the search. To search again after the temperature has moved, pulse RST_N
 low. This also resets the integrators, because INT_RST stays high until CAL_DONE rises. RST_N must stay low until
-the supplies, IBIAS and VCM have settled. The search takes its first decision on the sixth rising edge of CLK after
+the supplies, IBIAS and VCM have settled. The search takes its first decision on the sixth rising clock edge after
 RST_N rises (two edges in the reset synchronizer, then four for the MSB) and cannot undo it, so a line that is
 still settling at that edge leaves the trim off. The calibration figures below hold for a release from that settled
 state, as in the cal bench, which releases RST_N 10 ns after a start from the operating point.
 
 ## Results
 
-The last `.ci/run` on a clean clone, of commit 0620320 (8 cores, empty HOME, the shared documents beside the clone,
-nothing else running), ended with `signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1862 s of checks,
-with every miss on the pending list. `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF
-PASS, and the 60 Python tests passed. The whole `.ci/run` took 1931 s and 209 core-minutes. rs_dline and rs_dacsw
-are simulated from their extracted layouts in every bench, the other blocks from their schematics, and the
-whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. The whole-circuit runs took
-530 to 663 s of CPU (fast_cold the slowest) against 720 s. The figures below come from that run.
+The `.ci/run` on a clean clone of commit 7d6ab3a (8 cores, empty HOME, nothing beside the clone) ended with
+`signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1887 s of checks, with every miss on the pending list.
+`signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS, and the 60 Python tests passed.
+The whole `.ci/run` took 1957 s and 208 core-minutes. rs_dline and rs_dacsw are simulated from their extracted
+layouts in every bench, the other blocks from their schematics, and the whole-circuit rows are transistors with the
+calibration RTL in Icarus through d_cosim. The whole-circuit runs took 576 to 728 s of CPU (fast_cold the slowest)
+against 720 s, so fast_cold is listed. The figures below come from that run, and the run of commit 0620320 read the
+same figures.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -75,7 +76,9 @@ notes, "Feedback charge to a picosecond", "Tap intervals" and "Gated pulse gener
 
 In that run the code at typical stays within 2 taps of its mean from at most 9 clocks after INT_RST falls at every input,
 its rms is 0.62 to 0.76 taps, and the fed-back high time equals the code within 0.12 tap. One period at -0.7 FS
-reads code 0, which the behavioural loop at the same delays does as well (design notes, "End codes at -0.7 FS").
+reads code 0. It is the window's first period, the ninth after INT_RST falls, where the loop still rings from the
+release, and the 35 periods after it read 1 to 3. The behavioural loop at the same delays reaches code 0 in 22 of 896
+settled periods at -0.7 FS (design notes, "End codes at -0.7 FS").
 
 ![Codes and integrator outputs, typical, +0.35 FS](doc/modulator_typical.png)
 
