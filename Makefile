@@ -6,7 +6,7 @@ CONFIG = signoff/retime_sigma.toml
 VIN ?= 0.35
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build layout layout-plots main rtl-test loop loop-health crossed charge-span charge-mismatch test clean
+.PHONY: all build layout layout-plots main rtl-test loop loop-health crossed crossed-all charge-span charge-mismatch test clean
 
 all: build
 
@@ -42,6 +42,21 @@ loop-health: build
 # Run one bench at one crossed corner, outside CI
 crossed: build
 	$(SIGNOFF) sim sweeps/crossed.toml $(BENCH) --corner $(CORNER)
+
+# Run every block bench and the drawn blocks' own benches at every crossed corner, outside CI, and tabulate
+# their figures into build/crossed/table.rst (about 4 core-hours)
+CROSSED_CORNERS = slow_cold_vdda_low,slow_cold_vddd_low,fast_hot_low,slow_cold_short_rc,fast_cold_long_rc
+CROSSED_BENCHES = ota1 ota2 tri cmp dline dline_taps tdc early pulse startup cal charge
+crossed-all: build
+	mkdir -p build/crossed
+	$(SIGNOFF) sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 8 \
+	  --out build/crossed/core > build/crossed/core.log 2>&1 || true
+	$(SIGNOFF) sim sweeps/crossed_rs_dline.toml dline_span --corner $(CROSSED_CORNERS) -j 5 \
+	  --out build/crossed/rs_dline > build/crossed/rs_dline.log 2>&1 || true
+	$(SIGNOFF) sim sweeps/crossed_rs_dacsw.toml dacsw --corner $(CROSSED_CORNERS) -j 5 \
+	  --out build/crossed/rs_dacsw > build/crossed/rs_dacsw.log 2>&1 || true
+	$(PYTHON) -m retime_sigma.crossed build/crossed/core.log build/crossed/rs_dline.log build/crossed/rs_dacsw.log \
+	  > build/crossed/table.rst
 
 # Run the charge bench with the trim forced to spans 3% long and 3% short, outside CI
 charge-span: build

@@ -75,6 +75,12 @@ def test_exact_record_reads_every_code():
     assert result["latency_taps"] == pytest.approx(1.3, abs=0.01)
 
 
+def test_corner_without_loop_delays_gives_no_sqndr():
+    result = charge.figures(record(), supply_runs(), "nokit_corner")
+    assert "sqndr_charge_db" not in result and "sqndr_exact_db" not in result
+    assert result["dq_pct"] < 1e-3
+
+
 def test_one_code_off_its_line():
     result = charge.figures(record({5: 0.02}), supply_runs(), "typical")
     assert result["q5_taps"] == pytest.approx(5.02, abs=3e-4)

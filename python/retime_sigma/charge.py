@@ -210,11 +210,12 @@ def figures(main, supply_runs, corner):
     result["dq_pct"] = max(abs(ends[1.32].charge[period] - ends[1.08].charge[period]) / full * 100
                            for period in SUPPLY_PERIODS.values())
 
-    # Feed the line's residuals into the behavioural loop at this corner's delays
-    errors = np.zeros(TAPS + 1)
-    errors[line_codes] = residuals
-    result["sqndr_charge_db"] = sqndr(corner, errors)
-    result["sqndr_exact_db"] = sqndr(corner, None)
+    # Feed the line's residuals into the behavioural loop at this corner's delays, where they were measured
+    if corner in study.CORNERS:
+        errors = np.zeros(TAPS + 1)
+        errors[line_codes] = residuals
+        result["sqndr_charge_db"] = sqndr(corner, errors)
+        result["sqndr_exact_db"] = sqndr(corner, None)
     result["idac_ua"] = own.current * 1e6
     result["latency_taps"] = own.latency / own.spacing
     result["span_ps"] = own.spacing * TAPS * 1e12
@@ -236,10 +237,10 @@ def main(argv=None):
         return 0
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    if corner not in study.CORNERS:
-        print(f"charge measurement failed: no loop delays for corner {corner}", file=sys.stderr)
-        return 1
     print(f"measuring the feedback charge in {folder} at {corner}", flush=True)
+    if corner not in study.CORNERS:
+        print(f"no loop delays were measured at {corner}, so sqndr_charge_db and sqndr_exact_db are not computed",
+              flush=True)
     try:
         result = measure(folder, corner)
     except waves.WaveError as error:
