@@ -118,6 +118,7 @@ repeat 7
     alterparam t2 = $&b2
     alterparam t1 = $&b1
     alterparam t0 = $&b0
+    echo "charge: run at trim code $trial"
     reset
     option reltol=1e-3 chgtol=1e-12 rshunt=1e12 gminsteps=0 noopiter
     save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd) v(spanaim)
@@ -198,6 +199,7 @@ repeat 3
     alterparam t2 = $&b2
     alterparam t1 = $&b1
     alterparam t0 = $&b0
+    echo "charge: run at trim code $code"
     reset
     option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
     save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd) v(spanaim)
@@ -261,6 +263,7 @@ alterparam t3 = $&b3
 alterparam t2 = $&b2
 alterparam t1 = $&b1
 alterparam t0 = $&b0
+echo "charge: run at trim code $&final"
 alterparam toff = $offset
 alterparam tap = $spacing
 * end each run once its last window has closed
