@@ -33,3 +33,22 @@ def test_missing_run_and_missing_figure_are_problems():
 
 def test_no_logs_fails():
     assert crossed.main([]) == 2
+
+
+def test_row_conditions_add_rows():
+    text = GOOD + "\ncal slow_cold_short_rc temp=85 vdd=1.08: cycles=25.43, span_err_pct=0.5, span_ps=6220, " \
+                  "trim_code=20, settle_ns=7.0"
+    runs = crossed.read(text)
+    assert runs["cal", "slow_cold_short_rc temp=85 vdd=1.08"]["span_err_pct"] == 0.5
+    table, problems = crossed.table(runs, ("cal",))
+    assert problems == [] and "slow_cold_short_rc temp=85 vdd=1.08" in table
+
+
+def test_range_is_kept_but_not_tabulated():
+    runs = crossed.read(GOOD.replace("cycles=25.43", "tc=6.3e-09..1.2e-08, cycles=25.43"))
+    assert runs["cal", "fast_hot_low"]["tc"] == "6.3e-09..1.2e-08"
+    _, problems = crossed.table(runs, ("cal",))
+    assert problems == []
+    runs = crossed.read(GOOD.replace("span_err_pct=0.19", "span_err_pct=0.1..0.2"))
+    _, problems = crossed.table(runs, ("cal",))
+    assert len(problems) == len(crossed.CORNERS)

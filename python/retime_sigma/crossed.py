@@ -11,24 +11,25 @@ CORNERS = ("slow_cold_vdda_low", "slow_cold_vddd_low", "fast_hot_low", "slow_col
 
 # The figures shown for each bench, in the order of the table
 COLUMNS = {
-    "ota1": ("ugf_mhz", "pm_deg", "cm_pm_deg", "x1_lag_t"),
-    "ota2": ("pm_deg", "cm_pm_deg", "x2_lag_t"),
+    "ota1": ("ugf_mhz", "pm_deg", "cm_pm_deg", "tail_headroom_mv"),
+    "ota2": ("pm_deg", "cm_pm_deg", "tail_headroom_mv"),
     "tri": ("amp_mv", "slope_err_pct"),
     "startup": ("settle_ns",),
     "cmp": ("tcmp_rise_ps", "tcmp_fall_ps", "offset_mv"),
     "tdc": ("tau_ps", "tcq_ps"),
     "early": ("offset_ps",),
-    "pulse": ("w1_taps", "inl_rms_taps"),
-    "dline": ("trim_code", "span_ps"),
-    "dline_taps": ("tapb_rms_ps", "tapa1_ps"),
+    "pulse": ("w1_taps", "inl_rms_taps", "history_taps", "sr_gap_ps"),
+    "dline": ("code_cal", "span32_ps", "step_pct"),
+    "dline_taps": ("tapb_rms_ps", "tapa_peak_ps"),
     "dline_span": ("span32_ps",),
     "dacsw": ("share_min_pct",),
     "cal": ("span_err_pct", "trim_code", "cycles", "settle_ns"),
     "charge": ("dq_pct", "inl_rms_taps", "history_taps"),
 }
 
-RUN = re.compile(r"^(\w+) (\w+): (.*)$")
-FIGURE = re.compile(r"^(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+RUN = re.compile(r"^(\w+) (\w+(?: \w+=[-0-9.]+)*): (.*)$")
+FIGURE = re.compile(r"^(\w+)=(\S+)$")
+NUMBER = re.compile(r"^-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?$")
 
 
 class CrossedError(ValueError):
@@ -40,27 +41,36 @@ def read(text):
     runs = {}
     for line in text.splitlines():
         match = RUN.match(line)
-        if not match or match.group(1) not in COLUMNS or match.group(2) not in CORNERS:
+        if not match or match.group(1) not in COLUMNS or match.group(2).split()[0] not in CORNERS:
             continue
         bench, corner, rest = match.groups()
         parts = [FIGURE.match(part.strip()) for part in rest.split(", ")]
         if all(parts):
-            runs[bench, corner] = {part.group(1): float(part.group(2)) for part in parts}
+            # A figure printed more than once reads as a range, a..b, and is kept as text
+            runs[bench, corner] = {part.group(1): float(part.group(2)) if NUMBER.match(part.group(2))
+                                   else part.group(2) for part in parts}
         else:
             runs[bench, corner] = rest
     return runs
 
 
 def table(runs, benches):
-    """An RST list-table, a row for each corner and a column for each figure of the benches given."""
+    """An RST list-table, a row for each corner and a column for each figure of the benches given.
+
+    A row's own conditions at a crossed corner (a project row that sets the temperature or a supply) add rows of
+    their own after the five corners; there only the benches that ran are filled in.
+    """
     problems = []
     header = ["Crossing"] + [f"{bench} {name}" for bench in benches for name in COLUMNS[bench]]
+    extra = sorted({where for bench, where in runs if bench in benches and where not in CORNERS})
     rows = []
-    for corner in CORNERS:
+    for corner in CORNERS + tuple(extra):
         row = [corner]
         for bench in benches:
             run = runs.get((bench, corner))
-            if run is None:
+            if run is None and corner in extra:
+                row += [""] * len(COLUMNS[bench])
+            elif run is None:
                 problems.append(f"{bench} at {corner}: no run in the logs")
                 row += ["no run"] * len(COLUMNS[bench])
             elif isinstance(run, str):
@@ -71,6 +81,9 @@ def table(runs, benches):
                     if name not in run:
                         problems.append(f"{bench} at {corner}: printed no {name}")
                         row.append("missing")
+                    elif isinstance(run[name], str):
+                        problems.append(f"{bench} at {corner}: {name} is not one number, {run[name]}")
+                        row.append(run[name])
                     else:
                         row.append(f"{run[name]:.4g}")
         rows.append(row)

@@ -136,6 +136,7 @@ prints each whole-circuit run's CPU seconds and the open items.
 | `make loop` | Prints the behavioural loop study along the gain and RC tracking line at each corner's delays |
 | `make loop-health` | Runs the whole circuit at 0 and +-0.7 FS at every corner and tabulates its code sequences, outside CI |
 | `make crossed BENCH=name CORNER=name` | Runs one bench at one crossed corner of `sweeps/crossed.toml`, outside CI |
+| `make crossed-all` | Runs every block bench and the drawn blocks' own benches at the five crossed corners and tabulates their figures into `build/crossed/table.rst`, outside CI (about 4 core-hours) |
 | `make charge-span` | Runs the charge bench with the trim aimed at spans 3% long and 3% short, at typical and slow_hot, outside CI |
 | `make charge-mismatch` | Runs the charge bench over the 8 mismatch samples at typical (`sweeps/charge_mismatch.toml`), outside CI |
 | `make rtl-test` | Runs the SAR test in Icarus |
@@ -151,6 +152,6 @@ prints each whole-circuit run's CPU seconds and the open items.
 | `rtl/` | `rs_digital.sv`, the calibration logic |
 | `python/retime_sigma/` | Loop study, latch-replay code rule, spectrum, and the measurement code of the command and post scripts |
 | `signoff/` | The configurations, the locked limits copy and the pending list |
-| `sweeps/` | The crossed-corner configuration |
+| `sweeps/` | The crossed corners and the configurations that run them, and the charge bench's mismatch configuration |
 | `tests/` | pytest tests, the SAR test bench and the planted faults |
 | `doc/` | Design review table, design notes and pictures |
