@@ -55,7 +55,7 @@ crossed-all: build
 	  --out build/crossed/rs_dline > build/crossed/rs_dline.log 2>&1 || true
 	$(SIGNOFF) sim sweeps/crossed_rs_dacsw.toml dacsw --corner $(CROSSED_CORNERS) -j 5 \
 	  --out build/crossed/rs_dacsw > build/crossed/rs_dacsw.log 2>&1 || true
-	$(PYTHON) -m retime_sigma.crossed build/crossed/core.log build/crossed/rs_dline.log build/crossed/rs_dacsw.log \
+	$(PYTHON) -m retime_sigma.crossed build/crossed/core build/crossed/rs_dline build/crossed/rs_dacsw \
 	  > build/crossed/table.rst
 
 # Run the charge bench with the trim forced to spans 3% long and 3% short, outside CI

@@ -256,68 +256,19 @@ to 0.21 T) are the levers: they add to the 2 taps of retiming, about 4 to 6 taps
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once, outside CI, at five crossings of the specification's ranges
-(``sweeps/crossed.toml``, ``make crossed``): slow and cold with VDDA at 1.08 V and VDDD at 1.32 V
-(slow_cold_vdda_low) and the reverse (slow_cold_vddd_low), fast and hot with both supplies at 1.08 V
-(fast_hot_low), slow devices with short RC (slow_cold_short_rc) and fast devices with long RC (fast_cold_long_rc).
-The amplifier, triangle and start-up runs used the comparator with the third input pair. The comparator and pulse
-generator columns come from a later run of the ``cmp`` and ``pulse`` benches with the drawn line (``make crossed``);
-the pulse gap is the smaller of the two gaps between a set and a reset pulse. The drawn switch pair's own
-bench (``dacsw``, extracted, a scratch configuration with these corners) steers at least 99.9999% of the current to
-the selected side at every crossing. The charge bench, which carries rs_dac with the switch pair into rs_int1, was
-not run at the crossings.
+The specification's ranges are taken apart at five crossed corners (``sweeps/crossed_corners.toml``): slow and cold
+with VDDA at 1.08 V and VDDD at 1.32 V (slow_cold_vdda_low) and the reverse (slow_cold_vddd_low), fast and hot with
+both supplies at 1.08 V (fast_hot_low), slow devices with short RC (slow_cold_short_rc) and fast devices with long RC
+(fast_cold_long_rc). ``make crossed`` runs one bench at one of them; ``make crossed-all`` runs every block bench and
+the drawn blocks' own benches at all five and tabulates their figures. Signoff also runs each project row's own
+conditions at a crossed corner, so the amplifier rows that set 85 C and VDDA at 1.08 V add slow, hot runs with the
+crossing's passives (the rows marked ``temp=85 vdd=1.08`` below). None of this gates CI.
 
-.. list-table::
-   :header-rows: 1
+First run
+~~~~~~~~~
 
-   * - Crossing
-     - ota1 UGF, PM, CM PM
-     - ota2 PM, CM PM
-     - Triangle amplitude
-     - Start-up
-     - tdc tau
-     - Comparator delay, rise and fall
-     - Code 1 width, pulse gap
-   * - slow_cold_vdda_low
-     - 295 MHz, 82 deg, 54 deg
-     - 76 deg, 63 deg
-     - 304 mV
-     - 176 ns
-     - 141 ps
-     - 301, 336 ps
-     - 0.864 tap, 104 ps
-   * - slow_cold_vddd_low
-     - 334 MHz, 83 deg, 55 deg
-     - 75 deg, 65 deg
-     - 346 mV
-     - 174 ns
-     - 381 ps
-     - 244, 249 ps
-     - 0.930 tap, 61 ps
-   * - fast_hot_low
-     - 258 MHz, 70 deg, **43.7 deg**
-     - **59.4 deg**, 52 deg
-     - 406 mV
-     - 156 ns
-     - 105 ps
-     - 256, 244 ps
-     - 0.941 tap, 61 ps
-   * - slow_cold_short_rc
-     - 319 MHz, 76 deg, 45.2 deg
-     - 68 deg, 54 deg
-     - 346 mV
-     - 161 ns
-     - 437 ps
-     - 296, 342 ps
-     - 0.864 tap, 104 ps
-   * - fast_cold_long_rc
-     - 368 MHz, 85 deg, 56 deg
-     - 71 deg, 66 deg
-     - 384 mV
-     - 164 ns
-     - 57 ps
-     - 241, 230 ps
-     - 0.960 tap, 41 ps
+The first run was made before the line was drawn, with the comparator's third input pair, and the charge and cal
+benches were not run at the crossings.
 
 Two rows failed at fast_hot_low. The first amplifier's common-mode loop had 43.7 deg against 45, and the second
 amplifier's differential loop 59.4 deg against 60. The Miller capacitors were raised from 1.3 to 1.54 pF in rs_ota1
@@ -333,6 +284,359 @@ and cold, as at the locked slow_cold corner, and stays listed in ``signoff/pendi
 The schematic line calibrated at code 62 at fast_cold_long_rc, outside the 4 to 60 window. The drawn line, with
 Xpvt widened, calibrates at code 49 there (``dline`` bench, ``make crossed``), and its span at code 32 reads 5809 to
 6729 ps over the five crossings (``dline_span`` bench), inside the 5460 to 7520 ps of its row.
+
+Second run, on the drawn line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second run took every block bench, with the drawn line, the arbiter and the gated pulse generator, to the five
+corners, the cal and charge benches among them. Its figures follow, from ``python -m retime_sigma.crossed`` on the logs of the
+same ``signoff sim`` commands as ``make crossed-all``, made in parts: the block benches on the blocks of commit
+21e8b11, the cal bench as in commit c3d655e, the ota1 and startup benches again with rs_ota1 as in commit 26082fd,
+and the charge bench from a scratch copy that finds its operating point in ngspice's own order (see below). The
+slow_cold_vddd_low charge run gave no value, as the fourth item below says.
+
+Amplifiers, triangle and start-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota1 ugf_mhz
+     - ota1 pm_deg
+     - ota1 cm_pm_deg
+     - ota1 tail_headroom_mv
+     - ota2 pm_deg
+     - ota2 cm_pm_deg
+     - ota2 tail_headroom_mv
+     - tri amp_mv
+     - tri slope_err_pct
+     - startup settle_ns
+   * - slow_cold_vdda_low
+     - 265.4
+     - 83.49
+     - 57.75
+     - 118.3
+     - 79.64
+     - 65.01
+     - 108.3
+     - 322
+     - 0.3974
+     - 173.9
+   * - slow_cold_vddd_low
+     - 302.4
+     - 84.89
+     - 59.31
+     - 242
+     - 77.93
+     - 67.65
+     - 231.2
+     - 364.1
+     - 0.5597
+     - 173.7
+   * - fast_hot_low
+     - 229.4
+     - 70.14
+     - 47.65
+     - 192.1
+     - 61.84
+     - 54.46
+     - 185.2
+     - 435.9
+     - 0.1121
+     - 156.2
+   * - slow_cold_short_rc
+     - 285.2
+     - 76.84
+     - 49.22
+     - 86.5
+     - 70.67
+     - 56.03
+     - 75.81
+     - 371.1
+     - 0.4752
+     - 158
+   * - fast_cold_long_rc
+     - 337.8
+     - 86.56
+     - 60.13
+     - 325.8
+     - 73.96
+     - 68.79
+     - 321.4
+     - 404.9
+     - 0.2655
+     - 167.4
+   * - fast_cold_long_rc temp=85 vdd=1.08
+     - 199.8
+     - 75.36
+     - 56.75
+     - 230.9
+     - 71.03
+     - 62.21
+     - 220.7
+     - 
+     - 
+     - 
+   * - fast_hot_low temp=85 vdd=1.08
+     - 229.4
+     - 70.14
+     - 47.65
+     - 192.1
+     - 61.84
+     - 54.46
+     - 185.2
+     - 
+     - 
+     - 
+   * - slow_cold_short_rc temp=85 vdd=1.08
+     - 215.7
+     - 68.89
+     - 45.64
+     - 105.2
+     - 62.16
+     - 52.92
+     - 91.6
+     - 
+     - 
+     - 
+   * - slow_cold_vdda_low temp=85 vdd=1.08
+     - 187.7
+     - 73.54
+     - 54.83
+     - 138.6
+     - 71.07
+     - 60.91
+     - 125.9
+     - 
+     - 
+     - 
+   * - slow_cold_vddd_low temp=85 vdd=1.08
+     - 187.7
+     - 73.54
+     - 54.83
+     - 138.6
+     - 71.07
+     - 60.91
+     - 125.9
+     - 
+     - 
+     - 
+
+Comparator, capture flops, arbiter and pulse generator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cmp tcmp_rise_ps
+     - cmp tcmp_fall_ps
+     - cmp offset_mv
+     - tdc tau_ps
+     - tdc tcq_ps
+     - early offset_ps
+     - pulse w1_taps
+     - pulse inl_rms_taps
+     - pulse history_taps
+     - pulse sr_gap_ps
+   * - slow_cold_vdda_low
+     - 301.3
+     - 336.2
+     - -3.654
+     - 141.3
+     - 167.1
+     - 0.2475
+     - 0.99
+     - 0.004171
+     - 0.01382
+     - 18.97
+   * - slow_cold_vddd_low
+     - 243.8
+     - 249.1
+     - -0.6172
+     - 381.4
+     - 195.9
+     - 0.25
+     - 0.9987
+     - 0.0008847
+     - 0.001024
+     - 9.43
+   * - fast_hot_low
+     - 256.1
+     - 244.2
+     - 1.669
+     - 105.1
+     - 138.4
+     - 0.2505
+     - 0.9996
+     - 0.0005136
+     - 0.002048
+     - 7.35
+   * - slow_cold_short_rc
+     - 295.5
+     - 341.8
+     - -5.604
+     - 437
+     - 235.5
+     - -0.2505
+     - 0.9897
+     - 0.004192
+     - 0.01357
+     - 18.93
+   * - fast_cold_long_rc
+     - 240.9
+     - 229.5
+     - 1.463
+     - 56.96
+     - 95.23
+     - 0.255
+     - 1
+     - 0.0004189
+     - 0.002048
+     - 7.49
+
+Delay line and switch pair (the last two are the drawn blocks' own rows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dline code_cal
+     - dline span32_ps
+     - dline step_pct
+     - dline_taps tapb_rms_ps
+     - dline_taps tapa_peak_ps
+     - dline_span span32_ps
+     - dacsw share_min_pct
+   * - slow_cold_vdda_low
+     - 48
+     - 6684
+     - 0.4491
+     - 1.563
+     - 28.93
+     - 6722
+     - 100
+   * - slow_cold_vddd_low
+     - 28
+     - 6137
+     - 0.5669
+     - 3.219
+     - 28.34
+     - 6154
+     - 100
+   * - fast_hot_low
+     - 21
+     - 5943
+     - 0.5883
+     - 4.165
+     - 34.16
+     - 5928
+     - 100
+   * - slow_cold_short_rc
+     - 14
+     - 5768
+     - 0.5124
+     - 1.761
+     - 28.7
+     - 5803
+     - 100
+   * - fast_cold_long_rc
+     - 50
+     - 6734
+     - 0.5505
+     - 3.704
+     - 27.48
+     - 6680
+     - 100
+
+Calibration and feedback charge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cal span_err_pct
+     - cal trim_code
+     - cal cycles
+     - cal settle_ns
+     - charge dq_pct
+     - charge inl_rms_taps
+     - charge history_taps
+   * - slow_cold_vdda_low
+     - 0.1931
+     - 48
+     - 25.43
+     - 7.093
+     - 0.09641
+     - 0.004392
+     - 0.02194
+   * - slow_cold_vddd_low
+     - 0.04244
+     - 28
+     - 25.43
+     - 7.351
+     - no value
+     - no value
+     - no value
+   * - fast_hot_low
+     - 1.038
+     - 23
+     - 25.43
+     - 7.112
+     - 0.1098
+     - 0.008629
+     - 0.0281
+   * - slow_cold_short_rc
+     - 0.06149
+     - 14
+     - 25.43
+     - 6.828
+     - 0.06065
+     - 0.004787
+     - 0.02151
+   * - fast_cold_long_rc
+     - 1.191
+     - 53
+     - 25.43
+     - 0
+     - 0.3262
+     - 0.0116
+     - 0.02497
+
+What failed, and what was done:
+
+- The cal bench's run at the held code found no operating point at slow_cold_vdda_low and slow_cold_short_rc:
+  source stepping failed at full accuracy, with 1 pS from each node, while the search at its relaxed tolerance had
+  converged on the same circuit. At slow_cold_vdda_low the held code, 48, failed, as did codes 0 and 16 tried in its place,
+  while 63 converged; a reltol of 1e-3, or 10 pS from each node, converged on code 48. The run now puts 10 pS from each node (about 10 pA), and
+  the span there moved by 0.6 ps against a run whose operating point came from gmin stepping (6237.9 against 6238.5
+  ps). At the four locked corners the calibrated spans moved by at most 1.2 ps (cal bench, scratch runs of commit
+  c3d655e). The crossing is now a row of the project's configuration, ``span_error_vdda_low``, at slow_cold with
+  VDDD at 1.32 V.
+- The charge bench found no operating point at slow_cold_vdda_low (its fourth run, code 47 at full accuracy, where
+  the third run at the search's relaxed tolerance had converged on the same code) and at slow_cold_short_rc (a
+  search run). Source stepping with 10 pS failed as well. ngspice's own order, Newton, then gmin stepping, then
+  source stepping, with 10 pS from each node, converged at all five crossings, but at typical its operating point
+  takes 38 s of CPU against 10 s from source stepping alone, about 4 CPU minutes more a charge run with its eight or
+  so operating points, and two of its runs at the locked corners passed the 30-minute limit on the loaded machine.
+  CI is already over its 200 core-minutes, so the bench keeps source stepping and the miss is listed in
+  ``signoff/pending`` (charge_crossed_op).
+- The charge bench's measurement stopped at every crossing, because the behavioural loop has no measured delays
+  there. It now gives every other figure and leaves out sqndr_charge_db and sqndr_exact_db, and says so.
+- At slow_cold_vddd_low, with the line and the pulse generator on 1.32 V and the capture flops on 1.08 V, codes 1 to
+  7 feed back one tap too many (1.02 taps more for code 1, 8.01 taps for code 7), while codes 8 to 15 are right and
+  code 1 is right again with VDDD at 1.32 V (scratch charge bench). The charge measurement stops on that. The
+  capture flops there take 381 ps to regenerate and 196 ps from clock to output (tdc bench). It is not mended and
+  is listed (crossed_short_codes).
+- rs_ota1's common-mode loop had 44.6 deg against 45 with slow devices, short RC, 85 C and VDDA at 1.08 V (the
+  ``slow_cold_short_rc temp=85 vdd=1.08`` run of ota1_cm_pm_fast_hot_low's conditions). The sense capacitors went
+  from 100 to 150 fF, a zero near 13 MHz with the 80 kohm sense resistors, and it now reads 45.6 deg; 220 fF gave
+  45.2 deg. The unity-gain frequency at slow_hot moved from 188.2 to 187.7 MHz and the differential phase margins by 1
+  deg at most (ota1 bench at the four corners and the crossings, before and after). No locked corner carries slow devices with short RC, so this case cannot be a CI row;
+  it is listed as a crossing that no row holds (crossed_not_gated).
+
+The other figures hold their rows at every crossing: span_error 0.04 to 1.19 %, cal_cycles 25.4, ota1_ugf, the
+phase margins, startup_settle and the drawn blocks' own rows. The arbiter reads -0.25 to +0.26 ps from equal arrival at
+every crossing, at the bench's 0.5 ps step (early bench).
 
 Comparator with the proportional path
 -------------------------------------

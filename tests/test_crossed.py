@@ -2,53 +2,59 @@
 
 from retime_sigma import crossed
 
-GOOD = "\n".join(f"cal {corner}: cycles=25.43, span_err_pct=0.19, span_ps=6237.9, trim_code=48, settle_ns=7.09"
-                 for corner in crossed.CORNERS)
+GOOD = "cycles = 25.43\nspan_err_pct = 0.19\nspan_ps = 6237.9\ntrim_code = 48\nsettle_ns = 7.09\n"
 
 
-def test_reads_every_corner():
-    runs = crossed.read(GOOD + "\nrow span_error, met on the schematic: 0.19 % (at most 3)\n")
+def write_runs(root, bench="cal", post=GOOD, wheres=crossed.CORNERS):
+    for where in wheres:
+        run = root / "spec" / bench / where
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("Note: Starting source stepping\nNote: Source stepping completed\n")
+        (run / "post.log").write_text(post)
+    return root
+
+
+def test_reads_every_corner(tmp_path):
+    runs = crossed.read(write_runs(tmp_path))
     assert len(runs) == len(crossed.CORNERS)
-    assert runs["cal", "fast_hot_low"]["span_err_pct"] == 0.19
+    figures, failure = runs["cal", "fast_hot_low"]
+    assert figures["span_err_pct"] == 0.19 and failure is None
     text, problems = crossed.table(runs, ("cal",))
     assert problems == []
-    assert "     - 6.25e+00" not in text and "     - 48" in text
+    assert "     - 48" in text
 
 
-def test_failed_run_is_a_problem():
-    failed = GOOD.replace("cal slow_cold_short_rc: cycles=25.43, span_err_pct=0.19, span_ps=6237.9, trim_code=48, "
-                          "settle_ns=7.09", "cal slow_cold_short_rc: ngspice: Error: Transient op failed")
-    text, problems = crossed.table(crossed.read(failed), ("cal",))
-    assert problems == ["cal at slow_cold_short_rc: ngspice: Error: Transient op failed"]
+def test_failed_run_is_a_problem(tmp_path):
+    write_runs(tmp_path, wheres=crossed.CORNERS[1:])
+    write_runs(tmp_path, post="calibration measurement failed: CAL_DONE never rose\n", wheres=crossed.CORNERS[:1])
+    text, problems = crossed.table(crossed.read(tmp_path), ("cal",))
+    assert len(problems) == 4
+    assert problems[0].endswith("printed no span_err_pct (calibration measurement failed: CAL_DONE never rose)")
     assert "no value" in text
 
 
-def test_missing_run_and_missing_figure_are_problems():
-    lines = GOOD.splitlines()
-    runs = crossed.read("\n".join(lines[1:]).replace("settle_ns=7.09", "settle=7.09"))
-    _, problems = crossed.table(runs, ("cal",))
-    assert problems[0] == f"cal at {crossed.CORNERS[0]}: no run in the logs"
-    assert f"cal at {crossed.CORNERS[1]}: printed no settle_ns" in problems
+def test_missing_run_is_a_problem(tmp_path):
+    write_runs(tmp_path, wheres=crossed.CORNERS[1:])
+    _, problems = crossed.table(crossed.read(tmp_path), ("cal",))
+    assert problems == [f"cal at {crossed.CORNERS[0]}: no run folder"]
 
 
-def test_no_logs_fails():
-    assert crossed.main([]) == 2
-
-
-def test_row_conditions_add_rows():
-    text = GOOD + "\ncal slow_cold_short_rc temp=85 vdd=1.08: cycles=25.43, span_err_pct=0.5, span_ps=6220, " \
-                  "trim_code=20, settle_ns=7.0"
-    runs = crossed.read(text)
-    assert runs["cal", "slow_cold_short_rc temp=85 vdd=1.08"]["span_err_pct"] == 0.5
-    table, problems = crossed.table(runs, ("cal",))
-    assert problems == [] and "slow_cold_short_rc temp=85 vdd=1.08" in table
-
-
-def test_range_is_kept_but_not_tabulated():
-    runs = crossed.read(GOOD.replace("cycles=25.43", "tc=6.3e-09..1.2e-08, cycles=25.43"))
-    assert runs["cal", "fast_hot_low"]["tc"] == "6.3e-09..1.2e-08"
-    _, problems = crossed.table(runs, ("cal",))
-    assert problems == []
-    runs = crossed.read(GOOD.replace("span_err_pct=0.19", "span_err_pct=0.1..0.2"))
+def test_figure_printed_twice_differently_is_a_range(tmp_path):
+    write_runs(tmp_path, post=GOOD + "span_err_pct = 0.25\n")
+    runs = crossed.read(tmp_path)
+    assert runs["cal", "fast_hot_low"][0]["span_err_pct"] == "0.19..0.25"
     _, problems = crossed.table(runs, ("cal",))
     assert len(problems) == len(crossed.CORNERS)
+
+
+def test_row_conditions_add_rows(tmp_path):
+    write_runs(tmp_path, wheres=crossed.CORNERS + ("slow_cold_short_rc_temp_85_vdd_1.08",))
+    runs = crossed.read(tmp_path)
+    assert ("cal", "slow_cold_short_rc temp=85 vdd=1.08") in runs
+    text, problems = crossed.table(runs, ("cal",))
+    assert problems == [] and "slow_cold_short_rc temp=85 vdd=1.08" in text
+
+
+def test_no_folders_or_empty_folder_fails(tmp_path):
+    assert crossed.main([]) == 2
+    assert crossed.main([str(tmp_path)]) == 1

@@ -1,9 +1,11 @@
-"""Table of the block benches' figures at the crossed corners, read from what `signoff sim` printed.
+"""Table of the block benches' figures at the crossed corners, read from the run folders that `signoff sim` leaves.
 
-`make crossed-all` runs the benches and calls this on their logs. Every bench and corner named here must have
-printed every figure of its columns; a run that gave no value, or a figure that is missing, fails the table.
+`make crossed-all` runs the benches and calls this on their output folders; a later folder's runs replace an
+earlier one's. Every bench named here must have run at every crossed corner and printed every figure of its
+columns; a run that gave no value, or a figure that is missing, fails the table.
 """
 
+import pathlib
 import re
 import sys
 
@@ -27,30 +29,48 @@ COLUMNS = {
     "charge": ("dq_pct", "inl_rms_taps", "history_taps"),
 }
 
-RUN = re.compile(r"^(\w+) (\w+(?: \w+=[-0-9.]+)*): (.*)$")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
-NUMBER = re.compile(r"^-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?$")
+LINE = re.compile(r"(?m)^(\w+) *= *(-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?) *$")
+FAILURE = re.compile(r"(?m)^.*(?:Error|measurement failed|had not finished).*$")
 
 
 class CrossedError(ValueError):
     pass
 
 
-def read(text):
-    """Each run's figures, or the reason it gave none, keyed by bench and corner."""
+def where_of(name):
+    """The crossed corner and any row conditions of a run folder named like slow_cold_short_rc_temp_85_vdd_1.08."""
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if name == corner:
+            return corner
+        if name.startswith(corner + "_"):
+            words = name[len(corner) + 1:].split("_")
+            if len(words) % 2:
+                raise CrossedError(f"cannot read the conditions of run folder {name}")
+            return " ".join([corner] + [f"{key}={value}" for key, value in zip(words[::2], words[1::2])])
+    return None
+
+
+def read_run(text):
+    """Figures printed as 'name = number' in a run's logs; one printed more than once reads as a range, a..b."""
+    values = {}
+    for name, value in LINE.findall(text):
+        values.setdefault(name, []).append(float(value))
+    figures = {name: found[0] if min(found) == max(found) else f"{min(found):.5g}..{max(found):.5g}"
+               for name, found in values.items()}
+    failure = FAILURE.search(text)
+    return figures, (failure.group(0).strip() if failure else None)
+
+
+def read(folder):
+    """Each run's figures under a signoff output folder (its spec/BENCH/WHERE/ folders), keyed by bench and where."""
     runs = {}
-    for line in text.splitlines():
-        match = RUN.match(line)
-        if not match or match.group(1) not in COLUMNS or match.group(2).split()[0] not in CORNERS:
+    for run in sorted(pathlib.Path(folder).glob("spec/*/*/")):
+        bench, where = run.parent.name, where_of(run.name)
+        if bench not in COLUMNS or where is None:
             continue
-        bench, corner, rest = match.groups()
-        parts = [FIGURE.match(part.strip()) for part in rest.split(", ")]
-        if all(parts):
-            # A figure printed more than once reads as a range, a..b, and is kept as text
-            runs[bench, corner] = {part.group(1): float(part.group(2)) if NUMBER.match(part.group(2))
-                                   else part.group(2) for part in parts}
-        else:
-            runs[bench, corner] = rest
+        text = "".join((run / log).read_text(errors="replace") for log in ("post.log", "run.log")
+                       if (run / log).exists())
+        runs[bench, where] = read_run(text)
     return runs
 
 
@@ -70,22 +90,22 @@ def table(runs, benches):
             run = runs.get((bench, corner))
             if run is None and corner in extra:
                 row += [""] * len(COLUMNS[bench])
-            elif run is None:
-                problems.append(f"{bench} at {corner}: no run in the logs")
+                continue
+            if run is None:
+                problems.append(f"{bench} at {corner}: no run folder")
                 row += ["no run"] * len(COLUMNS[bench])
-            elif isinstance(run, str):
-                problems.append(f"{bench} at {corner}: {run}")
-                row += ["no value"] * len(COLUMNS[bench])
-            else:
-                for name in COLUMNS[bench]:
-                    if name not in run:
-                        problems.append(f"{bench} at {corner}: printed no {name}")
-                        row.append("missing")
-                    elif isinstance(run[name], str):
-                        problems.append(f"{bench} at {corner}: {name} is not one number, {run[name]}")
-                        row.append(run[name])
-                    else:
-                        row.append(f"{run[name]:.4g}")
+                continue
+            figures, failure = run
+            for name in COLUMNS[bench]:
+                value = figures.get(name)
+                if value is None:
+                    problems.append(f"{bench} at {corner}: printed no {name}" + (f" ({failure})" if failure else ""))
+                    row.append("no value")
+                elif isinstance(value, str):
+                    problems.append(f"{bench} at {corner}: {name} is not one number, {value}")
+                    row.append(value)
+                else:
+                    row.append(f"{value:.4g}")
         rows.append(row)
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -97,12 +117,14 @@ def table(runs, benches):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
-        print("usage: python -m retime_sigma.crossed LOG [LOG ...]", file=sys.stderr)
+        print("usage: python -m retime_sigma.crossed FOLDER [FOLDER ...]", file=sys.stderr)
         return 2
     runs = {}
-    for path in argv:
-        with open(path, encoding="utf-8") as handle:
-            runs.update(read(handle.read()))
+    for folder in argv:
+        if not pathlib.Path(folder, "spec").is_dir():
+            print(f"crossed table: {folder} holds no signoff runs", file=sys.stderr)
+            return 1
+        runs.update(read(folder))
     problems = []
     for benches in (("ota1", "ota2", "tri", "startup"), ("cmp", "tdc", "early", "pulse"),
                     ("dline", "dline_taps", "dline_span", "dacsw"), ("cal", "charge")):
