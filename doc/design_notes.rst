@@ -289,8 +289,8 @@ Second run, on the drawn line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The second run took every block bench, with the drawn line, the arbiter and the gated pulse generator, to the five
-corners, the cal and charge benches among them. Its figures follow, from ``python -m retime_sigma.crossed`` on the logs of the
-same ``signoff sim`` commands as ``make crossed-all``, made in parts: the block benches on the blocks of commit
+corners, the cal and charge benches among them. Its figures follow, from ``python -m retime_sigma.crossed`` on the
+run folders of the same ``signoff sim`` commands as ``make crossed-all``, made in parts: the block benches on the blocks of commit
 21e8b11, the cal bench as in commit c3d655e, the ota1 and startup benches again with rs_ota1 as in commit 26082fd,
 and the charge bench from a scratch copy that finds its operating point in ngspice's own order (see below). The
 slow_cold_vddd_low charge run gave no value, as the fourth item below says.
