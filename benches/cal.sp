@@ -91,10 +91,7 @@ alterparam held2 = $&bit2
 alterparam held1 = $&bit1
 alterparam held0 = $&bit0
 reset
-* At full accuracy source stepping needs 10 pS from each node: with 1 pS it failed on the held code at slow and
-* cold with short RC and with VDDA at 1.08 V and VDDD at 1.32 V. At the second of these the held span moved by
-* 0.6 ps between 1 pS (gmin stepping) and 10 pS.
-option reltol=1e-4 chgtol=1e-14 rshunt=1e11 gminsteps=0 noopiter
+option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
 save v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
 tran 50p 25n
 wrdata cal_span.txt v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)

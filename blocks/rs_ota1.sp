@@ -41,8 +41,8 @@ xccn zeron outn cap_cmim w=32u l=32u
 * common-mode feedback
 xrsensep outp sense vss rppd w=0.5u l=155.4u b=0 ; 80 kohm
 xrsensen outn sense vss rppd w=0.5u l=155.4u b=0
-xcsensep sense outp cap_cmim w=9.935u l=9.935u ; 150 fF, a zero near 13 MHz that keeps the common-mode margin at slow, hot and short RC
-xcsensen sense outn cap_cmim w=9.935u l=9.935u
+xcsensep sense outp cap_cmim w=8.112u l=8.112u ; 100 fF
+xcsensen sense outn cap_cmim w=8.112u l=8.112u
 xcmtail cmtail tailbias vdda vdda sg13_lv_pmos w=95u l=0.3u ng=19 ad=18.8p as=18.8p pd=107.5u ps=107.5u ; 0.1 mA
 xcmsense cmfb sense cmtail cmtail sg13_lv_pmos w=50u l=0.3u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; same density as the input pair
 xcmref dump vocm cmtail cmtail sg13_lv_pmos w=50u l=0.3u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u

@@ -291,8 +291,8 @@ Second run, on the drawn line
 The second run took every block bench, with the drawn line, the arbiter and the gated pulse generator, to the five
 corners, the cal and charge benches among them. Its figures follow, from ``python -m retime_sigma.crossed`` on the
 run folders of the same ``signoff sim`` commands as ``make crossed-all``, made in parts: the block benches on the blocks of commit
-21e8b11, the cal bench as in commit c3d655e, the ota1 and startup benches again with rs_ota1 as in commit 26082fd,
-and the charge bench from a scratch copy that finds its operating point in ngspice's own order (see below). The
+21e8b11, the cal bench from a scratch copy with 10 pS from each node (as in commit c3d655e) and the charge bench
+from a scratch copy that finds its operating point in ngspice's own order (see below for both). The
 slow_cold_vddd_low charge run gave no value, as the fourth item below says.
 
 Amplifiers, triangle and start-up:
@@ -312,31 +312,31 @@ Amplifiers, triangle and start-up:
      - tri slope_err_pct
      - startup settle_ns
    * - slow_cold_vdda_low
-     - 265.4
-     - 83.49
-     - 57.75
+     - 265.9
+     - 84.35
+     - 57.27
      - 118.3
      - 79.64
      - 65.01
      - 108.3
      - 322
      - 0.3974
-     - 173.9
+     - 173.8
    * - slow_cold_vddd_low
-     - 302.4
-     - 84.89
-     - 59.31
+     - 302.9
+     - 85.83
+     - 59.24
      - 242
      - 77.93
      - 67.65
      - 231.2
      - 364.1
      - 0.5597
-     - 173.7
+     - 173.3
    * - fast_hot_low
-     - 229.4
-     - 70.14
-     - 47.65
+     - 230.1
+     - 70.78
+     - 46.25
      - 192.1
      - 61.84
      - 54.46
@@ -345,31 +345,31 @@ Amplifiers, triangle and start-up:
      - 0.1121
      - 156.2
    * - slow_cold_short_rc
-     - 285.2
-     - 76.84
-     - 49.22
+     - 285.8
+     - 77.53
+     - 48.59
      - 86.5
      - 70.67
      - 56.03
      - 75.81
      - 371.1
      - 0.4752
-     - 158
+     - 157.9
    * - fast_cold_long_rc
-     - 337.8
-     - 86.56
-     - 60.13
+     - 338.3
+     - 87.51
+     - 60.06
      - 325.8
      - 73.96
      - 68.79
      - 321.4
      - 404.9
      - 0.2655
-     - 167.4
+     - 163.4
    * - fast_cold_long_rc temp=85 vdd=1.08
-     - 199.8
-     - 75.36
-     - 56.75
+     - 200.3
+     - 76.12
+     - 53.78
      - 230.9
      - 71.03
      - 62.21
@@ -378,9 +378,9 @@ Amplifiers, triangle and start-up:
      - 
      - 
    * - fast_hot_low temp=85 vdd=1.08
-     - 229.4
-     - 70.14
-     - 47.65
+     - 230.1
+     - 70.78
+     - 46.25
      - 192.1
      - 61.84
      - 54.46
@@ -389,9 +389,9 @@ Amplifiers, triangle and start-up:
      - 
      - 
    * - slow_cold_short_rc temp=85 vdd=1.08
-     - 215.7
-     - 68.89
-     - 45.64
+     - 216.4
+     - 69.53
+     - 44.62
      - 105.2
      - 62.16
      - 52.92
@@ -400,9 +400,9 @@ Amplifiers, triangle and start-up:
      - 
      - 
    * - slow_cold_vdda_low temp=85 vdd=1.08
-     - 187.7
-     - 73.54
-     - 54.83
+     - 188.2
+     - 74.32
+     - 53.37
      - 138.6
      - 71.07
      - 60.91
@@ -411,9 +411,9 @@ Amplifiers, triangle and start-up:
      - 
      - 
    * - slow_cold_vddd_low temp=85 vdd=1.08
-     - 187.7
-     - 73.54
-     - 54.83
+     - 188.2
+     - 74.32
+     - 53.37
      - 138.6
      - 71.07
      - 60.91
@@ -606,12 +606,14 @@ What failed, and what was done:
 
 - The cal bench's run at the held code found no operating point at slow_cold_vdda_low and slow_cold_short_rc:
   source stepping failed at full accuracy, with 1 pS from each node, while the search at its relaxed tolerance had
-  converged on the same circuit. At slow_cold_vdda_low the held code, 48, failed, as did codes 0 and 16 tried in its place,
-  while 63 converged; a reltol of 1e-3, or 10 pS from each node, converged on code 48. The run now puts 10 pS from each node (about 10 pA), and
-  the span there moved by 0.6 ps against a run whose operating point came from gmin stepping (6237.9 against 6238.5
-  ps). At the four locked corners the calibrated spans moved by at most 1.2 ps (cal bench, scratch runs of commit
-  c3d655e). The crossing is now a row of the project's configuration, ``span_error_vdda_low``, at slow_cold with
-  VDDD at 1.32 V.
+  converged on the same circuit. At slow_cold_vdda_low the held code, 48, failed, as did codes 0 and 16 tried in
+  its place, while 63 converged; a reltol of 1e-3, or 10 pS from each node, converged on code 48. With 10 pS from
+  each node (about 10 pA) the span there read 0.6 ps off a run whose operating point came from gmin stepping
+  (6237.9 against 6238.5 ps), and the held run converged at all five crossings. At the four locked corners the calibrated spans moved by at most 1.2 ps (cal bench, scratch runs of commit
+  c3d655e), and a row held the crossing at slow_cold with VDDD at 1.32 V. In the clean-clone CI run of commit
+  5eecf91, though, the held run at typical mismatch sample 5 failed its operating point with 10 pS, where 1 pS had
+  converged in every earlier CI run. The bench went back to 1 pS, the row was taken out, and the miss is listed
+  (cal_crossed_op).
 - The charge bench found no operating point at slow_cold_vdda_low (its fourth run, code 47 at full accuracy, where
   the third run at the search's relaxed tolerance had converged on the same code) and at slow_cold_short_rc (a
   search run). Source stepping with 10 pS failed as well. ngspice's own order, Newton, then gmin stepping, then
@@ -628,14 +630,16 @@ What failed, and what was done:
   capture flops there take 381 ps to regenerate and 196 ps from clock to output (tdc bench). It is not mended and
   is listed (crossed_short_codes).
 - rs_ota1's common-mode loop had 44.6 deg against 45 with slow devices, short RC, 85 C and VDDA at 1.08 V (the
-  ``slow_cold_short_rc temp=85 vdd=1.08`` run of ota1_cm_pm_fast_hot_low's conditions). The sense capacitors went
-  from 100 to 150 fF, a zero near 13 MHz with the 80 kohm sense resistors, and it now reads 45.6 deg; 220 fF gave
-  45.2 deg. The unity-gain frequency at slow_hot moved from 188.2 to 187.7 MHz and the differential phase margins by 1
-  deg at most (ota1 bench at the four corners and the crossings, before and after). No locked corner carries slow devices with short RC, so this case cannot be a CI row;
-  it is listed as a crossing that no row holds (crossed_not_gated).
+  ``slow_cold_short_rc temp=85 vdd=1.08`` run of ota1_cm_pm_fast_hot_low's conditions). Sense capacitors of 150 fF
+  instead of 100 fF, a zero near 13 MHz with the 80 kohm sense resistors, gave 45.6 deg there (220 fF gave 45.2
+  deg), moved rs_ota1's unity-gain frequency at slow_hot from 188.2 to 187.7 MHz and its differential phase margins
+  by 1 deg at most. In the clean-clone CI run of commit 5eecf91 the whole circuit at typical and -0.7 FS then read
+  code 0 once more, at period 28 (6 0 0 0 0 3 6 4 0 1 3 3 ... 3 2 0 4 3 2 ...), and loop_ring read 29 clocks against
+  10. The capacitors went back to 100 fF and the case is listed (crossed_ota1_cm); no locked corner carries slow
+  devices with short RC, so no CI row could hold it.
 
-The other figures hold their rows at every crossing: span_error 0.04 to 1.19 %, cal_cycles 25.4, ota1_ugf, the
-phase margins, startup_settle and the drawn blocks' own rows. The arbiter reads -0.25 to +0.26 ps from equal arrival at
+The other figures hold their rows at every crossing: span_error 0.04 to 1.19 % and cal_cycles 25.4 (with 10 pS),
+ota1_ugf, the phase margins but the one above, startup_settle and the drawn blocks' own rows. The arbiter reads -0.25 to +0.26 ps from equal arrival at
 every crossing, at the bench's 0.5 ps step (early bench).
 
 Comparator with the proportional path
