@@ -41,8 +41,9 @@ The `.ci/run` on a clean clone of commit 7d6ab3a (8 cores, empty HOME, nothing b
 The whole `.ci/run` took 1957 s and 208 core-minutes. rs_dline and rs_dacsw are simulated from their extracted
 layouts in every bench, the other blocks from their schematics, and the whole-circuit rows are transistors with the
 calibration RTL in Icarus through d_cosim. The whole-circuit runs took 576 to 728 s of CPU (fast_cold the slowest)
-against 720 s, so fast_cold is listed. The figures below come from that run, and the run of commit 0620320 read the
-same figures.
+against 720 s, so fast_cold is listed. The figures below come from that run. The clean-clone run of commit b5a36e0 (2399 s,
+253 core-minutes, whole-circuit runs 591 to 739 s of CPU) read the same figures in this table, as did the run of commit 0620320; at typical -0.7 FS its
+one code 0 is again the window's first period and the 35 after it read 1 to 3.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
