@@ -44,7 +44,8 @@ crossed: build
 	$(SIGNOFF) sim sweeps/crossed.toml $(BENCH) --corner $(CORNER)
 
 # Run every block bench and the drawn blocks' own benches at every crossed corner, outside CI, and tabulate
-# their figures into build/crossed/table.rst (about 4 core-hours)
+# their figures into build/crossed/table.rst (never yet run as one command; its parts took several core-hours,
+# the charge bench alone 25 to 35 CPU minutes at each crossing)
 CROSSED_CORNERS = slow_cold_vdda_low,slow_cold_vddd_low,fast_hot_low,slow_cold_short_rc,fast_cold_long_rc
 CROSSED_BENCHES = ota1 ota2 tri cmp dline dline_taps tdc early pulse startup cal charge
 crossed-all: build

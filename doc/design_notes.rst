@@ -616,7 +616,7 @@ What failed, and what was done:
   (cal_crossed_op).
 - The charge bench found no operating point at slow_cold_vdda_low (its fourth run, code 47 at full accuracy, where
   the third run at the search's relaxed tolerance had converged on the same code) and at slow_cold_short_rc (a
-  search run). Source stepping with 10 pS failed as well. ngspice's own order, Newton, then gmin stepping, then
+  search run). At slow_cold_vdda_low source stepping with 10 pS failed as well. ngspice's own order, Newton, then gmin stepping, then
   source stepping, with 10 pS from each node, converged at all five crossings, but at typical its operating point
   takes 38 s of CPU against 10 s from source stepping alone, about 4 CPU minutes more a charge run with its eight or
   so operating points, and two of its runs at the locked corners passed the 30-minute limit on the loaded machine.
