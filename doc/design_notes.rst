@@ -635,12 +635,73 @@ What failed, and what was done:
   deg), moved rs_ota1's unity-gain frequency at slow_hot from 188.2 to 187.7 MHz and its differential phase margins
   by 1 deg at most. In the clean-clone CI run of commit 5eecf91 the whole circuit at typical and -0.7 FS then read
   code 0 once more, at period 28 (6 0 0 0 0 3 6 4 0 1 3 3 ... 3 2 0 4 3 2 ...), and loop_ring read 29 clocks against
-  10. The capacitors went back to 100 fF and the case is listed (crossed_ota1_cm); no locked corner carries slow
-  devices with short RC, so no CI row could hold it.
+  10. The capacitors went back to 100 fF. The common-mode loop was mended afterwards at another node, as the next
+  section describes.
 
 The other figures hold their rows at every crossing: span_error 0.04 to 1.19 % and cal_cycles 25.4 (with 10 pS),
 ota1_ugf, the phase margins but the one above, startup_settle and the drawn blocks' own rows. The arbiter reads -0.25 to +0.26 ps from equal arrival at
 every crossing, at the bench's 0.5 ps step (early bench).
+
+Common-mode loop of the first amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Below the crossover, rs_ota1's common-mode loop phase is flattest at about -134 deg between 40 and 60 MHz, and with
+slow devices, short RC, 85 C and 1.08 V it crosses over at 76 MHz, where the sense and cmfb nodes add lag quickly.
+A lower CMFB loop gain could therefore not reach much more than 46 deg, and larger sense capacitors buy phase only by
+loading each output differentially, which is what made the whole circuit ring.
+
+A 1 pF capacitor from the CMFB pair's common source (cmtail) to ground now holds that node at high frequency. The
+sense transistor then sees the whole common-mode swing across its gate and source instead of half, which doubles the
+pair's transconductance above about 100 MHz (0.7 mS into 1 pF) and returns about 9 deg at the crossover. For a
+differential signal the sense node is a virtual ground, so cmtail carries none, and the low-frequency common-mode
+gain and the DC point do not move. The ota1 bench, run with ``signoff sim`` on the tree of commit 6bb271b with and
+without the capacitor, reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and conditions
+     - cm_pm_deg without
+     - cm_pm_deg with
+     - pm_deg with
+     - ugf_mhz
+   * - slow_cold_short_rc, 85 C, 1.08 V
+     - 44.62
+     - 53.69
+     - 69.53
+     - 216.4
+   * - fast_hot_low
+     - 46.25
+     - 55.31
+     - 70.78
+     - 230.1
+   * - typical
+     - 52.04
+     - 61.88
+     - 76.74
+     - 248.8
+   * - slow_hot
+     - 53.37
+     - 63.44
+     - 74.32
+     - 188.2
+   * - slow_cold
+     - 57.27
+     - 67.88
+     - 84.34
+     - 265.9
+   * - fast_cold
+     - 51.67
+     - 61.21
+     - 79.60
+     - 346.0
+
+pm_deg moved by 0.005 deg at most, and ugf_mhz, x1_lag_t, the gain, the noise and the tail headroom by less than
+0.01%. Values of 0.5, 0.7, 1, 1.4, 2 and 4 pF gave 50.5, 52.2, 53.7, 54.2, 52.8 and 48.0 deg at the failing case
+(scratch copies of its deck), and 1 pF sits on the flat part. The whole circuit at typical and -0.7 FS (modulator
+bench, ``signoff sim``) read 9 clocks of ringing, one end code, 0.70 tap rms and -0.14 tap of pq_code_diff with the
+capacitor, against 9, 1, 0.69 and -0.12 without it. The crossing has no CI row, because no locked corner carries
+slow devices with short RC; ``make crossed BENCH=ota1 CORNER=slow_cold_short_rc`` runs it.
 
 Comparator with the proportional path
 -------------------------------------
