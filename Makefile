@@ -6,7 +6,7 @@ CONFIG = signoff/retime_sigma.toml
 VIN ?= 0.35
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build layout layout-plots main rtl-test loop loop-health crossed crossed-all charge-span charge-mismatch test clean
+.PHONY: all build layout layout-plots main rtl-test loop loop-health crossed crossed-all charge-codes charge-span charge-mismatch test clean
 
 all: build
 
@@ -59,13 +59,20 @@ crossed-all: build
 	$(PYTHON) -m retime_sigma.crossed build/crossed/core build/crossed/rs_dline build/crossed/rs_dacsw \
 	  > build/crossed/table.rst
 
-# Run the charge bench with the trim forced to spans 3% long and 3% short, outside CI
-charge-span: build
-	$(SIGNOFF) sim $(CONFIG) charge --corner typical,slow_hot --at span_aim=0.97,1.03 -j 4 --out build/charge-span
+# Record every code's charge at the four corners, outside CI (12 to 13 CPU minutes a corner for that record)
+charge-codes: build
+	$(SIGNOFF) sim $(CONFIG) charge --corner typical,slow_hot,slow_cold,fast_cold --samples 0 --at codes=1 -j 4 \
+	  --out build/charge-codes
 
-# Run the charge bench over the mismatch samples at typical, outside CI
+# Record every code with the trim forced to spans 3% long and 3% short, outside CI
+charge-span: build
+	$(SIGNOFF) sim $(CONFIG) charge --corner typical,slow_hot --samples 0 --at span_aim=0.97,1.03 --at codes=1 -j 4 \
+	  --out build/charge-span
+
+# Record every code over the mismatch samples at typical, outside CI
 charge-mismatch: build
-	$(SIGNOFF) sim sweeps/charge_mismatch.toml charge --corner typical --samples 8 -j 8 --out build/charge-mismatch
+	$(SIGNOFF) sim sweeps/charge_mismatch.toml charge --corner typical --samples 8 --at codes=1 -j 8 \
+	  --out build/charge-mismatch
 
 rtl-test: build/tb_sar.vvp
 	vvp -n $<

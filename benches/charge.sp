@@ -6,10 +6,14 @@ Feedback charge of every code into the first integrator
 * span that the trim search aims at, in periods; 1.03 and 0.97 force the span 3% long and short
 .param span_aim=1
 
+* codes=1 records every code at the corner's own VDDD instead of codes 1, 8 and 15 at each end of VDDD
+.param codes=0
+
 .include ../blocks/rs_int1.sp
 
 * supplies and bias, and the span aim as a node the control block can read
 vaim spanaim 0 {span_aim}
+vcodes codesel 0 {codes}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vcm vcmsrc 0 {vdd/2}
@@ -121,7 +125,7 @@ repeat 7
     echo "charge: run at trim code $trial"
     reset
     option reltol=1e-3 chgtol=1e-12 rshunt=1e12 gminsteps=0 noopiter
-    save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd) v(spanaim)
+    save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd) v(spanaim) v(codesel)
     tran 50p 16n
     let target = 6.25e-9*v(spanaim)[0]
     let half = 0.5*v(vdda)[0]
@@ -202,7 +206,7 @@ repeat 3
     echo "charge: run at trim code $code"
     reset
     option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
-    save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd) v(spanaim)
+    save v(clkr) v(tapa0) v(tapa16) v(vdda) v(vddd) v(spanaim) v(codesel)
     tran 50p 21.5n
     let target = 6.25e-9*v(spanaim)[0]
     let half = 0.5*v(vdda)[0]
@@ -219,6 +223,8 @@ repeat 3
     set span_ps = "$&span_ps"
     let vcorner = v(vddd)[0]
     set vcorner = "$&vcorner"
+    let every = v(codesel)[0]
+    set every = "$&every"
     let runs = $runs + 1
     set runs = "$&runs"
 
@@ -274,17 +280,16 @@ set stop_short = "$&stop"
 let stop = 27*6.25e-9 + offset + 6*spacing
 set stop_full = "$&stop"
 
-* record codes 8, 1 and 15 at each end of the digital supply that the corner does not sit at
+* record codes 8, 1 and 15 at both ends of the digital supply
 * A 50 ps TMAX bounds the step only between edges.
 set wr_singlescale
 set wr_vecnames
-foreach supply 1.08 1.32
-  set record = charge_vddd_high.txt
-  if $supply < 1.2
-    set record = charge_vddd_low.txt
-  end
-  let step = abs($supply - $vcorner)
-  if step > 1e-3
+if $every < 0.5
+  foreach supply 1.08 1.32
+    set record = charge_vddd_high.txt
+    if $supply < 1.2
+      set record = charge_vddd_low.txt
+    end
     alterparam vddd = $supply
     reset
     * At slow_cold with VDDD at 1.32 V source stepping alone fails from the start, but succeeds once Newton and
@@ -296,12 +301,14 @@ foreach supply 1.08 1.32
   end
 end
 
-* record every code at the corner's own digital supply, at full accuracy
-alterparam vddd = $vcorner
-reset
-option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
-save v(p) v(tapa0) v(tapa16) v(pq) i(vm1p) i(vm1n) v(vdda) v(vddd)
-tran 10p $stop_full 0 50p
-wrdata charge.txt v(p) v(tapa0) v(tapa16) v(pq) i(vm1p) i(vm1n) v(vdda) v(vddd)
+* or record every code at the corner's own digital supply, at full accuracy
+if $every > 0.5
+  alterparam vddd = $vcorner
+  reset
+  option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
+  save v(p) v(tapa0) v(tapa16) v(pq) i(vm1p) i(vm1n) v(vdda) v(vddd)
+  tran 10p $stop_full 0 50p
+  wrdata charge.txt v(p) v(tapa0) v(tapa16) v(pq) i(vm1p) i(vm1n) v(vdda) v(vddd)
+end
 .endc
 .end

@@ -113,15 +113,29 @@ def test_supply_change_at_code_one():
     assert result["dq_pct"] == pytest.approx(2 * 0.05 * SPACING / PERIOD * 100, rel=0.02)
 
 
-def test_slow_corner_takes_its_own_run_for_one_end():
-    own = record(vddd=1.08)
-    result = charge.figures(own, [record(sequence=charge.SEQUENCE[:4], vddd=1.32, shift=-0.05)], "slow_cold")
+def test_supply_runs_alone_give_the_supply_figure():
+    result = charge.figures(None, supply_runs(shift_high=-0.05), "slow_cold")
     assert result["dq_pct"] == pytest.approx(2 * 0.05 * SPACING / PERIOD * 100, rel=0.02)
+    assert result["idac_ua"] == pytest.approx(50, rel=1e-3)
+    assert "inl_rms_taps" not in result
+
+
+def test_every_code_alone_gives_no_supply_figure():
+    result = charge.figures(record(vddd=1.08), [], "slow_cold")
+    assert "dq_pct" not in result
+    assert result["inl_rms_taps"] < 1e-4
+
+
+def test_no_record_fails():
+    with pytest.raises(waves.WaveError):
+        charge.figures(None, [], "typical")
 
 
 def test_missing_supply_end_fails():
     with pytest.raises(waves.WaveError):
         charge.figures(record(), supply_runs()[:1], "typical")
+    with pytest.raises(waves.WaveError):
+        charge.figures(None, [record(sequence=charge.SEQUENCE[:4], vddd=1.2), supply_runs()[1]], "typical")
 
 
 def test_wrong_code_in_record_fails():

@@ -166,8 +166,8 @@ def sqndr(corner, code_errors):
     return spectrum.band_figures(run.output[study.SETTLE:] / 8 - 1, study.TONE_BIN, study.BAND_BIN)["sndr_db"]
 
 
-def figures(main, supply_runs, corner):
-    own = Charges(main)
+def code_figures(own, corner):
+    """Every code's charge about the straight line, the history of codes 1, 8 and 15, and the loop's SQNDR."""
     if len(own.codes) < len(SEQUENCE):
         raise waves.WaveError(f"the record ends after {len(own.codes)} of {len(SEQUENCE)} periods")
     result = {f"q{code}_taps": own.taps(period) for period, code in enumerate(SEQUENCE)
@@ -199,31 +199,49 @@ def figures(main, supply_runs, corner):
         history = max(history, max(values.values()) - min(values.values()))
     result["history_taps"] = history
 
-    # Change of codes 1, 8 and 15 over the digital supply, as a share of I_D T
-    ends = {}
-    for record in [main, *supply_runs]:
-        run = own if record is main else Charges(record, SEQUENCE[:max(SUPPLY_PERIODS.values()) + 1])
-        ends[round(run.vddd, 3)] = run
-    if sorted(ends) != [1.08, 1.32] and sorted(ends) != [1.08, 1.2, 1.32]:
-        raise waves.WaveError(f"records at VDDD {sorted(ends)}, need 1.08 and 1.32 V")
-    full = own.current * PERIOD
-    result["dq_pct"] = max(abs(ends[1.32].charge[period] - ends[1.08].charge[period]) / full * 100
-                           for period in SUPPLY_PERIODS.values())
-
     # Feed the line's residuals into the behavioural loop at this corner's delays, where they were measured
     if corner in study.CORNERS:
         errors = np.zeros(TAPS + 1)
         errors[line_codes] = residuals
         result["sqndr_charge_db"] = sqndr(corner, errors)
         result["sqndr_exact_db"] = sqndr(corner, None)
-    result["idac_ua"] = own.current * 1e6
-    result["latency_taps"] = own.latency / own.spacing
-    result["span_ps"] = own.spacing * TAPS * 1e12
+    return result
+
+
+def supply_figures(supply_runs):
+    """Change of codes 1, 8 and 15 over the digital supply, as a share of I_D T, from a run at each end."""
+    ends = {}
+    for record in supply_runs:
+        run = Charges(record, SEQUENCE[:max(SUPPLY_PERIODS.values()) + 1])
+        ends[round(run.vddd, 3)] = run
+    if sorted(ends) != [1.08, 1.32]:
+        raise waves.WaveError(f"records at VDDD {sorted(ends)}, need 1.08 and 1.32 V")
+    full = ends[1.08].current * PERIOD
+    dq_pct = max(abs(ends[1.32].charge[period] - ends[1.08].charge[period]) / full * 100
+                 for period in SUPPLY_PERIODS.values())
+    return {"dq_pct": dq_pct}, ends[1.08]
+
+
+def figures(main, supply_runs, corner):
+    """Figures of the records that the bench wrote: every code at one supply, or codes 1, 8 and 15 at both ends."""
+    if main is None and not supply_runs:
+        raise waves.WaveError("no record of either kind")
+    result, reference = {}, None
+    if main is not None:
+        reference = Charges(main)
+        result.update(code_figures(reference, corner))
+    if supply_runs:
+        figures_of_supply, low = supply_figures(supply_runs)
+        result.update(figures_of_supply)
+        reference = reference or low
+    result["idac_ua"] = reference.current * 1e6
+    result["latency_taps"] = reference.latency / reference.spacing
+    result["span_ps"] = reference.spacing * TAPS * 1e12
     return result
 
 
 def measure(folder, corner):
-    main = waves.load(folder / RECORD, COLUMNS)
+    main = waves.load(folder / RECORD, COLUMNS) if (folder / RECORD).exists() else None
     supply_runs = [waves.load(folder / name, COLUMNS) for name in SUPPLY_RECORDS if (folder / name).exists()]
     return figures(main, supply_runs, corner)
 
@@ -241,6 +259,8 @@ def main(argv=None):
     if corner not in study.CORNERS:
         print(f"no loop delays were measured at {corner}, so sqndr_charge_db and sqndr_exact_db are not computed",
               flush=True)
+    found = [name for name in (RECORD, *SUPPLY_RECORDS) if (folder / name).exists()]
+    print(f"records found: {', '.join(found) if found else 'none'}", flush=True)
     try:
         result = measure(folder, corner)
     except waves.WaveError as error:

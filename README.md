@@ -138,8 +138,9 @@ prints each whole-circuit run's CPU seconds and the open items.
 | `make loop-health` | Runs the whole circuit at 0 and +-0.7 FS at every corner and tabulates its code sequences, outside CI |
 | `make crossed BENCH=name CORNER=name` | Runs one bench at one crossed corner of `sweeps/crossed.toml`, outside CI |
 | `make crossed-all` | Runs every block bench and the drawn blocks' own benches at the five crossed corners and tabulates their figures into `build/crossed/table.rst`, outside CI (several core-hours; its parts were run one by one) |
-| `make charge-span` | Runs the charge bench with the trim aimed at spans 3% long and 3% short, at typical and slow_hot, outside CI |
-| `make charge-mismatch` | Runs the charge bench over the 8 mismatch samples at typical (`sweeps/charge_mismatch.toml`), outside CI |
+| `make charge-codes` | Runs the charge bench's record of every code (`codes=1`) at the four corners, outside CI; CI records codes 1, 8 and 15 at both ends of VDDD only |
+| `make charge-span` | Records every code with the trim aimed at spans 3% long and 3% short, at typical and slow_hot, outside CI |
+| `make charge-mismatch` | Records every code over the 8 mismatch samples at typical (`sweeps/charge_mismatch.toml`), outside CI |
 | `make rtl-test` | Runs the SAR test in Icarus |
 | `make test` | The test command |
 
