@@ -89,9 +89,9 @@ reltol = 1e-3 with a 50 ps TMAX, which gave 23 steps and 120 iterations per ns o
 the full accuracy for its measured runs and relaxes it only for its trim search.
 
 The charge bench's record of every code, 27 periods at full accuracy, took 12.5 of the 20.5 CPU minutes of its run at
-typical, and the four corners together took about a third of CI's core-minutes on a loaded machine. Only codes 1, 8
-and 15 at both ends of VDDD reach a row (fb_charge_vddd), so CI now records those alone, four periods at each end
-(8 to 10 CPU minutes a corner, search included), and the record of every code runs with ``codes=1`` in ``make
+typical, and in the clean-clone CI run of commit b5a36e0 the runs at typical and fast_cold took 25 to 30 CPU minutes
+each on the loaded machine. Only codes 1, 8 and 15 at both ends of VDDD reach a row (fb_charge_vddd), so CI now
+records those alone, four periods at each end (33 CPU minutes for the four corners together, searches included), and the record of every code runs with ``codes=1`` in ``make
 charge-codes``, ``make charge-span`` and ``make charge-mismatch``. dq_pct read 0.0727% at typical either way
 (``signoff sim`` runs on the tree of commit 6bb271b).
 
