@@ -83,6 +83,9 @@ echo cal: search ends on trim bits $&bit5 $&bit4 $&bit3 $&bit2 $&bit1 $&bit0
 * run the line on the held code at full accuracy
 * The span figure comes from this run alone. The operating point starts the line settled on the code, and
 * four periods leave two whole spans after the first, which is left out.
+* Its operating point skips the first Newton pass and starts from gmin stepping, with source stepping behind it.
+* Source stepping alone fails on this run at slow and cold with VDDA at 1.08 V or with short RC, and a failed
+* Newton pass first leaves gmin stepping failing as well (typical, slow_cold_vdda_low).
 alterparam hold = 1
 alterparam held5 = $&bit5
 alterparam held4 = $&bit4
@@ -91,7 +94,7 @@ alterparam held2 = $&bit2
 alterparam held1 = $&bit1
 alterparam held0 = $&bit0
 reset
-option reltol=1e-4 chgtol=1e-14 rshunt=1e12 gminsteps=0 noopiter
+option reltol=1e-4 chgtol=1e-14 rshunt=1e12 noopiter
 save v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)
 tran 50p 25n
 wrdata cal_span.txt v(tapa0) v(tapa16) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd)

@@ -619,8 +619,8 @@ What failed, and what was done:
   (6237.9 against 6238.5 ps), and the held run converged at all five crossings. At the four locked corners the calibrated spans moved by at most 1.2 ps (cal bench, scratch runs of commit
   c3d655e), and a row held the crossing at slow_cold with VDDD at 1.32 V. In the clean-clone CI run of commit
   5eecf91, though, the held run at typical mismatch sample 5 failed its operating point with 10 pS, where 1 pS had
-  converged in every earlier CI run. The bench went back to 1 pS, the row was taken out, and the miss is listed
-  (cal_crossed_op).
+  converged in every earlier CI run. The bench went back to 1 pS and the row was taken out. The held run was
+  mended afterwards by starting its operating point from gmin stepping (see below).
 - The charge bench found no operating point at slow_cold_vdda_low (its fourth run, code 47 at full accuracy, where
   the third run at the search's relaxed tolerance had converged on the same code) and at slow_cold_short_rc (a
   search run). At slow_cold_vdda_low source stepping with 10 pS failed as well. ngspice's own order, Newton, then gmin stepping, then
@@ -709,6 +709,62 @@ pm_deg moved by 0.005 deg at most, and ugf_mhz, x1_lag_t, the gain, the noise an
 bench, ``signoff sim``) read 9 clocks of ringing, one end code, 0.70 tap rms and -0.14 tap of pq_code_diff with the
 capacitor, against 9, 1, 0.69 and -0.12 without it. The crossing has no CI row, because no locked corner carries
 slow devices with short RC; ``make crossed BENCH=ota1 CORNER=slow_cold_short_rc`` runs it.
+
+Operating points at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cal bench's held-code run and the charge bench's search and confirming runs started their operating points
+from source stepping alone, which failed at slow_cold_vdda_low and slow_cold_short_rc. Scratch copies of the held
+run at slow_cold_vdda_low (code 48) showed why ngspice's own order had worked there: its gmin stepping converges
+once the first Newton pass is left out. A failed Newton pass first leaves gmin stepping failing too, at typical as
+well, and only source stepping then converges (21.5 s of CPU for the operating point at typical). Fixed source
+stepping (20 or 100 steps), an iteration limit of 500 or 2000, a pivot tolerance of 1e-2 and a gmin of 1e-11 all
+failed at slow_cold_vdda_low.
+
+These runs now skip the first Newton pass and start from gmin stepping, with source stepping behind it (6.0 s at
+typical against 4.7 s from source stepping alone). The cal bench then converged at the four corners, the 8 typical
+samples and the five crossings (``signoff sim`` runs on the tree of commit 565d12f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - span_err_pct
+     - Before (CI run of commit b5a36e0, or the 10 pS runs at the crossings)
+   * - typical
+     - 0.604
+     - 0.60
+   * - slow_hot
+     - 0.162
+     - 0.14
+   * - slow_cold
+     - 0.144
+     - 0.14
+   * - fast_cold
+     - 1.139
+     - 1.17
+   * - typical samples 1 to 8
+     - 0.230 to 0.905
+     - 0.22 to 0.89
+   * - slow_cold_vdda_low
+     - 0.200
+     - no operating point (0.193 with 10 pS)
+   * - slow_cold_vddd_low
+     - 0.041
+     - 0.042 with 10 pS
+   * - fast_hot_low
+     - 1.023
+     - 1.038 with 10 pS
+   * - slow_cold_short_rc
+     - 0.057
+     - no operating point (0.061 with 10 pS)
+   * - fast_cold_long_rc
+     - 1.204
+     - 1.191 with 10 pS
+
+The spans moved by 2 ps at most. The held run's two kept spans at typical still differ by 9 ps (6208.2 and 6217.3
+ps), because the gate line is still settling from the operating point, so the start moves the figure by about that
+much. span_error_vddd_high now holds the crossing at slow_cold with VDDD at 1.32 V.
 
 Comparator with the proportional path
 -------------------------------------
