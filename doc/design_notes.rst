@@ -766,6 +766,13 @@ The spans moved by 2 ps at most. The held run's two kept spans at typical still 
 ps), because the gate line is still settling from the operating point, so the start moves the figure by about that
 much. span_error_vddd_high now holds the crossing at slow_cold with VDDD at 1.32 V.
 
+The same start did not serve the charge bench, whose runs carry the first integrator and the DAC as well. Its search
+and confirming runs converged at slow_cold_short_rc, fast_hot_low and slow_cold_vddd_low, but at the locked corner
+slow_cold gmin stepping failed on the confirming run at code 47 and source stepping failed after it. At
+slow_cold_vdda_low the run at VDDD 1.08 V failed in ngspice's own order, from gmin stepping, with KLU and with
+nodesets on vcm and x1 (scratch copies of that run). The charge bench keeps source stepping, and the crossing stays
+listed (charge_crossed_op).
+
 Comparator with the proportional path
 -------------------------------------
 
