@@ -1,6 +1,6 @@
 tdc capture flops: clock to q and regeneration
 
-.param tap={6.25n/16} mode=0 dtc=0
+.param tap={6.25n/16} mode=0 dtc=0 fall=0
 .param dt2=0
 .param dt3=0
 .param dt4=0
@@ -21,9 +21,9 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * tap clocks and p through 50 ohm, 100 ps edges
-* mode 0: reset edge at 1 ns with p low, then test edges; tapa16 is the early-late data
+* mode 0: reset edge at 1 ns with p low (high with fall=1), then test edges; tapa16 is the early-late data
 * mode 1: taps and p as in the running modulator
-vp ps 0 pulse(0 {vdd} {mode ? 1n+4.5*tap-50p : 3.95n} 100p 100p {mode ? 8*tap-100p : 3.9n} {mode ? 6.25n : 100n})
+vp ps 0 pulse({mode ? 0 : fall*vdd} {mode ? vdd : (1-fall)*vdd} {mode ? 1n+4.5*tap-50p : 3.95n} 100p 100p {mode ? 8*tap-100p : 3.9n} {mode ? 6.25n : 100n})
 rp ps p 50
 vck0 ck0s 0 pulse(0 {vdd} {mode ? 1n-50p : 0.95n} 100p 100p {mode ? 3.125n-100p : 1.9n} {mode ? 6.25n : 4.5n})
 vck1 ck1s 0 pulse(0 {vdd} {mode ? 1n+tap-50p : 0.95n} 100p 100p {mode ? 3.125n-100p : 1.9n} {mode ? 6.25n : 4.5n})
@@ -81,90 +81,119 @@ let g5 = 0
 let g1 = 0
 let g20 = 0
 
-* clock to q at 500 ps setup, and a coarse setup grid from -60 ps
-echo tdc: clock to q and coarse grid
-let k = 0
-while k < 14
-  let grid[k] = -60e-12 + 10e-12*k
-  let k = k + 1
-end
-alterparam dt2=-60p
-alterparam dt3=-50p
-alterparam dt4=-40p
-alterparam dt5=-30p
-alterparam dt6=-20p
-alterparam dt7=-10p
-alterparam dt8=0
-alterparam dt9=10p
-alterparam dt10=20p
-alterparam dt11=30p
-alterparam dt12=40p
-alterparam dt13=50p
-alterparam dt14=60p
-alterparam dt15=70p
-reset
-save vdda vddd p ck0 ck1 q1 early ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 2p 10.6n
-meas tran va find v(vdda) at=0.5n
-meas tran vd find v(vddd) at=0.5n
-let vh = va/2
-let vhd = vd/2
-set vh = "$&vh"
-set vhd = "$&vhd"
-meas tran tcq_rise_q trig v(ck1) val=$vh rise=2 targ v(q1) val=$vhd rise=1 td=4.5n
-meas tran tcq_fall_q trig v(ck1) val=$vh rise=3 targ v(q1) val=$vhd fall=1 td=9n
-let tcq_all = vector(2)
-let tcq_all[0] = tcq_rise_q
-let tcq_all[1] = tcq_fall_q
-let tcq_ps = 1e12*maximum(tcq_all)
-foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran cap$n find v(q$n) at=6.9n
-  let ok[$n - 2] = cap$n > $vhd
-end
-print ok
+* clock to q at 500 ps setup, and a coarse setup grid from -160 to +256 ps, for a rising p and then a falling one
+* A falling p must lead the tap by over 74 ps at slow_cold, and a rising one may trail it, so the grid spans both
+* sides. Captures are read at 6.75 ns, before the next clock edge of the earliest grid point.
+let rise_edge = 0
+let setup_fall_ps = 0
+let bracketed = 1
+foreach fall 0 1
+  echo tdc: clock to q and coarse grid, fall=$fall
+  alterparam fall = $fall
+  let k = 0
+  while k < 14
+    let grid[k] = -160e-12 + 32e-12*k
+    let k = k + 1
+  end
+  alterparam dt2=-160p
+  alterparam dt3=-128p
+  alterparam dt4=-96p
+  alterparam dt5=-64p
+  alterparam dt6=-32p
+  alterparam dt7=0p
+  alterparam dt8=32p
+  alterparam dt9=64p
+  alterparam dt10=96p
+  alterparam dt11=128p
+  alterparam dt12=160p
+  alterparam dt13=192p
+  alterparam dt14=224p
+  alterparam dt15=256p
+  reset
+  save vdda vddd p ck0 ck1 q1 early ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+  tran 2p 10.6n
+  meas tran va find v(vdda) at=0.5n
+  meas tran vd find v(vddd) at=0.5n
+  let vh = va/2
+  let vhd = vd/2
+  set vh = "$&vh"
+  set vhd = "$&vhd"
+  if $fall < 0.5
+    meas tran tcq_rise_q trig v(ck1) val=$vh rise=2 targ v(q1) val=$vhd rise=1 td=4.5n
+    meas tran tcq_fall_q trig v(ck1) val=$vh rise=3 targ v(q1) val=$vhd fall=1 td=9n
+    let tcq_all = vector(2)
+    let tcq_all[0] = tcq_rise_q
+    let tcq_all[1] = tcq_fall_q
+    let tcq_ps = 1e12*maximum(tcq_all)
+  end
+  foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran cap$n find v(q$n) at=6.75n
+    let ok[$n - 2] = cap$n gt $vhd
+    if $fall > 0.5
+      let ok[$n - 2] = cap$n lt $vhd
+    end
+  end
+  print ok
+  if ok[0] > 0.5
+    let bracketed = 0
+  end
+  if ok[13] < 0.5
+    let bracketed = 0
+  end
 
-* bracket the capture boundary, then halve it twice on a finer grid
-foreach pass 1 2
-  let lo = grid[0]
-  let hi = grid[13]
-  let k = 13
-  while k > 0
-    if ok[k] > 0.5
-      if ok[k-1] < 0.5
-        let lo = grid[k-1]
-        let hi = grid[k]
+  * bracket the capture boundary, then halve it twice on a finer grid
+  foreach pass 1 2
+    let lo = grid[0]
+    let hi = grid[13]
+    let k = 13
+    while k > 0
+      if ok[k] > 0.5
+        if ok[k-1] < 0.5
+          let lo = grid[k-1]
+          let hi = grid[k]
+        end
       end
+      let k = k - 1
+    end
+    echo tdc: pass $pass bracket $&lo $&hi
+    let k = 0
+    while k < 14
+      let grid[k] = lo + (hi - lo)*k/13
+      let k = k + 1
+    end
+    foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let g = grid[$n - 2]
+      alterparam dt$n = $&g
+    end
+    reset
+    tran 1p 6.8n
+    foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      meas tran cap$n find v(q$n) at=6.75n
+      let ok[$n - 2] = cap$n gt $vhd
+      if $fall > 0.5
+        let ok[$n - 2] = cap$n lt $vhd
+      end
+    end
+    print ok
+  end
+  let k = 13
+  let edge = grid[13]
+  while k >= 0
+    if ok[k] > 0.5
+      let edge = grid[k]
     end
     let k = k - 1
   end
-  echo tdc: pass $pass bracket $&lo $&hi
-  let k = 0
-  while k < 14
-    let grid[k] = lo + (hi - lo)*k/13
-    let k = k + 1
+  echo tdc: capture boundary $&edge, fall=$fall
+  if $fall < 0.5
+    let rise_edge = edge
+    let setup_ps = -1e12*edge
+  else
+    let setup_fall_ps = -1e12*edge
   end
-  foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let g = grid[$n - 2]
-    alterparam dt$n = $&g
-  end
-  reset
-  tran 1p 6.95n
-  foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran cap$n find v(q$n) at=6.9n
-    let ok[$n - 2] = cap$n > $vhd
-  end
-  print ok
 end
-let k = 13
-let edge = grid[13]
-while k >= 0
-  if ok[k] > 0.5
-    let edge = grid[k]
-  end
-  let k = k - 1
-end
-let setup_ps = -1e12*edge
-echo tdc: capture boundary $&edge
+alterparam fall = 0
+let edge = rise_edge
 
 * clock to q with data 5 ps and 1 ps ahead of the boundary
 let g5 = edge + 5e-12
@@ -192,7 +221,15 @@ tran 5p 14n
 meas tran ivdd avg i(vddd) from=7.25n to=13.5n
 let idd_ma = -1e3*ivdd
 
-print tcq_ps setup_ps tcq_20ps_ps tcq_5ps_ps tcq_1ps_ps tau_ps idd_ma
+* leave the setup figures out where the coarse grid missed a boundary
+* setup_ps and setup_fall_ps give how far a rising or falling p may trail the clock and still be taken; a
+* negative figure is a lead that p needs.
+print tcq_ps idd_ma
+if bracketed > 0.5
+  print setup_ps setup_fall_ps tcq_20ps_ps tcq_5ps_ps tcq_1ps_ps tau_ps
+else
+  echo tdc: the coarse grid holds no capture boundary, so setup and tau are not measured
+end
 .endc
 .end
 

@@ -773,6 +773,74 @@ slow_cold_vdda_low the run at VDDD 1.08 V failed in ngspice's own order, from gm
 nodesets on vcm and x1 (scratch copies of that run). The charge bench keeps source stepping, and the crossing stays
 listed (charge_crossed_op).
 
+Capture flops with VDDA above VDDD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extra tap at slow_cold_vddd_low comes from the capture flops, not from the pulse generator. In a scratch copy
+of the charge bench there (trim code 28, codes 8, 8, 1, 12), tapa12 crossed VDDA/2 157 ps after p had fallen through
+it, less than the half tap that the bench aims for because of p's 200 ohm, its ramp and the uneven tap spacing.
+Flop 13's first-stage node f13_x1 began to rise only about 100 ps before the tap and stalled at 0.60 V as the tap
+turned the clocked PMOS off, so f13_x2 sagged from 1.08 to 0.97 V only, y never rose, and q13 stayed high. Every
+failing code showed one extra q high (q5 to q13 for code 8, q8 and q9 for code 1), so rs_pulse received an enable
+pattern that was already a tap long. Code 8 read 8.99 taps in that run and 8.01 in the earlier one, so the failures
+sit on a margin of a few ps.
+
+The first stage pulls its node up through two 0.5 um PMOS in series on VDDD, and the clocked one is gated straight
+from the VDDA tap. That device turns off once the tap passes VDDD - |Vtp|, which comes before the tap's midpoint
+when VDDA is the higher supply, while p falls from VDDA and must pass well below VDDD - |Vtp| before the data PMOS
+conducts. A rising p passes one NMOS with the full VDDA drive and stays fast. On a flop-only scratch deck (ideal taps
+with 200 ps edges, ss, -40 C) a falling p had to lead the tap by 160 ps with VDDA at 1.32 V and VDDD at 1.08 V,
+while a rising p could trail it by about 25 ps. The tdc bench measured the rising edge only, so it never showed
+this. It now finds the capture boundary for both edges (setup_ps and setup_fall_ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - setup_ps (rising p)
+     - setup_fall_ps
+     - tcq_ps
+     - tau_ps
+   * - typical
+     - 15.0
+     - -70.6
+     - 140.5
+     - 103
+   * - slow_cold
+     - 18.0
+     - -110.8
+     - 235.5
+     - 375
+   * - slow_cold_vddd_low
+     - 17.0
+     - -116.4
+     - 195.9
+     - 367
+   * - slow_cold_vdda_low
+     - 15.0
+     - -61.5
+     - 167.1
+     - 122
+
+Both setup figures give how far p's edge may trail the clock's and still be taken, so a negative one is a lead that
+p needs (tdc bench on the flops as built, ``signoff sim sweeps/crossed.toml tdc`` on the tree of commit 403a8ff).
+Even at slow_cold a falling p needs 111 ps of lead where a rising one may trail by 18 ps, so the two edges of p are
+resolved about a third of a tap apart there.
+
+Clocking each flop through two VDDD inverters (0.5/1.4 um, then 1.2/0.3 um, the same gate area on the tap) delays
+the capture by about as much as the pull-up lags. On the flop-only deck both edges were then decided within 80 ps
+of the tap at either crossing of the supplies, and the charge bench at slow_cold_vddd_low read every code right
+(code 1 1.02 to 1.03 taps, code 8 7.99 to 8.00, inl_rms_taps 0.0076 against 0.245). It was not taken in: its clock
+to output read 273 ps at slow_cold against the plan's 250 ps (tdc bench), and with it the charge bench's confirming
+run at slow_cold (code 47) found no operating point from source stepping, where the flop without the buffers
+converges (``make charge-codes`` on the tree of commit 403a8ff with the buffers applied), so fb_charge_vddd could
+not be measured at a locked corner. The crossing stays listed (crossed_short_codes).
+
+While the falling edge was added, the bench's capture test turned out to write ``let ok = cap > $vhd`` as a
+redirection: ngspice's ``let`` took ``>`` as output to a file named after the threshold and left the captured
+voltage in ``ok``, which read right for a rising p only because the captured voltage is itself near 0 or VDDD.
+The tests now use ``gt`` and ``lt``.
+
 Comparator with the proportional path
 -------------------------------------
 
