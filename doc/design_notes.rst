@@ -782,7 +782,7 @@ it, less than the half tap that the bench aims for because of p's 200 ohm, its r
 Flop 13's first-stage node f13_x1 began to rise only about 100 ps before the tap and stalled at 0.60 V as the tap
 turned the clocked PMOS off, so f13_x2 sagged from 1.08 to 0.97 V only, y never rose, and q13 stayed high. Every
 failing code showed one extra q high (q5 to q13 for code 8, q8 and q9 for code 1), so rs_pulse received an enable
-pattern that was already a tap long. Code 8 read 8.99 taps in that run and 8.01 in the earlier one, so the failures
+pattern that was already a tap long. Code 8 read 8.99 taps in that run and was right in the earlier one, so the failures
 sit on a margin of a few ps.
 
 The first stage pulls its node up through two 0.5 um PMOS in series on VDDD, and the clocked one is gated straight
