@@ -50,9 +50,4 @@ xcmfb cmfb cmfb cmfbsrc vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8
 xdump dump dump dumpsrc vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; balances the CMFB pair
 xrcmfb cmfbsrc vss vss rppd w=1u l=9.066u b=0 ; 2.4 kohm, 5 x the load resistors
 xrdump dumpsrc vss vss rppd w=1u l=9.066u b=0
-
-* Hold the CMFB pair's source at high frequency. The sense transistor's VGS then follows the whole common-mode
-* swing instead of half, which returns the phase lost at the sense and cmfb nodes near the common-mode crossover.
-* The node carries no differential signal, so the differential loop does not see the capacitor.
-xcmtailcap cmtail vss cap_cmim w=25.77u l=25.77u ; 1 pF, zero near 100 MHz with the sense transistor's 0.7 mS
 .ends

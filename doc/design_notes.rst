@@ -642,8 +642,7 @@ What failed, and what was done:
   deg), moved rs_ota1's unity-gain frequency at slow_hot from 188.2 to 187.7 MHz and its differential phase margins
   by 1 deg at most. In the clean-clone CI run of commit 5eecf91 the whole circuit at typical and -0.7 FS then read
   code 0 once more, at period 28 (6 0 0 0 0 3 6 4 0 1 3 3 ... 3 2 0 4 3 2 ...), and loop_ring read 29 clocks against
-  10. The capacitors went back to 100 fF. The common-mode loop was mended afterwards at another node, as the next
-  section describes.
+  10. The capacitors went back to 100 fF. A capacitor at another node, described next, was tried afterwards.
 
 The other figures hold their rows at every crossing: span_error 0.04 to 1.19 % and cal_cycles 25.4 (with 10 pS),
 ota1_ugf, the phase margins but the one above, startup_settle and the drawn blocks' own rows. The arbiter reads -0.25 to +0.26 ps from equal arrival at
@@ -657,7 +656,7 @@ slow devices, short RC, 85 C and 1.08 V it crosses over at 76 MHz, where the sen
 A lower CMFB loop gain could therefore not reach much more than 46 deg, and larger sense capacitors buy phase only by
 loading each output differentially, which is what made the whole circuit ring.
 
-A 1 pF capacitor from the CMFB pair's common source (cmtail) to ground now holds that node at high frequency. The
+A 1 pF capacitor from the CMFB pair's common source (cmtail) to ground holds that node at high frequency. The
 sense transistor then sees the whole common-mode swing across its gate and source instead of half, which doubles the
 pair's transconductance above about 100 MHz (0.7 mS into 1 pF) and returns about 9 deg at the crossover. For a
 differential signal the sense node is a virtual ground, so cmtail carries none, and the low-frequency common-mode
@@ -707,8 +706,16 @@ pm_deg moved by 0.005 deg at most, and ugf_mhz, x1_lag_t, the gain, the noise an
 0.01%. Values of 0.5, 0.7, 1, 1.4, 2 and 4 pF gave 50.5, 52.2, 53.7, 54.2, 52.8 and 48.0 deg at the failing case
 (scratch copies of its deck), and 1 pF sits on the flat part. The whole circuit at typical and -0.7 FS (modulator
 bench, ``signoff sim``) read 9 clocks of ringing, one end code, 0.70 tap rms and -0.14 tap of pq_code_diff with the
-capacitor, against 9, 1, 0.69 and -0.12 without it. The crossing has no CI row, because no locked corner carries
-slow devices with short RC; ``make crossed BENCH=ota1 CORNER=slow_cold_short_rc`` runs it.
+capacitor, against 9, 1, 0.69 and -0.12 without it.
+
+The capacitor was taken back all the same. With it, the charge bench's confirming run at slow_cold (code 47, full
+accuracy) found no operating point from source stepping, where the same run without it had converged (``make
+charge-codes`` on the tree of commit 2ab6127, against the ``signoff sim`` run of the charge bench on commit 6bb271b).
+A capacitor adds nothing to the DC solution, so the extra node can only have changed the solver's path, which shows
+how little margin the bench's operating point has at slow_cold. Replacing the initial condition on the pulse
+generator's latch with a nodeset brought that run back, but then the runs at both ends of VDDD failed in ngspice's
+own order. The case stays listed (crossed_ota1_cm), and no CI row could hold it, because no locked corner carries
+slow devices with short RC.
 
 Operating points at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -831,10 +838,9 @@ Clocking each flop through two VDDD inverters (0.5/1.4 um, then 1.2/0.3 um, the 
 the capture by about as much as the pull-up lags. On the flop-only deck both edges were then decided within 80 ps
 of the tap at either crossing of the supplies, and the charge bench at slow_cold_vddd_low read every code right
 (code 1 1.02 to 1.03 taps, code 8 7.99 to 8.00, inl_rms_taps 0.0076 against 0.245). It was not taken in: its clock
-to output read 273 ps at slow_cold against the plan's 250 ps (tdc bench), and with it the charge bench's confirming
-run at slow_cold (code 47) found no operating point from source stepping, where the flop without the buffers
-converges (``make charge-codes`` on the tree of commit 403a8ff with the buffers applied), so fb_charge_vddd could
-not be measured at a locked corner. The crossing stays listed (crossed_short_codes).
+to output read 273 ps at slow_cold against the plan's 250 ps (tdc bench), it adds 68 transistors to whole-circuit
+runs already over their CPU budget, and no whole-circuit run was finished with it. The crossing stays listed
+(crossed_short_codes).
 
 While the falling edge was added, the bench's capture test turned out to write ``let ok = cap > $vhd`` as a
 redirection: ngspice's ``let`` took ``>`` as output to a file named after the threshold and left the captured
