@@ -778,7 +778,7 @@ and confirming runs converged at slow_cold_short_rc, fast_hot_low and slow_cold_
 slow_cold gmin stepping failed on the confirming run at code 47 and source stepping failed after it. At
 slow_cold_vdda_low the run at VDDD 1.08 V failed in ngspice's own order, from gmin stepping, with KLU and with
 nodesets on vcm and x1 (scratch copies of that run). These runs were made with rs_ota1's 1 pF on cmtail, which the
-next section shows to upset the slow_cold operating point by itself, so they do not separate the two causes. The
+section before shows to upset the slow_cold operating point by itself, so they do not separate the two causes. The
 charge bench keeps source stepping, and the crossing stays listed (charge_crossed_op).
 
 Capture flops with VDDA above VDDD
