@@ -69,11 +69,12 @@ one code 0 is again the window's first period and the 35 after it read 1 to 3.
 
 The amplifier rows (ota1_ugf, the ota1 and ota2 phase margins and the two crossed rows) were met in the same run.
 
-The charge bench of that run also prints each code's charge about its least-squares line (inl_rms_taps 0.0056 to 0.011 tap), the
+The charge bench of that run also printed each code's charge about its least-squares line (inl_rms_taps 0.0056 to 0.011 tap), the
 largest change of code 1, 8 or 15 with the code before it (history_taps 0.024 to 0.037 tap) and the behavioural loop's SQNDR
 with those errors (sqndr_charge_db 55.4 to 60.7 dB against 65.8 to 69.5 dB with exact charges). The loop needs 0.0025 tap, so these are
 listed with their causes: the line's tap intervals and the pulse generator's set one tap after a reset (design
-notes, "Feedback charge to a picosecond", "Tap intervals" and "Gated pulse generator").
+notes, "Feedback charge to a picosecond", "Tap intervals" and "Gated pulse generator"). CI now records only codes 1,
+8 and 15 at both ends of VDDD, which is all that fb_charge_vddd reads; `make charge-codes` records every code.
 
 In that run the code at typical stays within 2 taps of its mean from at most 9 clocks after INT_RST falls at every input,
 its rms is 0.62 to 0.76 taps, and the fed-back high time equals the code within 0.12 tap. One period at -0.7 FS
