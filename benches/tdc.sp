@@ -82,7 +82,7 @@ let g1 = 0
 let g20 = 0
 
 * clock to q at 500 ps setup, and a coarse setup grid from -160 to +256 ps, for a rising p and then a falling one
-* A falling p must lead the tap by over 74 ps at slow_cold, and a rising one may trail it, so the grid spans both
+* A falling p must lead the tap by about 110 ps at slow_cold, and a rising one may trail it, so the grid spans both
 * sides. Captures are read at 6.75 ns, before the next clock edge of the earliest grid point.
 let rise_edge = 0
 let setup_fall_ps = 0
