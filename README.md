@@ -35,15 +35,16 @@ state, as in the cal bench, which releases RST_N 10 ns after a start from the op
 
 ## Results
 
-The `.ci/run` on a clean clone of commit 7d6ab3a (8 cores, empty HOME, nothing beside the clone) ended with
-`signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1887 s of checks, with every miss on the pending list.
-`signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS, and the 60 Python tests passed.
-The whole `.ci/run` took 1957 s and 208 core-minutes. rs_dline and rs_dacsw are simulated from their extracted
-layouts in every bench, the other blocks from their schematics, and the whole-circuit rows are transistors with the
-calibration RTL in Icarus through d_cosim. The whole-circuit runs took 576 to 728 s of CPU (fast_cold the slowest)
-against 720 s, so fast_cold is listed. The figures below come from that run. The clean-clone run of commit b5a36e0 (2399 s,
-253 core-minutes, whole-circuit runs 591 to 739 s of CPU) read the same figures in this table, as did the run of commit 0620320; at typical -0.7 FS its
-one code 0 is again the window's first period and the 35 after it read 1 to 3.
+The `.ci/run` on a clean clone of commit f6895b6 (8 cores, empty HOME, nothing beside the clone) ended with
+`signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1760 s of checks, with every miss on the pending list.
+`signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS, and the 69 Python tests passed.
+The whole `.ci/run` took 1851 s and 215 core-minutes, against 25 minutes and 200 core-minutes, so both are listed.
+rs_dline and rs_dacsw are simulated from their extracted layouts in every bench, the other blocks from their
+schematics, and the whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. The
+whole-circuit runs took 640 to 827 s of CPU (fast_cold the slowest) against 720 s, so fast_cold is listed. The
+figures below come from that run. At typical -0.7 FS its one code 0 is the window's first period, where the loop
+still rings from the release (6 0 0 0 0 3 6 4 0 1 3 3 ...), and the 35 periods after it read 1 to 3, as in the
+clean-clone runs of commits b5a36e0, 7d6ab3a and 0620320.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -51,8 +52,9 @@ one code 0 is again the window's first period and the 35 after it read 1 to 3.
 | function_corners: mean-code error at +0.35 FS | at most 10 % FS | 1.99 % FS | slow_cold | modulator bench | met |
 | power_typical | at most 10.5 mW | 6.47 mW | typical, +0.35 FS | modulator bench | met |
 | fb_charge_vddd: feedback charge over VDDD, codes 1, 8, 15 | at most 0.5 % | 0.34 % | fast_cold | charge bench, drawn line | met |
-| span_error: span after calibration, at the temperature of the search | at most 3 % | 1.17 % | fast_cold | cal bench, drawn line | met |
-| span_error_mismatch: 8 mismatch samples | at most 3 % | 0.89 % | typical, sample 1 | cal bench, drawn line | met |
+| span_error: span after calibration, at the temperature of the search | at most 3 % | 1.14 % | fast_cold | cal bench, drawn line | met |
+| span_error_vddd_high (own row): slow_cold with VDDD at 1.32 V | at most 3 % | 0.20 % | slow_cold, VDDD 1.32 V | cal bench, drawn line | met |
+| span_error_mismatch: 8 mismatch samples | at most 3 % | 0.90 % | typical, sample 1 | cal bench, drawn line | met |
 | cal_cycles | at most 64 | 25.4 | every corner | cal bench | met |
 | cal_settle (own row): first trim step settled | at most 15.6 ns | 7.2 ns | typical | cal bench, drawn line | met |
 | startup_settle | at most 500 ns | 175 ns | slow_hot | startup bench | met |
@@ -69,14 +71,14 @@ one code 0 is again the window's first period and the 35 after it read 1 to 3.
 
 The amplifier rows (ota1_ugf, the ota1 and ota2 phase margins and the two crossed rows) were met in the same run.
 
-The charge bench of that run also printed each code's charge about its least-squares line (inl_rms_taps 0.0056 to 0.011 tap), the
+The charge bench's CI runs of commits 0620320 and 7d6ab3a, which still recorded every code, printed each code's charge about its least-squares line (inl_rms_taps 0.0056 to 0.011 tap), the
 largest change of code 1, 8 or 15 with the code before it (history_taps 0.024 to 0.037 tap) and the behavioural loop's SQNDR
 with those errors (sqndr_charge_db 55.4 to 60.7 dB against 65.8 to 69.5 dB with exact charges). The loop needs 0.0025 tap, so these are
 listed with their causes: the line's tap intervals and the pulse generator's set one tap after a reset (design
 notes, "Feedback charge to a picosecond", "Tap intervals" and "Gated pulse generator"). CI now records only codes 1,
 8 and 15 at both ends of VDDD, which is all that fb_charge_vddd reads; `make charge-codes` records every code.
 
-In that run the code at typical stays within 2 taps of its mean from at most 9 clocks after INT_RST falls at every input,
+In the CI run of commit f6895b6 the code at typical stays within 2 taps of its mean from at most 9 clocks after INT_RST falls at every input,
 its rms is 0.62 to 0.76 taps, and the fed-back high time equals the code within 0.12 tap. One period at -0.7 FS
 reads code 0. It is the window's first period, the ninth after INT_RST falls, where the loop still rings from the
 release, and the 35 periods after it read 1 to 3. The behavioural loop at the same delays reaches code 0 in 22 of 896
