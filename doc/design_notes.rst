@@ -91,9 +91,10 @@ the full accuracy for its measured runs and relaxes it only for its trim search.
 The charge bench's record of every code, 27 periods at full accuracy, took 12.5 of the 20.5 CPU minutes of its run at
 typical, and in the clean-clone CI run of commit b5a36e0 the runs at typical and fast_cold took 25 to 30 CPU minutes
 each on the loaded machine. Only codes 1, 8 and 15 at both ends of VDDD reach a row (fb_charge_vddd), so CI now
-records those alone, four periods at each end (33 CPU minutes for the four corners together, searches included), and the record of every code runs with ``codes=1`` in ``make
-charge-codes``, ``make charge-span`` and ``make charge-mismatch``. dq_pct read 0.0727% at typical either way
-(``signoff sim`` runs on the tree of commit 6bb271b).
+records those alone, four periods at each end (33 CPU minutes for the four corners together, searches included).
+The record of every code runs with ``codes=1`` in ``make charge-codes``, ``make charge-span`` and ``make
+charge-mismatch``. dq_pct read 0.0727% at typical either way (``signoff sim`` runs on the tree of commit 6bb271b),
+and the clean-clone CI run of commit f6895b6 took 215 core-minutes against 253 for that of b5a36e0.
 
 Calibration logic test
 ----------------------
@@ -728,8 +729,8 @@ well, and only source stepping then converges (21.5 s of CPU for the operating p
 stepping (20 or 100 steps), an iteration limit of 500 or 2000, a pivot tolerance of 1e-2 and a gmin of 1e-11 all
 failed at slow_cold_vdda_low.
 
-These runs now skip the first Newton pass and start from gmin stepping, with source stepping behind it (6.0 s at
-typical against 4.7 s from source stepping alone). The cal bench then converged at the four corners, the 8 typical
+The held run now skips the first Newton pass and starts from gmin stepping, with source stepping behind it (6.0 s
+at typical against 4.7 s from source stepping alone, for a deck that computes the operating point only). The cal bench then converged at the four corners, the 8 typical
 samples and the five crossings (``signoff sim`` runs on the tree of commit 565d12f):
 
 .. list-table::
