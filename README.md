@@ -35,14 +35,15 @@ state, as in the cal bench, which releases RST_N 10 ns after a start from the op
 
 ## Results
 
-The `.ci/run` on a clean clone of commit f6895b6 (8 cores, empty HOME, nothing beside the clone) ended with
-`signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1760 s of checks, with every miss on the pending list.
+The `.ci/run` on a clean clone of commit 9be0e52 (8 cores, empty HOME, nothing beside the clone) ended with
+`signoff run signoff/retime_sigma.toml` at SIGNOFF OPEN after 1544 s of checks, with every miss on the pending list.
 `signoff run signoff/rs_dline.toml` and `signoff/rs_dacsw.toml` ended SIGNOFF PASS, and the 69 Python tests passed.
-The whole `.ci/run` took 1851 s and 215 core-minutes, against 25 minutes and 200 core-minutes, so both are listed.
-rs_dline and rs_dacsw are simulated from their extracted layouts in every bench, the other blocks from their
-schematics, and the whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. The
-whole-circuit runs took 640 to 827 s of CPU (fast_cold the slowest) against 720 s, so fast_cold is listed. The
-figures below come from that run. At typical -0.7 FS its one code 0 is the window's first period, where the loop
+The whole `.ci/run` took 1624 s and 185 core-minutes, against 25 minutes and 200 core-minutes, and its whole-circuit
+runs took 529 to 681 s of CPU against 720 s. The run of commit f6895b6, with the same decks, took 1851 s and 215
+core-minutes with whole-circuit runs of 640 to 827 s, so the CI time and the whole-circuit CPU stay listed. rs_dline
+and rs_dacsw are simulated from their extracted layouts in every bench, the other blocks from their schematics, and
+the whole-circuit rows are transistors with the calibration RTL in Icarus through d_cosim. Both runs read the
+figures below. At typical -0.7 FS its one code 0 is the window's first period, where the loop
 still rings from the release (6 0 0 0 0 3 6 4 0 1 3 3 ...), and the 35 periods after it read 1 to 3, as in the
 clean-clone runs of commits b5a36e0, 7d6ab3a and 0620320.
 
@@ -78,7 +79,7 @@ listed with their causes: the line's tap intervals and the pulse generator's set
 notes, "Feedback charge to a picosecond", "Tap intervals" and "Gated pulse generator"). CI now records only codes 1,
 8 and 15 at both ends of VDDD, which is all that fb_charge_vddd reads; `make charge-codes` records every code.
 
-In the CI run of commit f6895b6 the code at typical stays within 2 taps of its mean from at most 9 clocks after INT_RST falls at every input,
+In those runs the code at typical stays within 2 taps of its mean from at most 9 clocks after INT_RST falls at every input,
 its rms is 0.62 to 0.76 taps, and the fed-back high time equals the code within 0.12 tap. One period at -0.7 FS
 reads code 0. It is the window's first period, the ninth after INT_RST falls, where the loop still rings from the
 release, and the 35 periods after it read 1 to 3. The behavioural loop at the same delays reaches code 0 in 22 of 896
